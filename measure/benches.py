@@ -1,0 +1,137 @@
+"""Figures of each bench, computed from the files the deck wrote."""
+
+from contextlib import contextmanager
+from pathlib import Path
+
+from .pulse import (mean_current, peak_vce, period_figures, rising_edges, settled_edges,
+                    spike_figures, supply_power, wake_figures)
+from .spectrum import (GPS_MASK, UWB_MASK, Shaper, line_spectrum, mask_margin, pulse_edges,
+                       shaped_pulse, ten_db_edges)
+from .waves import WaveformError, read_wrdata, require_span, window_mean
+
+
+@contextmanager
+def _about(label):
+    try:
+        yield
+    except WaveformError as error:
+        raise WaveformError(f"{label}: {error}") from None
+
+
+def pulse_bench(folder, settled=4, amp_min_mv=70.0):
+    folder = Path(folder)
+    out = read_wrdata(folder / "out.txt", 1)
+    trig = read_wrdata(folder / "trig.txt", 1)
+    supply = read_wrdata(folder / "supply.txt", 2)
+    vce = read_wrdata(folder / "vce.txt", 1)
+
+    with _about(trig.path):
+        edges = rising_edges(trig.time, trig.column(0))
+        settled_edges(edges, settled)
+    with _about(out.path):
+        periods = period_figures(out.time, out.column(0), edges, settled)
+        start, stop = periods.edges[-2], periods.edges[-1]
+        lines = line_spectrum(out.time, out.column(0), start, stop - start)
+        low, high = ten_db_edges(lines.freq, lines.dbm)
+        uwb = mask_margin(lines, *UWB_MASK)
+        gps = mask_margin(lines, *GPS_MASK)
+    with _about(supply.path):
+        power = supply_power(supply.time, supply.column(0), supply.column(1),
+                             periods.edges[0], periods.edges[-1])
+
+    amplitude_mv = periods.amplitude * 1e3
+    return {
+        "amp_pp_mv": amplitude_mv,
+        "amp_ok": int(amplitude_mv >= amp_min_mv),
+        "bw10_ghz": (high - low) / 1e9,
+        "f10_low_ghz": low / 1e9,
+        "f10_high_ghz": high / 1e9,
+        "mask_margin_db": uwb,
+        "gps_margin_db": gps,
+        "vce_peak_v": peak_vce(vce.data),
+        "count_error": periods.count_error,
+        "power_mw": power * 1e3,
+    }
+
+
+def wake_bench(folder):
+    folder = Path(folder)
+    cases = {}
+    vce_peaks = []
+    for case in ("c3", "c1"):
+        wave = read_wrdata(folder / f"wake_{case}.txt", 3)
+        vce = read_wrdata(folder / f"vce_{case}.txt", 1)
+        with _about(wave.path):
+            cases[case] = wake_figures(wave.time, wave.column(0), wave.column(1),
+                                       wave.column(2))
+        vce_peaks.append(peak_vce(vce.data))
+
+    wake_ns = {case: figures.wake_time * 1e9 for case, figures in cases.items()}
+    error_pct = {case: figures.pulse_error_pct for case, figures in cases.items()}
+    return {
+        "wake_ns": max(wake_ns.values()),
+        "pulse_error_pct": max(error_pct.values()),
+        "wake_c3_ns": wake_ns["c3"],
+        "wake_c1_ns": wake_ns["c1"],
+        "pulse_error_c3_pct": error_pct["c3"],
+        "pulse_error_c1_pct": error_pct["c1"],
+        "vce_peak_v": max(vce_peaks),
+    }
+
+
+def sleep_bench(folder, window_ns=40.0):
+    wave = read_wrdata(Path(folder) / "sleep.txt", 2)
+    stop = wave.time[-1]
+    start = stop - window_ns * 1e-9
+    with _about(wave.path):
+        require_span(wave.time, start, stop, f"last {window_ns:g} ns")
+        macro = -mean_current(wave.time, wave.column(0), start, stop)
+        logic = -mean_current(wave.time, wave.column(1), start, stop)
+    return {
+        "idd_ua": (macro + logic) * 1e6,
+        "logic_leak_ua": logic * 1e6,
+        "macro_idd_ua": macro * 1e6,
+    }
+
+
+def sine_bench(folder, settled=4):
+    folder = Path(folder)
+    out = read_wrdata(folder / "out.txt", 1)
+    trig = read_wrdata(folder / "trig.txt", 1)
+
+    # The sine's mean over the whole run is pulled by the start-up
+    # transient, so we find the edges once with it and then again with the
+    # mean over the settled periods alone.
+    with _about(trig.path):
+        sine = trig.column(0)
+        level = window_mean(trig.time, sine, trig.time[0], trig.time[-1])
+        bounds = settled_edges(rising_edges(trig.time, sine, level), settled)
+        level = window_mean(trig.time, sine, bounds[0], bounds[-1])
+        edges = rising_edges(trig.time, sine, level)
+        settled_edges(edges, settled)
+    with _about(out.path):
+        periods = period_figures(out.time, out.column(0), edges, settled)
+    return {
+        "amp_pp_mv": periods.amplitude * 1e3,
+        "count_error": periods.count_error,
+    }
+
+
+def spike_bench(folder, window_ns=3.0, shaper=None):
+    wave = read_wrdata(Path(folder) / "spike.txt", 2)
+    with _about(wave.path):
+        steps = rising_edges(wave.time, wave.column(1))
+        if len(steps) == 0:
+            raise WaveformError("drive never rises through its midpoint")
+        start = steps[0] - 0.2e-9
+        stop = start + window_ns * 1e-9
+        spike = spike_figures(wave.time, wave.column(0), start, stop)
+        grid, out = shaped_pulse(wave.time, wave.column(0), start, stop, shaper or Shaper())
+        low, high = pulse_edges(grid, out)
+    return {
+        "spike_fwhm_ps": spike.fwhm * 1e12,
+        "spike_peak_ma": spike.peak * 1e3,
+        "spike_hold_ma": spike.hold * 1e3,
+        "f10_low_ghz": low / 1e9,
+        "f10_high_ghz": high / 1e9,
+    }
