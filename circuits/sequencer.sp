@@ -8,11 +8,11 @@ aread [%vd(sq_cmos vss) %vd(en vss) %vd(blank1 vss) %vd(blank0 vss) %vd(start vs
 .model half_supply adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
 
-* Start-up clear. Icarus sets the inputs before its processes wait on them, so
-* an en that is low from time zero is never seen as an edge and the flops stay
-* unknown. The logic's en is therefore held high until 20 ps, then low until
-* 30 ps, and follows the pin after that, which clears the flops whatever the
-* deck does with en at the start.
+* Start-up clear. Icarus sets its inputs before its processes wait on them,
+* so an en that is low from time zero is never seen as an edge and the flops
+* stay unknown. The logic's en is held high for about 20 ps and low for about
+* 10 ps before it follows the pin, which clears the flops whatever en does at
+* the start.
 vstart start vss pwl(0 {vdd} 10p {vdd} 11p 0)
 astart_late start_d start_late_d start_delay
 .model start_delay d_buffer rise_delay=10p fall_delay=10p
@@ -29,7 +29,7 @@ alogic [clk_d en_logic_d blank1_d blank0_d] [arm_d] rtl
 + delay=200p
 
 * output bridge
-* Edges of 50 ps instead of the 1 ns default, close to a kit gate's own.
+* Edges of 50 ps instead of the 1 ns default, near a kit gate's at light load.
 adrive [arm_d] [%vd(arm vss)] arm_drive
 .model arm_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=50p t_fall=50p

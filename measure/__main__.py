@@ -19,7 +19,8 @@ def _parser():
     pulse.add_argument("--settled", type=int, default=4)
     pulse.add_argument("--amp-min-mv", type=float, default=70.0)
 
-    benches.add_parser("wake")
+    wake = benches.add_parser("wake")
+    wake.add_argument("--split", type=float, required=True, metavar="NS")
 
     sleep = benches.add_parser("sleep")
     sleep.add_argument("--window", type=float, default=40.0, metavar="NS")
@@ -35,7 +36,7 @@ def _parser():
     spike.add_argument("--r-out", type=float, default=Shaper.r_out)
 
     # --dir is accepted after the bench name too
-    for bench in (pulse, benches.choices["wake"], sleep, sine, spike):
+    for bench in (pulse, wake, sleep, sine, spike):
         bench.add_argument("--dir", dest="bench_dir", help=argparse.SUPPRESS)
     return parser
 
@@ -44,7 +45,7 @@ def _figures(args, folder):
     if args.bench == "pulse":
         return pulse_bench(folder, args.settled, args.amp_min_mv)
     if args.bench == "wake":
-        return wake_bench(folder)
+        return wake_bench(folder, args.split)
     if args.bench == "sleep":
         return sleep_bench(folder, args.window)
     if args.bench == "sine":

@@ -54,17 +54,21 @@ def pulse_bench(folder, settled=4, amp_min_mv=70.0):
     }
 
 
-def wake_bench(folder):
+def wake_bench(folder, split_ns):
+    """Two wake cases in one run: code 3 before split_ns, code 1 after it."""
     folder = Path(folder)
+    wave = read_wrdata(folder / "wake.txt", 3)
+    vce = read_wrdata(folder / "vce.txt", 1)
+    split = split_ns * 1e-9
+    if not wave.time[0] < split < wave.time[-1]:
+        raise WaveformError(f"{wave.path}: split at {split_ns:g} ns is outside the run")
+    segments = {"c3": wave.time < split, "c1": wave.time >= split}
+
     cases = {}
-    vce_peaks = []
-    for case in ("c3", "c1"):
-        wave = read_wrdata(folder / f"wake_{case}.txt", 3)
-        vce = read_wrdata(folder / f"vce_{case}.txt", 1)
-        with _about(wave.path):
-            cases[case] = wake_figures(wave.time, wave.column(0), wave.column(1),
-                                       wave.column(2))
-        vce_peaks.append(peak_vce(vce.data))
+    for case, inside in segments.items():
+        with _about(f"{wave.path} ({case})"):
+            cases[case] = wake_figures(wave.time[inside], wave.column(0)[inside],
+                                       wave.column(1)[inside], wave.column(2)[inside])
 
     wake_ns = {case: figures.wake_time * 1e9 for case, figures in cases.items()}
     error_pct = {case: figures.pulse_error_pct for case, figures in cases.items()}
@@ -75,7 +79,7 @@ def wake_bench(folder):
         "wake_c1_ns": wake_ns["c1"],
         "pulse_error_c3_pct": error_pct["c3"],
         "pulse_error_c1_pct": error_pct["c1"],
-        "vce_peak_v": max(vce_peaks),
+        "vce_peak_v": peak_vce(vce.data),
     }
 
 

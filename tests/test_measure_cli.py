@@ -120,24 +120,36 @@ def test_pulse_missing_pulse_and_vce_column(run, tmp_path, column):
     assert found["vce_peak_v"] == pytest.approx(VCE_LEVELS[column] + 0.49, abs=2e-3)
 
 
-def write_wake_case(folder, case, amplitudes, vce_peak):
+SPLIT = 200e-9
+
+
+def wake_case(amplitudes, offset):
     time = time_grid(200e-9, 2e-12)
     trigger = square(time, 5e-9, PERIOD)
     enable = np.where(((time > 20e-9) & (time < 40e-9)) | (time > 60e-9), 1.2, 0.0)
     steady = [0.05] * (5 - len(amplitudes))
     out = burst(time, 27e-9, 0.05) + burst_train(time, 107e-9, PERIOD, amplitudes + steady)
-    write_wrdata(folder / f"wake_{case}.txt", time, out, enable, trigger)
-    coarse = np.linspace(0, 200e-9, 201)
-    write_wrdata(folder / f"vce_{case}.txt", coarse, np.full_like(coarse, 0.9),
-                 np.full_like(coarse, vce_peak))
+    return time + offset, out, enable, trigger
+
+
+def write_wake_run(folder, cases, vce_peaks):
+    """cases: {"c3": amplitudes, "c1": amplitudes}; c3 first, c1 from SPLIT on."""
+    parts = [wake_case(cases["c3"], 0.0), wake_case(cases["c1"], SPLIT)]
+    first = parts[0][0] < SPLIT
+    columns = [np.concatenate([parts[0][k][first], parts[1][k]]) for k in range(4)]
+    write_wrdata(folder / "wake.txt", *columns)
+    coarse = np.linspace(0, 2 * SPLIT, 401)
+    write_wrdata(folder / "vce.txt", coarse, np.where(coarse < SPLIT, vce_peaks[0], 0.9),
+                 np.where(coarse < SPLIT, 0.9, vce_peaks[1]))
 
 
 @pytest.mark.parametrize("worse", ["c3", "c1"])
 def test_wake_takes_worse_case(run, tmp_path, worse):
     better = "c1" if worse == "c3" else "c3"
-    write_wake_case(tmp_path, worse, [0.0, 0.04, 0.045], 1.2)
-    write_wake_case(tmp_path, better, [0.045], 1.1)
-    found = figures(run("wake", tmp_path))
+    cases = {worse: [0.0, 0.04, 0.045], better: [0.045]}
+    peaks = (1.2, 1.1) if worse == "c3" else (1.1, 1.2)
+    write_wake_run(tmp_path, cases, peaks)
+    found = figures(run("wake", tmp_path, "--split", "200"))
     assert list(found) == ["wake_ns", "pulse_error_pct", "wake_c3_ns", "wake_c1_ns",
                            "pulse_error_c3_pct", "pulse_error_c1_pct", "vce_peak_v"]
     assert found[f"wake_{worse}_ns"] == pytest.approx(first_over(127e-9, 0.04), abs=5e-3)
@@ -147,6 +159,14 @@ def test_wake_takes_worse_case(run, tmp_path, worse):
     assert found["wake_ns"] == found[f"wake_{worse}_ns"]
     assert found["pulse_error_pct"] == found[f"pulse_error_{worse}_pct"]
     assert found["vce_peak_v"] == pytest.approx(1.2)
+
+
+def test_wake_needs_split(run, tmp_path):
+    write_wake_run(tmp_path, {"c3": [0.045], "c1": [0.045]}, (1.0, 1.0))
+    with pytest.raises(SystemExit):
+        run("wake", tmp_path)
+    result = run("wake", tmp_path, "--split", "900")
+    assert result.returncode != 0 and "split" in result.stderr
 
 
 def test_sleep_current(run, tmp_path):
@@ -235,16 +255,16 @@ def test_short_run_fails(run, tmp_path):
 
 
 def test_no_burst_after_enable_fails(run, tmp_path):
-    write_wake_case(tmp_path, "c3", [], 1.0)
-    write_wake_case(tmp_path, "c1", [], 1.0)
-    time = time_grid(200e-9, 5e-12)
-    enable = np.where(time > 190e-9, 1.2, 0.0)
-    out = burst(time, 167e-9, 0.05)
-    write_wrdata(tmp_path / "wake_c1.txt", time, out, enable, square(time, 5e-9, PERIOD))
-    result = run("wake", tmp_path)
+    write_wake_run(tmp_path, {"c3": [0.045], "c1": [0.045]}, (1.0, 1.0))
+    wave = np.loadtxt(tmp_path / "wake.txt", skiprows=1)
+    late = wave[:, 0] >= SPLIT
+    wave[late, 1] = burst(wave[late, 0], SPLIT + 167e-9, 0.05)
+    wave[late, 2] = np.where(wave[late, 0] > SPLIT + 190e-9, 1.2, 0.0)
+    write_wrdata(tmp_path / "wake.txt", wave[:, 0], wave[:, 1], wave[:, 2], wave[:, 3])
+    result = run("wake", tmp_path, "--split", "200")
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "wake_c1.txt" in result.stderr and "no burst" in result.stderr
+    assert "(c1)" in result.stderr and "no burst" in result.stderr
 
 
 def test_entry_point_reads_signoff_dir(pulse_run):

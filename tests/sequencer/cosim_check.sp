@@ -4,7 +4,7 @@ pomspike sequencer co-simulation check
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../circuits/sequencer.sp
+.include $ROOT/circuits/sequencer.sp
 
 vcc vcc 0 {vdd}
 
@@ -20,19 +20,23 @@ vblank0 blank0 0 {vdd}
 
 xsequencer vcc 0 en blank1 blank0 sq_cmos clamp sequencer
 
-* gate of the spike node's clamp switch
+* gate of the clamp switch
 cclamp clamp 0 2f
 
+* With the default reltol the run can stop with "timestep too small" at the
+* first clock edge after arm rises (seen with the bridges and the kit inverter
+* alone, without d_cosim), so the tolerance is tightened.
+.options method=gear reltol=1e-4
 .tran 5p 170n
+
 .meas tran t_en when v(en)='vdd/2' rise=1
-.meas tran clamp_at_en find v(clamp) at=60n
+.meas tran clamp_blanking find v(clamp) at=60n
 .meas tran t_clamp_fall when v(clamp)='vdd/2' fall=1
 .meas tran t_en_low when v(en)='vdd/2' fall=1
 .meas tran t_clamp_rise when v(clamp)='vdd/2' rise=1 td=100n
 
 .control
 set num_threads=1
-run
 .endc
 
 .end
