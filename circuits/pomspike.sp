@@ -7,7 +7,7 @@ Xen en_i enb vcc vss sg13g2_inv_1
 
 * analog core
 Xbias vcc vss iref en_i enb pbias vref bias
-Xschmitt vcc vss trig en_i vref iref pbias vb sq_cmos reset schmitt
+Xschmitt vcc vss trig en_i enb vref iref pbias vb sq_cmos reset schmitt
 Xspike vss vb clamp reset spike
 Xshaper vcc vss vb lc tap out iref shaper
 Xcoil lc tap inductor

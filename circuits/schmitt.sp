@@ -1,5 +1,5 @@
 * pomspike Schmitt trigger, CMOS restoring stage and steered spike current
-.subckt schmitt vcc vss trig en vref nbias pbias vb sq_cmos hb
+.subckt schmitt vcc vss trig en enb vref nbias pbias vb sq_cmos hb
 * input coupling and divider
 XCin trig inp cap_cmim w=5.2u l=5.2u       $ 40 fF pin load
 XCsh inp vss cap_cmim w=10u l=10u          $ 150 fF: a 1.275 V edge gives about 0.25 V at the base
@@ -14,8 +14,9 @@ XCq inq vss cap_cmim w=11.5u l=11.5u       $ 190 fF like the input side, so a vr
 * emitter-coupled pair
 XQ1 c1 inp tail vss npn13G2 Nx=2
 XQ2 sq inq tail vss npn13G2 Nx=2
-XRl1 vcc c1 vss rppd w=1u l=7.7u           $ 2 kohm: 0.5 V swing at 0.25 mA
-XRl2 vcc sq vss rppd w=1u l=7.7u
+XRl1 vload c1 vss rppd w=1u l=7.7u         $ 2 kohm: 0.5 V swing at 0.25 mA
+XRl2 vload sq vss rppd w=1u l=7.7u
+XMld vload enb vcc vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u  $ opens the loads in power-down, where the feedback resistors would feed the replica; 10 mV drop
 XMt tail nbias vss vss sg13_lv_nmos w=25u l=0.5u ng=6 as=4.3p ad=4.3p ps=32u pd=32u  $ 12.5 units, 0.25 mA; saturated down to 0.15 V
 
 * restoring comparator

@@ -1,0 +1,43 @@
+* pomspike Schmitt bench: tail headroom, rest current and rise at vb with the spike mirror as load
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+Vcc vcc 0 {vdd}
+Vref_supply ref_supply 0 {vdd}
+Iref ref_supply iref 20u
+Ven en 0 {vdd}
+Venb enb 0 0
+
+* 50 MHz clock, 200 ps 10-90 % edges, 50 ohm source; edges at 2.125 ns + k 20 ns
+Vtrig trig_source 0 PULSE(0 {vdd} 2n 250p 250p 9.75n 20n)
+Rtrig trig_source trig 50
+Vclamp clamp 0 0
+
+Xbias vcc 0 iref en enb pbias vref bias
+Xschmitt vcc 0 trig en enb vref iref pbias vb_drive sq_cmos reset schmitt
+Vvb vb_drive vb 0
+Xspike 0 vb clamp reset spike
+XQout lc vb eo 0 npn13G2 Nx=1
+Rout eo 0 75
+Vlc lc 0 {vdd-0.2}
+Csq sq_cmos 0 3f
+
+.control
+option reltol=1e-4 method=gear
+save v(xschmitt.tail) i(Vvb) v(vb) v(trig) v(sq_cmos)
+tran 1p 44n 0 2p
+meas tran tail_low min v(xschmitt.tail) from=22n to=42n
+meas tran rest_in max i(Vvb) from=34n to=42n
+meas tran rest_out min i(Vvb) from=34n to=42n
+meas tran vb_high find v(vb) at=30n
+let vb_20 = 0.2*vb_high
+let vb_80 = 0.8*vb_high
+meas tran t20 when v(vb)=vb_20 rise=1 td=22n
+meas tran t80 when v(vb)=vb_80 rise=1 td=22n
+let tail_min_v = tail_low
+let vb_rest_ua = max(abs(rest_in), abs(rest_out))*1e6
+let vb_rise_ps = (t80-t20)*1e12
+echo "tail_min_v = $&tail_min_v"
+echo "vb_rest_ua = $&vb_rest_ua"
+echo "vb_rise_ps = $&vb_rise_ps"
+.endc
+.end

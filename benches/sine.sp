@@ -1,0 +1,29 @@
+* pomspike sine trigger bench: -15 dBm at 50 MHz, 112 mV peak EMF behind 50 ohm
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/circuits/pomspike.sp
+.include $ROOT/circuits/inductor.sp
+.include $ROOT/circuits/sequencer.sp
+
+Vcc vcc 0 {vdd}
+Vref_supply ref_supply 0 {vdd}
+Iref ref_supply iref 20u
+
+Vtrig trig_source 0 SIN(0 0.112 50MEG 2n)
+Rtrig trig_source trig 50
+Ven en 0 {vdd}
+Vblank1 blank1 0 0
+Vblank0 blank0 0 0
+
+Rload out 0 50
+Xdut vcc 0 trig en blank1 blank0 iref out pomspike
+
+.control
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-4 method=gear
+save v(out) v(trig)
+tran 1p 184n 0 2p
+wrdata out.txt v(out)
+wrdata trig.txt v(trig)
+.endc
+.end

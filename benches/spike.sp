@@ -1,0 +1,34 @@
+* pomspike spike mirror bench: the Schmitt's steered current into vb, spike through the output device
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/circuits/inductor.sp
+
+Vcc vcc 0 {vdd}
+Vref_supply ref_supply 0 {vdd}
+Iref ref_supply iref 20u
+Ven en 0 {vdd}
+Venb enb 0 0
+
+* one trigger edge, 200 ps 10-90 %, 50 ohm source
+Vtrig trig_source 0 PULSE(0 {vdd} 1n 250p 250p 9.75n 20n)
+Rtrig trig_source trig 50
+
+* blanking clamp open, as after wake
+Vclamp clamp 0 0
+
+Xbias vcc 0 iref en enb pbias vref bias
+Xschmitt vcc 0 trig en enb vref iref pbias vb sq_cmos reset schmitt
+Xspike 0 vb clamp reset spike
+Xshaper vcc 0 vb lc tap out iref shaper
+Xcoil lc tap inductor
+Rload out 0 50
+Csq sq_cmos 0 3f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-4 method=gear
+save @q.xshaper.xqo.qnpn13g2[ic] v(trig) v(vb) v(out)
+tran 0.5p 5n 0 1p
+wrdata spike.txt @q.xshaper.xqo.qnpn13g2[ic] v(trig)
+.endc
+.end
