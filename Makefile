@@ -1,4 +1,23 @@
 BUILD := build
+PYTHON ?= python3
+CONFIG := signoff/pomspike.toml
+
+.PHONY: all sim test signoff clean
+
+all: sequencer sequencer-cells
+
+# Macro at tt: pulse, wake and sine benches, then power-down at fast_hot
+sim: all
+	signoff sim $(CONFIG) pulse --corner tt --samples 0
+	signoff sim $(CONFIG) wake --corner tt --samples 0
+	signoff sim $(CONFIG) sine --corner tt --samples 0
+	signoff sim $(CONFIG) sleep --corner fast_hot --samples 0
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
 
 $(BUILD):
 	mkdir -p $@
@@ -25,9 +44,9 @@ $(BUILD)/sequencer_tb: tests/sequencer/sequencer_tb.sv rtl/sequencer.sv | $(BUIL
 test-sequencer: $(BUILD)/sequencer_tb
 	$(VVP) -n $<
 
-# Housekeeping
+include mk/cells.mk
 
-.PHONY: clean
+# Housekeeping
 
 clean:
 	rm -rf $(BUILD)

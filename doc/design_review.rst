@@ -1,0 +1,69 @@
+Design review of the pomspike plan
+==================================
+
+The plan was reviewed before any design work, by reviewers who saw only the specification and the plan and worked concrete cases through it. A second review of the plan added three cases (S1 to S3). Each finding below is kept with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Benches and rows are named as in the project's sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A shaper Q of 1 to 1.6 with a 52 to 70 ps spike puts the 10-dB band at 2.65 to 10.2 GHz (tt) and its upper edge at 12.3 GHz (fast_hot).
+     - high
+     - Spike and shaper are sized together from the product of their spectra: ring near 6.25 GHz with Q near 3 (3.8 nH, 170 fF) and a spike of about 60 to 80 ps.
+     - pulse bench, rows band_low and band_high at every corner; spike bench (spike_fwhm_ps and its edges through the ideal shaper) at tt, slow_cold and fast_hot.
+   * - R2
+     - With Q_out idling at vcc, a 5 mA spike at fast_hot lifts VCE to 1.57 V.
+     - high
+     - The coil hangs from a decoupled tap 0.2 to 0.3 V under vcc, and the spike drive is set by the bias, not vcc.
+     - pulse bench, row peak_vce at every corner.
+   * - R3
+     - A small load drop leaves sq near 0.9 V, so the spike diode never turns off, and bases at 1.0 V leave 0.1 V on the tail at slow_cold.
+     - high
+     - A bias-defined current is steered into vb and none flows while trig is low; the pair's bases sit on a VBE replica.
+     - schmitt bench (tail_min_v, vb_rest_ua) at slow_cold and fast_hot, with its result in the design notes; row function at every corner.
+   * - R4
+     - An ungated CMOS clock path draws about 1.75 uA at fast_hot in power-down, which d_cosim would hide.
+     - high
+     - The sequencer is clocked from sq_cmos, which is static in power-down; the interface cells are transistors; the logic's leakage is taken apart and added.
+     - sleep bench with the trigger running, row sleep_current at fast_hot.
+   * - R5
+     - Blank codes 2 and 3 push the first pulse to 100 and 120 ns after en at the latest phase.
+     - high
+     - Blanking counts trigger edges from en, the synchroniser's own included; the first pulse leaves on edge max(c, 1) + 1.
+     - wake bench (code 3 at the latest phase, code 1 at the earliest), rows wake_time and wake_pulses; Icarus run of every code at both phases (tests/test_sequencer.py).
+   * - R6
+     - A 1 mV square of trigger feedthrough makes a -54 dBm line at 50 MHz, as strong as the pulse's peak line, and drags the lower 10-dB edge to 0.05 GHz.
+     - medium
+     - Feedthrough is budgeted per line, and the spectrum is taken over one whole period so that it is seen.
+     - pulse bench, rows band_low and gps_margin.
+   * - R7
+     - A -15 dBm sine never crosses a CMOS buffer's threshold, so the logic never clocks.
+     - low
+     - The logic is clocked from the Schmitt trigger, behind an AC-coupled input.
+     - sine bench, stretch row sine_trigger.
+   * - R8
+     - With Q 1.3 the GPS lines sit 2 to 3 dB over the mask, and the 300 mV amplitude ceiling ignores VCE.
+     - low
+     - Q near 3 puts the GPS lines about 3 dB under the mask; the amplitude ceiling is set by VCE (R2).
+     - pulse bench, stretch row gps_margin.
+   * - S1
+     - arm stays set through sleep because the clock stops with it, so a second burst starts with no blanking and its first edge can fire while the bias settles.
+     - high
+     - en low clears the synchroniser, the counter and arm at once; the wake bench enables, pulses, sleeps and enables again, and judges the second wake.
+     - wake bench, rows wake_time and wake_pulses; Icarus run with sleep cases (tests/test_sequencer.py).
+   * - S2
+     - In sleep and blanking Q_out is off, so a tap fed only by Q_out's own current sits at vcc when the first pulse fires, and its VCE can reach 1.59 V.
+     - high
+     - The tap's drop comes from a 0.27 mA bleed from the bias mirror, switched with en and settled within a few ns through 750 ohm and 4 pF.
+     - wake bench, project row wake_peak_vce.
+   * - S3
+     - The kit's fast Liberty is characterised at -40 C, so adding its leakage underestimates the logic at 70 C by a large factor.
+     - medium
+     - The sleep bench simulates the synthesised sequencer on the kit's transistor-level cells at the corner and adds its supply current.
+     - sleep bench (logic_leak_ua), row sleep_current at fast_hot.
