@@ -8,9 +8,13 @@ Iref ref_supply iref 20u
 Ven en 0 {vdd}
 Venb enb 0 0
 
-* one trigger edge, 200 ps 10-90 %, 50 ohm source
+* 50 MHz clock, 200 ps 10-90 % edges, 50 ohm source
 Vtrig trig_source 0 PULSE(0 {vdd} 1n 250p 250p 9.75n 20n)
 Rtrig trig_source trig 50
+
+* The Schmitt trigger's state at the operating point is arbitrary, so the
+* spike is taken at the second edge (21.125 ns), which this marker flags.
+Vmark mark 0 PWL(0 0 21.1n 0 21.15n 1)
 
 * blanking clamp open, as after wake
 Vclamp clamp 0 0
@@ -27,8 +31,8 @@ Csq sq_cmos 0 3f
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
-save @q.xshaper.xqo.qnpn13g2[ic] v(trig) v(vb) v(out)
-tran 0.5p 5n 0 1p
-wrdata spike.txt @q.xshaper.xqo.qnpn13g2[ic] v(trig)
+save @q.xshaper.xqo.qnpn13g2[ic] v(mark)
+tran 0.5p 25n 0 1p
+wrdata spike.txt @q.xshaper.xqo.qnpn13g2[ic] v(mark)
 .endc
 .end

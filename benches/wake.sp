@@ -12,13 +12,18 @@ Iref ref_supply iref 20u
 Vtrig trig_source 0 PULSE(0 {vdd} 2n 250p 250p 9.75n 20n)
 Rtrig trig_source trig 50
 
-* code 3: en 2 ns after an edge, just after sq_cmos has risen (latest phase), twice;
+* Within about 3 ns after a trigger edge the Schmitt trigger powers up in its
+* high state and hands the sequencer an edge of its own, so the two cases sit
+* on either side of that window.
+* code 3: en 6 ns after an edge, the latest of the phases tried (0.5, 2, 3 and
+* 6 ns after an edge), twice;
 * the second wake is judged
-* code 1: en 0.5 ns before an edge (earliest phase), after a burst and a sleep
+* code 1: en 2 ns after an edge, after a burst and a sleep; the power-up edge
+* counts, so this gives the earliest first pulse of the phases tried
 * the post splits the run at 315 ns
-Ven en_source 0 PWL(0 0 24.125n 0 24.225n {vdd} 130n {vdd} 130.1n 0
-+ 184.125n 0 184.225n {vdd} 310n {vdd} 310.1n 0
-+ 341.625n 0 341.725n {vdd})
+Ven en_source 0 PWL(0 0 28.125n 0 28.225n {vdd} 130n {vdd} 130.1n 0
++ 188.125n 0 188.225n {vdd} 310n {vdd} 310.1n 0
++ 344.125n 0 344.225n {vdd})
 Ren en_source en 50
 Vblank1 blank1 0 PWL(0 {vdd} 320n {vdd} 320.1n 0)
 Vblank0 blank0 0 {vdd}

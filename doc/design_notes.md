@@ -26,6 +26,10 @@ With nothing on vb while trig was low, vb decayed to about 0.56 V, T3's base wit
 
 The first sizes (0.25 mA, 200 ohm emitter resistor, 9 kohm spike resistor) gave 38 mV. A sweep at tt, slow_cold and fast_hot settled on 0.5 mA, 75 ohm and 5.5 kohm: 112 mV at tt, 79 mV at slow_cold and 136 mV at fast_hot from the top-level run. The spread is larger than the plan's 80 to 130 mV window because the steered source runs out of headroom near the spike's peak at 1.2 V.
 
+## One mismatch sample under 70 mV at slow_cold
+
+The first whole sign-off run, with a 75 ohm emitter resistor, gave 39 of 40 mismatch samples at slow_cold over 70 mV, the lowest at 69.6 mV and the mean at 77.6 mV (about 4.5 mV of spread). That meets the row only at its edge. The emitter resistor is now 60 ohm, which lifts slow_cold to 87 mV and fast_hot to 151 mV (pulse bench). The peak VCE at fast_hot rises from 1.28 V to 1.31 V, still under the 1.45 V design limit.
+
 ## The PMOS mirror starved at 1.2 V
 
 PMOS units of 4u/0.5u had 0.3 V of overdrive, which put the replica feed in triode at slow_cold. The unit is now 6u/0.25u (0.12 V), driven by two NMOS units so that the wider line still charges within a few ns at wake.
@@ -36,12 +40,15 @@ The first sleep run drew 18 uA at fast_hot. With the tail off, vcc reached the r
 
 ## Tail headroom at slow_cold (open)
 
-The Schmitt bench reads a lowest tail voltage of 0.20 V at tt, 0.13 V at slow_cold and 0.28 V at fast_hot. The budget asks for 0.2 V at slow_cold. The low point is a dip right after each falling edge, when the reference base still sits where the feedback held it, and the replica feed has only about 0.18 V across it at 1.2 V. The tail NMOS keeps about 90 % of its current at 0.13 V, and the rest current into vb is 0.05 nA at slow_cold and 0.12 nA at fast_hot. This stays open for the corners work.
+The Schmitt bench reads a lowest tail voltage of 0.18 V at tt, 0.11 V at slow_cold and 0.27 V at fast_hot (sign-off run, row tail_headroom). The budget asks for 0.2 V at slow_cold. The low point is a dip right after each falling edge, when the reference base still sits where the feedback held it, and the replica feed has only about 0.18 V across it at 1.2 V. The tail NMOS keeps about 85 % of its current at 0.11 V for the few ns of the dip. The spike current does not come from the tail, so the dip moves only the Schmitt's own swing. The rest current into vb is 0.05 nA at slow_cold and 0.12 nA at fast_hot. This stays open for the corners work.
+
+## Spike width spreads with the corners (open)
+
+The spike bench gives 62 ps FWHM at fast_hot, 78 ps at tt and 110 ps at slow_cold, against the plan's 60 to 80 ps, and the pulse bench's band edges follow: 3.2 to 7.95 GHz at slow_cold and 4.2 to 10.2 GHz at fast_hot. Both band rows hold, but with 0.1 GHz to spare at slow_cold. A 4.5 kohm spike resistor moved slow_cold's lower edge to 3.5 GHz and lifted its amplitude to 93 mV, but pushed fast_hot's upper edge to 10.8 GHz, so the resistor stays at 5.5 kohm. The slow corner's width comes mostly from the steered source running short of headroom at 1.2 V while vb peaks near 1 V. This stays open for the corners work.
 
 ## Wake into a high trigger adds a clock edge
 
-When en rises while trig is high, the Schmitt trigger powers up into either state and can give sq_cmos a rising edge that the sequencer counts. In the wake bench at code 3, latest phase, the first pulse therefore left on the third trigger edge after en (58 ns at tt) rather than the fourth. The same can let a code-1 pulse out about 10 ns after en, before the 15 ns that the bias is budgeted for. The wake bench does not yet run that phase, so this stays open with the sequencer's own bench.
-
+When en rises within about 3 ns after a trigger edge, the Schmitt trigger powers up in its high state and gives sq_cmos a rising edge, which the sequencer counts. With en 2 ns after an edge, code 3 let its first pulse out 57 ns after en, on the third trigger edge instead of the fourth, and code 1 at 18 ns (tt). Both are inside the wake row, and the code-1 pulse at 18 ns was within 0.2 % of the settled amplitude, so the bias is settled by then. The wake bench now runs code 3 with en 6 ns after an edge, the longest wake of the phases tried (74 ns), and code 1 with en 2 ns after an edge, the earliest first pulse of the phases tried.
 ## Two transients in one wake deck broke the co-simulation
 
 The first wake deck ran its second case after `reset`, and d_cosim came back with no ports on its Icarus instance. The wake bench now runs one transient with both cases in sequence (code 3, then code 1 set during the sleep between them), and the measurement splits the run at 315 ns.

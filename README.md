@@ -1,0 +1,66 @@
+# pomspike
+
+pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for the transmitter of a duty-cycled medical implant. Each rising edge of a 50 MHz trigger clock gives one Gaussian-enveloped burst of a few cycles near 6 GHz into a 50 ohm port. Between bursts the macro sleeps, and after enable it blanks a pin-set number of trigger edges while its bias settles, so that no runt pulse leaves. This is the first cut: every block is on transistors and judged from its schematic. Nothing is drawn yet.
+
+```
+  blank[1:0] ──> sequencer (SystemVerilog) <── sq_cmos ──┐
+                    │ arm ─> clamp                        │
+  trig ──C──> Schmitt trigger ──> CMOS copies ──> steered 0.5 mA ──> vb ──> Q_out ── lc ──┬── C_s ── out (50 ohm)
+                 ^                                         ^         spike diode (R CBE)  L 3.8 nH to tap
+  iref ──> bias mirror (replica, pmos and nmos lines, power-down switches) <── en        tap: 750 ohm, 4 pF, 0.27 mA bleed
+```
+
+The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. Its CMOS restoring stage steers a bias-defined current into the spike node vb, where a diode-connected npn13G2 with a resistor in its base (the R times CBE time constant) lets vb overshoot for about 70 ps. The output device Q_out, mirrored from that diode, conducts a current spike that rings the series RLC shaper into the 50 ohm load. The coil hangs from a tap about 0.2 V under vcc to keep the output device's VCE low. While trig is low, vb is held at 0 V, so every spike starts from the same state.
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| vcc | supply | 1.2 to 1.35 V | analog core and logic |
+| vss | ground | 0 V | |
+| trig | input | 0 to vcc, 50 MHz | AC coupled inside, 40 fF |
+| en | input | CMOS | low is power-down; asynchronous to trig |
+| blank[1:0] | input | CMOS, static | code c: the first pulse leaves on trigger edge max(c, 1) + 1 after en |
+| iref | input | 20 uA into the pin | from the system's own reference supply |
+| out | output | AC coupled | into an external 50 ohm load |
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads, from one run of `signoff run signoff/pomspike.toml` on this tree (its table is build/signoff/pomspike/spec/table.md). Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C) and fast_hot (ff, 1.35 V, 70 C).
+
+RESULTS_TABLE
+
+Block budgets of the plan, from the same run:
+
+BLOCK_TABLE
+
+What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The design failures met on the way are in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
+
+![Pulse and line spectrum at tt](doc/pulse_tt.png)
+
+## Set-up
+
+The project needs the machine's ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, with every open item on the pending list.
+
+Simulate the macro at tt (pulse, wake and sine benches) and its power-down at fast_hot, and print their figures:
+
+    make sim
+
+Run the tests (the measurement package, the sequencer in Icarus and through d_cosim, and the logic's transistor-level netlist):
+
+    make test
+
+`make signoff` runs the whole sign-off, as CI does in `.ci/run`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block: schmitt, spike, shaper, bias, inductor, the sequencer wrapper and the top `pomspike` |
+| rtl/ | the sequencer in SystemVerilog |
+| benches/ | ngspice decks: pulse, wake, sleep, sine, and the block benches spike and schmitt |
+| measure/ | the Python measurements that the benches call as post scripts |
+| scripts/ | synthesis of the sequencer to kit cells, its SPICE netlist generator, and the plot script |
+| signoff/ | the locked limits, the project's configuration and the pending list |
+| tests/ | pytest cases, with their inputs in tests/cases/ |
+| doc/ | design notes, the review table and plots |
