@@ -26,13 +26,38 @@ The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. Its 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from one run of `signoff run signoff/pomspike.toml` on this tree (its table is build/signoff/pomspike/spec/table.md). Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C) and fast_hot (ff, 1.35 V, 70 C).
+Every figure below is from the schematic with estimated wire loads, from one run of `signoff run signoff/pomspike.toml` in a clean clone of commit 0816479, whose circuits and benches this tree keeps unchanged (the run leaves its table in build/signoff/pomspike/spec/table.md). Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C) and fast_hot (ff, 1.35 V, 70 C).
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Pulse amplitude, peak to peak | at least 70 mV | 124.5 | 86.8 | 150.6 | met |
+| 10-dB bandwidth | at least 2.5 GHz | 5.20 | 4.75 | 6.00 | met |
+| Lower 10-dB edge | at least 3.1 GHz | 3.80 | 3.20 | 4.20 | met |
+| Upper 10-dB edge | at most 10.6 GHz | 9.00 | 7.95 | 10.20 | met |
+| Margin to -41.3 dBm/MHz, 3.1 to 10.6 GHz | at least 0 dB | 9.5 | 12.0 | 8.9 | met |
+| Margin to -75.3 dBm/MHz, 0.96 to 1.61 GHz (stretch) | at least 0 dB | 5.3 | 3.5 | 8.3 | met |
+| Peak VCE of any npn13G2 while pulsing | at most 1.5 V | 1.16 | 1.11 | 1.31 | met |
+| Missed or extra pulses over the settled train | 0 | 0 | 0 | 0 | met |
+| Supply power at 50 MHz | at most 4 mW (tt) | 1.69 | - | - | met |
+| Power-down current, trigger running | at most 2 uA (fast_hot) | - | - | 0.64 | met |
+| Enable to first pulse | at most 100 ns | 74.3 | 74.3 | 74.2 | met |
+| Largest pulse error after enable | at most 10 % | 0.16 | 0.29 | 0.14 | met |
+| Share of 40 mismatch samples over 70 mV | at least 39 of 40 (slow_cold) | - | 40 of 40 | - | met |
+| Amplitude with a -15 dBm sine trigger (stretch) | at least 70 mV | 0.001 | 0.002 | 0.001 | missed (stretch, listed) |
+| Peak VCE through sleep and wake (own row) | at most 1.5 V | 1.28 | 1.20 | 1.35 | met |
+
+Units are those of the limit column. The model row, the sequencer's bench and flow rows are not built yet.
 
 Block budgets of the plan, from the same run:
 
-BLOCK_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Held Q_out current | at most 0.15 mA | 0.107 | 0.095 | 0.118 | met |
+| Current into vb while trig is low | at most 0.1 uA | 0.00006 | 0.00005 | 0.00012 | met |
+| 20 to 80 % rise of vb | at most 30 ps | 19.5 | 26.5 | 15.5 | met |
+| Lowest Schmitt tail voltage | at least 0.2 V | 0.183 | 0.111 | 0.267 | missed (listed) |
+| Spike FWHM (spike bench, no row) | 60 to 80 ps in the plan | 84 | 110 | 63 | missed at tt and slow_cold (listed) |
+| 10-dB edges of the spike through the ideal shaper (spike bench, no row) | inside 3.1 to 10.6 GHz | 3.49 to 9.18 | 2.98 to 8.27 | 3.78 to 10.24 | low edge under 3.1 GHz at slow_cold (listed) |
 
 What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The design failures met on the way are in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
 

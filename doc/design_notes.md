@@ -44,7 +44,7 @@ The Schmitt bench reads a lowest tail voltage of 0.18 V at tt, 0.11 V at slow_co
 
 ## Spike width spreads with the corners (open)
 
-The spike bench gives 62 ps FWHM at fast_hot, 78 ps at tt and 110 ps at slow_cold, against the plan's 60 to 80 ps, and the pulse bench's band edges follow: 3.2 to 7.95 GHz at slow_cold and 4.2 to 10.2 GHz at fast_hot. Both band rows hold, but with 0.1 GHz to spare at slow_cold. A 4.5 kohm spike resistor moved slow_cold's lower edge to 3.5 GHz and lifted its amplitude to 93 mV, but pushed fast_hot's upper edge to 10.8 GHz, so the resistor stays at 5.5 kohm. The slow corner's width comes mostly from the steered source running short of headroom at 1.2 V while vb peaks near 1 V. This stays open for the corners work.
+The spike bench gives 63 ps FWHM at fast_hot, 84 ps at tt and 110 ps at slow_cold, against the plan's 60 to 80 ps, and the pulse bench's band edges follow: 3.2 to 7.95 GHz at slow_cold and 4.2 to 10.2 GHz at fast_hot. Both band rows hold, but with 0.1 GHz to spare at slow_cold. A 4.5 kohm spike resistor moved slow_cold's lower edge to 3.5 GHz and lifted its amplitude to 93 mV, but pushed fast_hot's upper edge to 10.8 GHz, so the resistor stays at 5.5 kohm. The slow corner's width comes mostly from the steered source running short of headroom at 1.2 V while vb peaks near 1 V. This stays open for the corners work.
 
 ## Wake into a high trigger adds a clock edge
 
