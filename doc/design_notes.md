@@ -60,3 +60,7 @@ Icarus sets its inputs before its processes wait on them, so an en that is low a
 ## Timestep too small after arm rose
 
 With the default tolerances, a run could stop with "timestep too small" at the first trigger edge after arm rose. The two bridges and the kit inverter alone showed it. Every bench runs with reltol=1e-4, which cleared it in every trial.
+
+## Current budget moved into the Schmitt block
+
+In the plan the steered current was the Schmitt tail itself, 0.25 mA inside a 0.65 mA block budget. The steered source is now a separate 0.5 mA, so the Schmitt block carries about 0.81 mA (tail 0.25 mA, comparator 0.06 mA, steered source 0.5 mA, the last half of each period dumped to ground). The macro draws 1.69 mW at tt, under the 3.2 mW design limit and the 4 mW row, so the block budget was moved rather than the design squeezed.
