@@ -3,7 +3,6 @@
 .include $ROOT/circuits/pomspike.sp
 .include $ROOT/circuits/inductor.sp
 .include $ROOT/circuits/sequencer.sp
-.include $ROOT/build/cells/sequencer_cells.sp
 
 * supplies and reference
 Vcc vcc 0 {vdd}
@@ -22,23 +21,15 @@ Vblank0 blank0 0 0
 Rload out 0 50
 Xdut vcc 0 trig en blank1 blank0 iref out pomspike
 
-* The logic runs in d_cosim, which draws no supply current, so its synthesised
-* netlist runs beside the macro on a supply of its own, clocked like sq_cmos
-* (0.3 ns after trig, 50 ps edges) and loaded like arm.
-Vlogic logic_vcc 0 {vdd}
-Vclock logic_clock 0 PULSE(0 {vdd} 2.3n 50p 50p 9.95n 20n)
-Xlogic logic_vcc 0 logic_vcc 0 0 logic_clock logic_arm sequencer_cells
-Carm logic_arm 0 3f
-
 .control
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
-save v(out) v(trig) v(vcc) i(Vcc) i(Vlogic) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc) v(xdut.xshaper.eo)
+save v(out) v(trig) v(vcc) i(Vcc) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc) v(xdut.xshaper.eo)
 tran 1p 184n 0 2p
 wrdata out.txt v(out)
 wrdata trig.txt v(trig)
-wrdata supply.txt v(vcc) i(Vcc) i(Vlogic)
+wrdata supply.txt v(vcc) i(Vcc)
 wrdata vce.txt v(xdut.xschmitt.c1)-v(xdut.xschmitt.tail) v(xdut.xschmitt.sq)-v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc)-v(xdut.xshaper.eo)
 .endc
 .end

@@ -22,7 +22,7 @@ def pulse_bench(folder, settled=4, amp_min_mv=70.0):
     folder = Path(folder)
     out = read_wrdata(folder / "out.txt", 1)
     trig = read_wrdata(folder / "trig.txt", 1)
-    supply = read_wrdata(folder / "supply.txt", 3)
+    supply = read_wrdata(folder / "supply.txt", 2)
     vce = read_wrdata(folder / "vce.txt", 1)
 
     with _about(trig.path):
@@ -36,10 +36,8 @@ def pulse_bench(folder, settled=4, amp_min_mv=70.0):
         uwb = mask_margin(lines, *UWB_MASK)
         gps = mask_margin(lines, *GPS_MASK)
     with _about(supply.path):
-        logic = supply_power(supply.time, supply.column(0), supply.column(2),
-                             periods.edges[0], periods.edges[-1])
         power = supply_power(supply.time, supply.column(0), supply.column(1),
-                             periods.edges[0], periods.edges[-1]) + logic
+                             periods.edges[0], periods.edges[-1])
 
     amplitude_mv = periods.amplitude * 1e3
     return {
@@ -53,7 +51,6 @@ def pulse_bench(folder, settled=4, amp_min_mv=70.0):
         "vce_peak_v": peak_vce(vce.data),
         "count_error": periods.count_error,
         "power_mw": power * 1e3,
-        "logic_power_mw": logic * 1e3,
     }
 
 

@@ -71,8 +71,7 @@ def write_pulse_run(folder, amplitudes, vce_peak_column=0):
     write_wrdata(folder / "out.txt", time, burst_train(time, 3e-9, PERIOD, amplitudes))
     write_wrdata(folder / "trig.txt", time, square(time, 1e-9, PERIOD, 0.0, 1.2))
     current = square(time, 0.0, PERIOD, 0.0, -4e-3, edge=20e-12) - 1e-3
-    logic = np.full_like(time, -0.2e-3)
-    write_wrdata(folder / "supply.txt", time, np.full_like(time, 1.25), current, logic)
+    write_wrdata(folder / "supply.txt", time, np.full_like(time, 1.25), current)
     vce = [level + 0.02 * np.sin(2e9 * time) for level in VCE_LEVELS]
     vce[vce_peak_column] = vce[vce_peak_column] + 0.5 * np.exp(-((time - 50e-9) / 1e-9) ** 2)
     write_wrdata(folder / "vce.txt", time, *vce)
@@ -89,7 +88,7 @@ def test_pulse_figures(run, pulse_run):
     found = figures(run("pulse", pulse_run))
     assert list(found) == ["amp_pp_mv", "amp_ok", "bw10_ghz", "f10_low_ghz", "f10_high_ghz",
                            "mask_margin_db", "gps_margin_db", "vce_peak_v", "count_error",
-                           "power_mw", "logic_power_mw"]
+                           "power_mw"]
     freq = np.arange(1, 8000) / PERIOD
     lines = burst_line_dbm(freq, 0.06, PERIOD)
     assert found["amp_pp_mv"] == pytest.approx(dense_pp(0.04) * 1e3, rel=2e-3)
@@ -103,8 +102,7 @@ def test_pulse_figures(run, pulse_run):
     assert found["gps_margin_db"] == pytest.approx(GPS_MASK[0] - lines[gps].max(), abs=0.5)
     assert found["vce_peak_v"] == pytest.approx(1.29, abs=2e-3)
     assert found["count_error"] == 0
-    assert found["logic_power_mw"] == pytest.approx(1.25 * 0.2, rel=1e-3)
-    assert found["power_mw"] == pytest.approx(1.25 * 3.2, rel=1e-3)
+    assert found["power_mw"] == pytest.approx(1.25 * 3.0, rel=1e-3)
 
 
 def test_pulse_options(run, pulse_run):

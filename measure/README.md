@@ -27,7 +27,7 @@ The reader rejects a missing or empty file, a header without rows, a row of the 
 
 | Bench | Files (columns after time) | Options | Figures |
 |---|---|---|---|
-| `pulse` | `out.txt` (v(out)), `trig.txt` (v(trig)), `supply.txt` (v(vcc), i(vcc source), i(logic copy's source)), `vce.txt` (one VCE per npn13G2) | `--settled 4`, `--amp-min-mv 70` | `amp_pp_mv`, `amp_ok`, `bw10_ghz`, `f10_low_ghz`, `f10_high_ghz`, `mask_margin_db`, `gps_margin_db`, `vce_peak_v`, `count_error`, `power_mw` (macro plus logic copy), `logic_power_mw` |
+| `pulse` | `out.txt` (v(out)), `trig.txt` (v(trig)), `supply.txt` (v(vcc), i(vcc source)), `vce.txt` (one VCE per npn13G2) | `--settled 4`, `--amp-min-mv 70` | `amp_pp_mv`, `amp_ok`, `bw10_ghz`, `f10_low_ghz`, `f10_high_ghz`, `mask_margin_db`, `gps_margin_db`, `vce_peak_v`, `count_error`, `power_mw` |
 | `wake` | `wake.txt` (v(out), v(en), v(trig)), `vce.txt` | `--split NS` (required) | `wake_ns`, `pulse_error_pct`, `wake_c3_ns`, `wake_c1_ns`, `pulse_error_c3_pct`, `pulse_error_c1_pct`, `vce_peak_v` |
 | `sleep` | `sleep.txt` (i(macro vcc source), i(logic supply source)) | `--window 40` (ns) | `idd_ua`, `logic_leak_ua`, `macro_idd_ua` |
 | `sine` | `out.txt`, `trig.txt` as for `pulse` | `--settled 4` | `amp_pp_mv`, `count_error` |
