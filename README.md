@@ -26,7 +26,7 @@ The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. Its 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from one run of `signoff run signoff/pomspike.toml` in a clean clone of commit 0816479, whose circuits and benches this tree keeps unchanged (the run leaves its table in build/signoff/pomspike/spec/table.md). Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C) and fast_hot (ff, 1.35 V, 70 C).
+Every figure below is from the schematic with estimated wire loads, from one run of `signoff run signoff/pomspike.toml` in a clean clone of commit 0868f7e, whose circuits and benches this tree keeps unchanged (the run leaves its table in build/signoff/pomspike/spec/table.md). Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C) and fast_hot (ff, 1.35 V, 70 C).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below is from the schematic with estimated wire loads, from one run
 | Margin to -75.3 dBm/MHz, 0.96 to 1.61 GHz (stretch) | at least 0 dB | 5.3 | 3.5 | 8.3 | met |
 | Peak VCE of any npn13G2 while pulsing | at most 1.5 V | 1.16 | 1.11 | 1.31 | met |
 | Missed or extra pulses over the settled train | 0 | 0 | 0 | 0 | met |
-| Supply power at 50 MHz | at most 4 mW (tt) | 1.69 | - | - | met |
+| Supply power at 50 MHz, macro (the logic's own row below adds 0.009 mW) | at most 4 mW (tt) | 1.69 | - | - | met |
 | Power-down current, trigger running | at most 2 uA (fast_hot) | - | - | 0.64 | met |
 | Enable to first pulse | at most 100 ns | 74.3 | 74.3 | 74.2 | met |
 | Largest pulse error after enable | at most 10 % | 0.16 | 0.29 | 0.14 | met |
@@ -56,6 +56,7 @@ Block budgets of the plan, from the same run:
 | Current into vb while trig is low | at most 0.1 uA | 0.00006 | 0.00005 | 0.00012 | met |
 | 20 to 80 % rise of vb | at most 30 ps | 19.5 | 26.5 | 15.5 | met |
 | Lowest Schmitt tail voltage | at least 0.2 V | 0.183 | 0.111 | 0.267 | missed (listed) |
+| Logic supply power at 50 MHz, kit transistor-level cells (own row) | at most 0.064 mW | 0.0086 | 0.0075 | 0.0102 | met |
 | Spike FWHM (spike bench, no row) | 60 to 80 ps in the plan | 84 | 110 | 63 | missed at tt and slow_cold (listed) |
 | 10-dB edges of the spike through the ideal shaper (spike bench, no row) | inside 3.1 to 10.6 GHz | 3.49 to 9.18 | 2.98 to 8.27 | 3.78 to 10.24 | low edge under 3.1 GHz at slow_cold (listed) |
 
@@ -83,7 +84,7 @@ Run the tests (the measurement package, the sequencer in Icarus and through d_co
 |---|---|
 | circuits/ | one SPICE subcircuit a block: schmitt, spike, shaper, bias, inductor, the sequencer wrapper and the top `pomspike` |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks: pulse, wake, sleep, sine, and the block benches spike and schmitt |
+| benches/ | ngspice decks: pulse, wake, sleep, sine, the block benches spike and schmitt, and logic (the sequencer's power on kit cells) |
 | measure/ | the Python measurements that the benches call as post scripts |
 | scripts/ | synthesis of the sequencer to kit cells, its SPICE netlist generator, and the plot script |
 | signoff/ | the locked limits, the project's configuration and the pending list |
