@@ -50,3 +50,5 @@ include mk/cells.mk
 
 clean:
 	rm -rf $(BUILD)
+include mk/crossings.mk
+include mk/layout.mk

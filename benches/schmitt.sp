@@ -23,9 +23,17 @@ Csq sq_cmos 0 3f
 
 .control
 option reltol=1e-4 method=gear
-save v(xschmitt.tail) i(Vvb) v(vb) v(trig) v(sq_cmos)
+save v(xschmitt.tail) v(xschmitt.c1) v(xschmitt.sq) v(vcc) i(Vvb) v(vb) v(trig) v(sq_cmos)
 tran 1p 44n 0 2p
 meas tran tail_low min v(xschmitt.tail) from=22n to=42n
+
+* VCE of each pair device while its collector load carries over a tenth of the tail
+let on1 = (v(vcc)-v(xschmitt.c1)) gt 0.02
+let on2 = (v(vcc)-v(xschmitt.sq)) gt 0.02
+let vce1 = v(xschmitt.c1)-v(xschmitt.tail)+10*(1-on1)
+let vce2 = v(xschmitt.sq)-v(xschmitt.tail)+10*(1-on2)
+meas tran vce1_low min vce1 from=22n to=42n
+meas tran vce2_low min vce2 from=22n to=42n
 meas tran rest_in max i(Vvb) from=34n to=42n
 meas tran rest_out min i(Vvb) from=34n to=42n
 meas tran vb_high find v(vb) at=30n
@@ -36,7 +44,9 @@ meas tran t80 when v(vb)=vb_80 rise=1 td=22n
 let tail_min_v = tail_low
 let vb_rest_ua = max(abs(rest_in), abs(rest_out))*1e6
 let vb_rise_ps = (t80-t20)*1e12
+let vce_min_v = min(vce1_low, vce2_low)
 echo "tail_min_v = $&tail_min_v"
+echo "vce_min_v = $&vce_min_v"
 echo "vb_rest_ua = $&vb_rest_ua"
 echo "vb_rise_ps = $&vb_rise_ps"
 .endc

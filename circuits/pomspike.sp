@@ -15,15 +15,21 @@ Xcoil lc tap inductor
 * sequencer
 Xseq vcc vss en_i blank1 blank0 sq_cmos clamp sequencer
 
-* estimated wire loads
+* estimated wire loads between blocks
+* From the drawn pins in a row of bias, Schmitt trigger, spike mirror and
+* output stage, 2 um apart, at 0.1 fF a um of Metal3. The pins of the coil,
+* trig and out are the macro's own and keep their first estimates.
 Cw_trig trig vss 10f
-Cw_vb vb vss 3f
+Cw_vb vb vss 6f        $ 55 um: Schmitt's vb 23 um from its edge, across the spike mirror, 8 um into the output stage
 Cw_lc lc vss 8f
 Cw_out out vss 15f
 Cw_tap tap vss 20f
-Cw_vref vref vss 5f
-Cw_iref iref vss 15f
+Cw_vref vref vss 10f   $ 100 um from the replica to the Schmitt's bases
+Cw_pbias pbias vss 18f $ 180 um from the pmos diode to the steered source
+Cw_iref iref vss 27f   $ 270 um from the nmos diode to the Schmitt's tails and the tap bleed
+Cw_en en_i vss 12f     $ 120 um to the power-down switches of the bias and the Schmitt
+Cw_enb enb vss 12f     $ as en
 Cw_sq sq_cmos vss 3f
 Cw_clamp clamp vss 2f
-Cw_reset reset vss 3f
+Cw_reset reset vss 5f  $ 46 um from the Schmitt's hb to the spike mirror's reset
 .ends pomspike

@@ -1,7 +1,7 @@
 Design review of the pomspike plan
 ==================================
 
-The plan was reviewed before any design work, by reviewers who saw only the specification and the plan and worked concrete cases through it. A second review of the plan added three cases (S1 to S3). Each finding below is kept with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Benches and rows are named as in the project's sign-off configuration.
+The plan was reviewed before any design work, by reviewers who saw only the specification and the plan and worked concrete cases through it. A second review of the plan added three cases (S1 to S3). A review of the first cut on transistors, from its netlists, waveforms and mismatch samples, added F1 to F5. Each finding below is kept with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Benches and rows are named as in the project's sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,29 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
      - medium
      - The sleep bench simulates the synthesised sequencer on the kit's transistor-level cells at the corner and adds its supply current.
      - sleep bench (logic_leak_ua), row sleep_current at fast_hot.
+   * - F1
+     - At slow_cold the lower 10-dB edge sat at 3.2 GHz, and the 40 mismatch samples spread it from 2.9 to 3.5 GHz, so 5 of 40 fell under 3.1 GHz. The spike widened from 63 ps (fast_hot) to 110 ps (slow_cold) because the steered source ran out of headroom while vb peaked near 1.1 V.
+     - high
+     - The shaper's Q went from 2.3 to 2.8 (4.9 nH, 132 fF), so the band edges depend less on the spike, and the spike resistor went from 5.5 to 4.6 kohm, which shortens the clipped part of the spike at slow_cold. A wider steering switch was tried and made the spike wider through vb's capacitance (design notes). Every edge is now at least 0.3 GHz inside 3.1 to 10.6 GHz on the schematic.
+     - pulse bench, rows band_low and band_high at every corner; project row band_low_spread (mean less three sigma of the lower edge over the 40 samples at slow_cold); spike block row on the drawn spike mirror.
+   * - F2
+     - The 40 samples at slow_cold had a mean of 86.2 mV and a sigma of 5.3 mV, so the mean less three sigma was 70.4 mV, and 10 fF more at vb would have put about 2 of 40 under 70 mV.
+     - high
+     - The shorter spike resistor lifts slow_cold to about 108 mV on the schematic, so the spread has room under it after extraction.
+     - project row amplitude_spread (mean less three sigma over the 40 samples at slow_cold, on the extracted core), row mismatch_yield.
+   * - F3
+     - At slow_cold the Schmitt's input device fell to 0.25 V VCE while it conducted and the tail to 0.11 V, because the base sat 0.35 V over a VBE, a trigger edge lifted it 0.25 V more and the collectors swung 0.5 V.
+     - medium
+     - The pair was re-planned: 0.18 V collector swing, feedback share 0.67, bases at VBE + 0.27 V from a stiffer replica, and a coupling that brings a quarter of an edge to the base with a 5 ns time constant.
+     - Schmitt bench, project rows schmitt_vce (at least 0.4 V) and tail_headroom (at least 0.2 V) at every corner.
+   * - F4
+     - The Schmitt's hysteresis and the bias settling had no bench, so nothing held them.
+     - medium
+     - A hysteresis bench ramps a current into the input base and reads both trip voltages; a bias bench loads the drawn mirror as in the macro and times each output to 2 %.
+     - Schmitt block row hysteresis (30 to 80 mV) and bias block row settling (at most 15 ns), on the drawn blocks at every corner.
+   * - F5
+     - A -15 dBm sine leaves about 10 mV at the base after the input divider, so the stretch row read about 1 uV.
+     - low
+     - The new input passes about 25 mV of the sine, but the trip thresholds sit about 70 mV from the base's rest level. Three attempts are in the design notes, and none fires from the sine without a loop gain near one.
+     - sine bench, stretch row sine_trigger, listed in the pending list with its best figure.
+

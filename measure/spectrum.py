@@ -60,9 +60,9 @@ def mask_margin(lines, limit_dbm, low, high):
 
 @dataclass
 class Shaper:
-    inductance: float = 3.8e-9
-    capacitance: float = 170e-15
-    r_load: float = 14.0
+    inductance: float = 4.9e-9
+    capacitance: float = 132e-15
+    r_load: float = 18.5
     r_out: float = 50.0
 
     def system(self):

@@ -1,0 +1,12 @@
+# Block benches at the crossings of the specification's ranges, outside CI
+
+CROSSINGS_CONFIG ?= crossings/pomspike.toml
+PYTHON ?= python3
+
+.PHONY: crossings
+
+# signoff ends OPEN or FAIL when a crossing misses a limit, and the table
+# must still be written, so the run's verdict is read from the table.
+crossings:
+	-signoff run $(CROSSINGS_CONFIG) --only spec
+	$(PYTHON) scripts/crossings_table.py --config $(CROSSINGS_CONFIG) --run build/signoff/crossings -o doc/crossings.md

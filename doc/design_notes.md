@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while bringing the first cut up on transistors, with its cause and the fix that went in. Figures come from hand runs of the block in ngspice at the corner named, unless a bench is named.
+Each entry is a failure met while bringing the macro up on transistors and closing its corners, with its cause and the fix that went in. Figures come from hand runs of the block in ngspice at the corner named, unless a bench is named.
 
 ## The pair's collector cannot source current into vb
 
@@ -38,13 +38,35 @@ PMOS units of 4u/0.5u had 0.3 V of overdrive, which put the replica feed in trio
 
 The first sleep run drew 18 uA at fast_hot. With the tail off, vcc reached the replica diode through the collector loads, the 40 kohm feedback resistors and the 10 kohm base resistors. A PMOS switch now opens the collector loads in power-down, and the same run reads 0.64 uA (0.57 uA macro, 0.07 uA logic).
 
-## Tail headroom at slow_cold (open)
+## Tail headroom at slow_cold
 
-The Schmitt bench reads a lowest tail voltage of 0.18 V at tt, 0.11 V at slow_cold and 0.27 V at fast_hot (sign-off run, row tail_headroom). The budget asks for 0.2 V at slow_cold. The low point is a dip right after each falling edge, when the reference base still sits where the feedback held it, and the replica feed has only about 0.18 V across it at 1.2 V. The tail NMOS keeps about 85 % of its current at 0.11 V for the few ns of the dip. The spike current does not come from the tail, so the dip moves only the Schmitt's own swing. The rest current into vb is 0.05 nA at slow_cold and 0.12 nA at fast_hot. This stays open for the corners work.
+The Schmitt bench read a lowest tail voltage of 0.18 V at tt and 0.11 V at slow_cold, and the input device's VCE fell to 0.25 V while it conducted. The base sat at VBE + 0.35 V, the collectors swung 0.5 V, and a trigger edge lifted the base another 0.25 V, so the input device saturated and the replica's PMOS feed ran out of room near 1.1 V.
 
-## Spike width spreads with the corners (open)
+The pair was re-planned around its levels. The collectors now swing 0.18 V (1.5 kohm at 0.12 mA), so the collector common mode sits only 0.09 V under vcc. The cross-coupled feedback takes 0.55 of that swing (50 kohm against 60 kohm to vref), which gives a loop gain near 1.7 at 70 C. The trigger reaches the base through 66 fF against 180 fF, so an edge moves the base about a quarter of its height, and the 7 ns base time constant keeps the clock's excursion well under the full edge. The replica sets vref at VBE + 0.27 V. With the feedback's pull to the collectors, the tail rests near 0.27 V at slow_cold. The Schmitt bench now reads a lowest VCE of 0.47, 0.48 and 0.46 V and a lowest tail of 0.29, 0.22 and 0.37 V at tt, slow_cold and fast_hot (schematic; rows schmitt_vce and tail_headroom).
 
-The spike bench gives 63 ps FWHM at fast_hot, 84 ps at tt and 110 ps at slow_cold, against the plan's 60 to 80 ps, and the pulse bench's band edges follow: 3.2 to 7.95 GHz at slow_cold and 4.2 to 10.2 GHz at fast_hot. Both band rows hold, but with 0.1 GHz to spare at slow_cold. A 4.5 kohm spike resistor moved slow_cold's lower edge to 3.5 GHz and lifted its amplitude to 93 mV, but pushed fast_hot's upper edge to 10.8 GHz, so the resistor stays at 5.5 kohm. The slow corner's width comes mostly from the steered source running short of headroom at 1.2 V while vb peaks near 1 V. This stays open for the corners work.
+## The first feedback share was too weak to switch the pair fully
+
+A share of 0.44 of a 0.16 V swing (loop gain 1.4 at 27 C) gave a hysteresis bench reading of 46 to 78 mV, but at fast_hot the pair rested with only 73 mV of its 160 mV swing across the collectors, because the loop gain there was barely over one. The comparator then sees a partial swing. The share went up to 0.55 of 0.18 V, and the pair now rests with at least 0.14 V across its collectors at every corner.
+
+## The hysteresis bench read high with a fast ramp, then at the wrong point
+
+The first hysteresis bench ramped the injected base current over 100 ns and read 123 to 155 mV, because the pair slows down near its fold and the base kept moving for a few time constants past each trip. With 400 ns ramps it read the base voltage at each trip, but the base moves on through the trip while the feedback settles through the 7 ns network, so that reading depended on where it was taken (a review of the changed plan showed -10 to +39 mV at tt for the same run). The bench now takes the injected current at each trip on 800 ns ramps and multiplies it by the base network's resistance, read from the ramp's slope where nothing switches. That is the swing a signal at the base must have. With 30 kohm feedback resistors it read 83 to 97 mV, over the 80 mV budget, so the feedback went up to 50 kohm (share 0.55). The drawn Schmitt reads 43.5 to 71.8 mV (block sign-off run).
+
+## vref settled in 27 ns after the base networks grew
+
+With 60 kohm base resistors, the replica (13.8 kohm at 20 uA) had to charge both base networks after en, and vref took 23 to 31 ns to come within 2 % (bias bench). The replica now runs six units (120 uA) into 2.3 kohm and an Nx=6 diode, so vref is about six times stiffer, and its decoupling went down from 200 to 95 fF. The bias bench reads 10.8, 11.4 and 10.0 ns.
+
+## A wider steering switch made the spike wider
+
+To give the steered source more room at slow_cold, Ma was doubled to 16 um with its driver. The spike bench got wider instead, from 82 to 92 ps at tt and from 109 to 119 ps at slow_cold, because Ma's drain adds capacitance to vb, and vb's capacitance sets how fast it overshoots. Ma is back at 8 um. A run with the whole Schmitt on a supply 0.2 V higher showed what headroom alone is worth at slow_cold: 109 to 94 ps.
+
+## Band edges held by the shaper's Q and a shorter spike
+
+The spike still widens from 47 ps (fast_hot) to 93 ps (slow_cold), because vb peaks near 1.1 V and the source is in triode at the peak at 1.2 V. Two changes keep the band inside 3.4 to 10.3 GHz. The shaper's Q went from 2.3 to 2.8 (4.9 nH with its 18.5 ohm loss, 132 fF), which narrows the band around the same 6.25 GHz, so the edges depend less on the spike. The spike resistor went from 5.5 to 4.6 kohm, which shortens the time vb spends clipped at slow_cold and lifts its amplitude from 95 to 108 mV. The pulse bench reads 4.15 to 9.0 GHz at tt, 3.7 to 8.05 GHz at slow_cold and 4.55 to 10.15 GHz at fast_hot.
+
+## A -15 dBm sine still does not fire the trigger
+
+The sine row was tried three times (sine bench, tt). In the first cut the input divider left about 10 mV of the sine at the base, far inside the hysteresis, and the output read 1 uV. The re-planned input brings a quarter of the pin's swing to the base through a 7 ns network, about 25 mV of the sine, but with a 30 kohm feedback the trips sat about 40 mV either side of the base's rest, and the output read 1.2 uV. With the final 50 kohm feedback the trips sit about 30 mV either side (half of the 59 mV hysteresis), still just over the sine, and the output again reads 1.2 uV. A trigger that fires from 25 mV would need a loop gain nearer one, which leaves the pair half switched at fast_hot (previous note), so the row stays listed with its best figure of 1.2 uV.
 
 ## Wake into a high trigger adds a clock edge
 

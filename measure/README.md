@@ -52,7 +52,7 @@ The `spike` window starts 0.2 ns before the drive's first rise through its midpo
 
     v_out/i = R_o (s^2 L C + s R_L C) / (s^2 L C + s (R_o + R_L) C + 1)
 
-with L = 3.8 nH, C = 170 fF, R_L = 14 ohm and R_o = 50 ohm by default, from a zero-padded FFT with 10 MHz resolution or finer.
+with L = 4.9 nH, C = 132 fF, R_L = 18.5 ohm and R_o = 50 ohm by default, from a zero-padded FFT with 10 MHz resolution or finer.
 
 ## Trying it
 
