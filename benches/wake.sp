@@ -12,18 +12,22 @@ Iref ref_supply iref 20u
 Vtrig trig_source 0 PULSE(0 {vdd} 2n 250p 250p 9.75n 20n)
 Rtrig trig_source trig 50
 
-* Within about 3 ns after a trigger edge the Schmitt trigger powers up in its
-* high state and hands the sequencer an edge of its own, so the two cases sit
-* on either side of that window.
-* code 3: en 6 ns after an edge, the latest of the phases tried (0.5, 2, 3 and
-* 6 ns after an edge), twice;
-* the second wake is judged
-* code 1: en 2 ns after an edge, after a burst and a sleep; the power-up edge
-* counts, so this gives the earliest first pulse of the phases tried
+* Within about 5 ns after a trigger edge the Schmitt trigger leaves its wake
+* hold in its high state and hands the sequencer an edge of its own, so the
+* two cases sit on either side of that window.
+* Single wakes were tried at tt with en 0.5, 4, 8, 10, 12 and 16 ns after an
+* edge.
+* code 3: en 8 ns after an edge, the latest first pulse of those, twice; the
+* second wake is judged
+* code 1: en 4 ns after an edge, after a burst and a sleep; the hold's own edge
+* counts, so this gives the earliest first pulse of those
+* Each en edge starts 75 ps off the trigger's 0.125 ns grid: with en rising
+* exactly 6 ns after a trigger edge, ngspice stopped with "timestep too small"
+* at the first step of the edge.
 * the post splits the run at 315 ns
-Ven en_source 0 PWL(0 0 28.125n 0 28.225n {vdd} 130n {vdd} 130.1n 0
-+ 188.125n 0 188.225n {vdd} 310n {vdd} 310.1n 0
-+ 344.125n 0 344.225n {vdd})
+Ven en_source 0 PWL(0 0 30.2n 0 30.3n {vdd} 130n {vdd} 130.1n 0
++ 190.2n 0 190.3n {vdd} 310n {vdd} 310.1n 0
++ 346.2n 0 346.3n {vdd})
 Ren en_source en 50
 Vblank1 blank1 0 PWL(0 {vdd} 320n {vdd} 320.1n 0)
 Vblank0 blank0 0 {vdd}

@@ -1,7 +1,7 @@
 Design review of the pomspike plan
 ==================================
 
-The plan was reviewed before any design work, by reviewers who saw only the specification and the plan and worked concrete cases through it. A second review of the plan added three cases (S1 to S3). A review of the first cut on transistors, from its netlists, waveforms and mismatch samples, added F1 to F5. Each finding below is kept with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Benches and rows are named as in the project's sign-off configuration.
+The plan was reviewed before any design work, by reviewers who saw only the specification and the plan and worked concrete cases through it. A second review of the plan added three cases (S1 to S3). A review of the first cut on transistors, from its netlists, waveforms and mismatch samples, added F1 to F5. The repairs for F1 to F5 changed the Schmitt trigger's input and levels, the bias replica and the shaper, so the changed plan was reviewed again by a reviewer who saw only the specification, the plan, the changes and the subcircuits, and who ran decks of their own. That review added P1 to P4. Each finding below is kept with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Benches and rows are named as in the project's sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -92,4 +92,24 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
      - low
      - The new input passes about 25 mV of the sine, but the trip thresholds sit about 70 mV from the base's rest level. Three attempts are in the design notes, and none fires from the sine without a loop gain near one.
      - sine bench, stretch row sine_trigger, listed in the pending list with its best figure.
+   * - P1
+     - At ss, 70 C and 1.2 V, with en 8 ns before a trigger edge, the Schmitt trigger woke in its high state while its base networks settled, the sequencer took that as its synchronising edge, and code 1 fired 8.4 ns after en at 13.9 % under the settled amplitude.
+     - high
+     - The comparator's output is held in its low state for about 5 ns after en (25 kohm and 200 fF on the pull-up's gate), so the pair's state before its bases settle never reaches the sequencer. Single wakes at tt now give the earliest code-1 pulse 16.2 ns after en (0.31 %), where 10.2 ns (5.7 %) was seen before.
+     - wake bench with code 1 at the earliest phase found (4 ns after an edge) and code 3 at the latest (8 ns), rows wake_time and wake_pulses at every corner; the en-phase sweep at ss, 70 C and 1.2 V is listed in the pending list.
+   * - P2
+     - At ff, 0 C and 1.35 V, Q_out peaked at 1.467 V, 33 mV under the 1.5 V row, because the spike height and the tap both follow vcc.
+     - medium
+     - The tap sits 0.22 V under vcc (820 ohm), which lowers every peak VCE by about 19 mV.
+     - pulse bench, row peak_vce at every corner; crossings table (fast, cold, high supply).
+   * - P3
+     - The hysteresis read as the base voltage at each trip depends on where it is read, because the base moves on through the trip while the feedback settles (-10 to +39 mV at tt for the same run); referred to the input it was 81 to 85 mV, over the 80 mV budget.
+     - low
+     - The bench reads the trip currents and multiplies them by the base network's resistance from the same run, and the feedback resistors went from 30 to 50 kohm, which gives 43.5 to 71.8 mV on the drawn Schmitt trigger.
+     - Schmitt block row hysteresis at every corner.
+   * - P4
+     - The 20 to 80 % rise at vb reached 32 ps at ss, 70 C and 1.2 V.
+     - low
+     - The rise is taken from 0 V to vb's level 8 ns after the edge, as the Schmitt bench states, and the stages that turn Ma on were made stronger after extraction had added 7 ps.
+     - Schmitt bench, row vb_rise at every corner on the extracted core; crossings table (slow, hot, low supply).
 

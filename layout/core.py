@@ -310,7 +310,9 @@ def schmitt():
         "Mn": (4.0, 0.13, 2),    # Mn1, Mn2
         "Mp": (2.0, 0.13, 1),    # Mp1, Mp2
         "Mct": (6.0, 0.5, 2),
-        "Mpu": (0.5, 0.13, 1),
+        "Mpu": (2.0, 0.13, 1),
+        "Rh": (0.5, 48.0),
+        "Ch": (11.5, 11.5),
         "Mip1": (6.0, 0.13, 2),
         "Mip2": (2.0, 0.13, 1),
         "Min1": (1.0, 0.13, 1),
@@ -361,15 +363,20 @@ def schmitt():
         x = second + w + 1.0
     x += 2.0
 
-    # comparator loads, load switch and power-down pull-up in one well
+    # comparator loads, load switch and hold pull-up in one well
     well = x - 1.2
     x = block.tap("ntap1", x, 2.5, "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mld"], "vload", "enb", "vcc") + 1.0
-    x = block.mos("pmos", x, 0, size["Mpu"], "o", "en", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Mpu"], "o", "hold", "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mp"], "o", "o2", "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mp"], "o2", "o2", "vcc")
     x = block.join("o2", x) + 0.5
     block.box("nwell", well, -0.8, x, 6.8)
+
+    # wake hold resistor in the gap before the tie, Ch's strap coming down beside it
+    gap = x
+    w, l = size["Rh"]
+    block.resistor("rppd", gap + 1.25, top - l, size["Rh"], "en", "hold")
 
     # comparator pair and its tail, then the nmos half of the inverters
     x = block.tap("ptap1", x + 3.0, 0.5, "vss") + 0.6
@@ -398,9 +405,10 @@ def schmitt():
 
     # The capacitor nets take the top levels, so the plate straps coming down cross no other strap.
     # The collectors each run beside nbias alone, so they see the same wiring.
-    above = [("tail", "o2", "sq_cmos", "x"), ("vload", "h", "vb"), ("vref", "o"), ("cs", "hb"), "vcc", "vss",
+    # hold takes the lowest level, reached by Ch's strap through the gap.
+    above = [("tail", "o2", "sq_cmos", "x"), ("vload", "en", "h", "vb"), ("vref", "o"), ("cs", "hb"), "vcc", "vss",
              ("inq", "inp"), "trig"]
-    below = [("sq", "o", "pbias"), ("nbias", "h"), "c1", ("enb", "en", "o2", "hb")]
+    below = [("sq", "o", "pbias"), ("nbias", "h"), "c1", ("enb", "o2", "hb"), "hold"]
     block.tracks(above, below, 7.0, -1.6)
 
     # base capacitors over the pair, Cq mirrored against Csh and Cin
@@ -410,6 +418,9 @@ def schmitt():
     block.mim(x + size["Csh"][0] + 2.0, y, size["Cin"], "trig", "inp")
     width = size["Csh"][0] + 2.0 + size["Cin"][0]
     block.mim(twin(x + (width - size["Cq"][0]) / 2, size["Cq"][0]), y, size["Cq"], "inq", "vss")
+
+    # hold capacitor right of Cin, its top plate strap in the gap
+    block.mim(gap + 1.7 - size["Ch"][0], y, size["Ch"], "hold", "vss")
     return block
 
 

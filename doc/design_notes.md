@@ -70,7 +70,24 @@ The sine row was tried three times (sine bench, tt). In the first cut the input 
 
 ## Wake into a high trigger adds a clock edge
 
-When en rises within about 3 ns after a trigger edge, the Schmitt trigger powers up in its high state and gives sq_cmos a rising edge, which the sequencer counts. With en 2 ns after an edge, code 3 let its first pulse out 57 ns after en, on the third trigger edge instead of the fourth, and code 1 at 18 ns (tt). Both are inside the wake row, and the code-1 pulse at 18 ns was within 0.2 % of the settled amplitude, so the bias is settled by then. The wake bench now runs code 3 with en 6 ns after an edge, the longest wake of the phases tried (74 ns), and code 1 with en 2 ns after an edge, the earliest first pulse of the phases tried.
+When en rises shortly after a trigger edge, the Schmitt trigger powers up in its high state and gives sq_cmos a rising edge, which the sequencer counts. In the first cut the window was about 3 ns, so code 3 let its first pulse out on the third trigger edge and code 1 at 18 ns after en (tt), both inside the wake rows.
+
+## The slow base networks let the first pulse out before the bias settled
+
+With the re-planned input, the base networks take about 7 ns to settle, and until then the pair can sit in its high state even when trig is already low. A review of the changed plan found the case: with en at the falling trigger edge, the pair showed a short high state, the sequencer took it as its synchronising edge, and code 1 fired on the very next rising edge, 10 ns after en. Single wakes at tt confirmed it (en 10 ns after a rising edge: first pulse 10.2 ns after en, 5.7 % under the settled amplitude). The comparator's pull-up Mpu now holds its output in the low state for about 5 ns after en through a 25 kohm and 200 fF delay, so a state that the pair shows before its bases settle never reaches sq_cmos. The same single wakes now give the earliest code-1 pulse 16.2 ns after en (0.31 %) and the latest code-3 pulse 72.2 ns after en.
+
+## ngspice stopped at the en edge
+
+With the re-planned Schmitt trigger, the wake bench stopped with "timestep too small" at the very first step of the en edge, 6 ns after a trigger edge, at every corner, on the schematic and the extracted core alike. The same deck ran with the first cut's 10 kohm base resistors, with the en edge 75 ps later, and with the trigger stopped. Changing the integration method, gmin, rshunt, itl4, the edge time or the step limit did not help. The wake bench now starts each en edge 75 ps off the trigger's 0.125 ns grid.
+
+## vb rose in 35 ps after extraction
+
+The drawn Schmitt trigger's x, h and hb nets carry 28, 9 and 10 fF, and the Schmitt bench's 20 to 80 % rise at vb went from 28 ps on the schematic to 35 ps extracted at slow_cold, over the 30 ps budget. A dump diode that kept x near vb's level while the current went to ground was tried and changed the schematic's rise by only 0.2 ps, so it was taken out. The two stages that turn Ma on were made stronger instead (Mip1 from 2 to 6 um, Min2 from 1 to 3 um), which gives 17.5, 22.4 and 15.6 ps extracted at tt, slow_cold and fast_hot.
+
+## Peak VCE near the design limit at fast and cold
+
+A review of the changed plan found 1.467 V on Q_out at ff, 0 C and 1.35 V (schematic), because the spike height follows vcc and the tap follows it one for one. The tap's resistor went from 750 to 820 ohm, which puts the tap 0.22 V under vcc and lowers Q_out's VCE by about 19 mV at every corner (0.27 mA through 70 ohm more).
+
 ## Two transients in one wake deck broke the co-simulation
 
 The first wake deck ran its second case after `reset`, and d_cosim came back with no ports on its Icarus instance. The wake bench now runs one transient with both cases in sequence (code 3, then code 1 set during the sleep between them), and the measurement splits the run at 315 ns.
