@@ -6,8 +6,8 @@ CONFIG := signoff/pomspike.toml
 
 all: sequencer sequencer-cells
 
-# Macro at tt: pulse, wake and sine benches, then power-down at fast_hot
-sim: all
+# Macro at tt on the extracted blocks: pulse, wake and sine benches, then power-down at fast_hot
+sim: all layout
 	signoff sim $(CONFIG) pulse --corner tt --samples 0
 	signoff sim $(CONFIG) wake --corner tt --samples 0
 	signoff sim $(CONFIG) sine --corner tt --samples 0
@@ -16,8 +16,12 @@ sim: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run $(CONFIG)
+# Every configuration in signoff/, as CI runs them
+signoff: all layout-lvs
+	@failed=""; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	test -z "$$failed" || { echo "sign-off failed:$$failed" >&2; exit 1; }
 
 $(BUILD):
 	mkdir -p $@
@@ -50,5 +54,6 @@ include mk/cells.mk
 
 clean:
 	rm -rf $(BUILD)
-include mk/crossings.mk
+
 include mk/layout.mk
+include mk/crossings.mk
