@@ -70,12 +70,12 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
    * - F1
      - At slow_cold the lower 10-dB edge sat at 3.2 GHz, and the 40 mismatch samples spread it from 2.9 to 3.5 GHz, so 5 of 40 fell under 3.1 GHz. The spike widened from 63 ps (fast_hot) to 110 ps (slow_cold) because the steered source ran out of headroom while vb peaked near 1.1 V.
      - high
-     - The shaper's Q went from 2.3 to 2.8 (4.9 nH, 132 fF), so the band edges depend less on the spike, and the spike resistor went from 5.5 to 4.6 kohm, which shortens the clipped part of the spike at slow_cold. A wider steering switch was tried and made the spike wider through vb's capacitance (design notes). Every edge is now at least 0.3 GHz inside 3.1 to 10.6 GHz on the schematic.
+     - The shaper's Q went from 2.3 to 2.8 (4.9 nH, 132 fF), so the band edges depend less on the spike, and the spike resistor went from 5.5 to 4.2 kohm, which shortens the clipped part of the spike at slow_cold. A wider steering switch was tried and made the spike wider through vb's capacitance (design notes). Every edge is now at least 0.3 GHz inside 3.1 to 10.6 GHz on the schematic and extracted alike (lowest 3.6 GHz, highest 10.05 GHz).
      - pulse bench, rows band_low and band_high at every corner; project row band_low_spread (mean less three sigma of the lower edge over the 40 samples at slow_cold); spike block row on the drawn spike mirror.
    * - F2
      - The 40 samples at slow_cold had a mean of 86.2 mV and a sigma of 5.3 mV, so the mean less three sigma was 70.4 mV, and 10 fF more at vb would have put about 2 of 40 under 70 mV.
      - high
-     - The shorter spike resistor lifts slow_cold to about 108 mV on the schematic, so the spread has room under it after extraction.
+     - The shorter spike resistor lifts slow_cold to 102 mV on the schematic and 99.8 mV extracted. The extracted samples spread more than the schematic's (sigma 7.2 against 4.9 mV), and their mean less three sigma is 77.1 mV.
      - project row amplitude_spread (mean less three sigma over the 40 samples at slow_cold, on the extracted core), row mismatch_yield.
    * - F3
      - At slow_cold the Schmitt's input device fell to 0.25 V VCE while it conducted and the tail to 0.11 V, because the base sat 0.35 V over a VBE, a trigger edge lifted it 0.25 V more and the collectors swung 0.5 V.

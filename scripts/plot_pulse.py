@@ -1,8 +1,9 @@
 """Datasheet plots of the pulse bench: one pulse and the line spectrum against the mask.
 
-Usage: python3 scripts/plot_pulse.py RUN_FOLDER OUTPUT.png
+Usage: python3 scripts/plot_pulse.py RUN_FOLDER OUTPUT.png SOURCE
 RUN_FOLDER is a pulse bench run (out.txt, trig.txt), e.g.
-build/signoff/pomspike/spec/pulse/tt. Needs matplotlib.
+build/signoff/pomspike/spec/pulse/tt, and SOURCE says what it simulated
+(schematic or extracted), for the title. Needs matplotlib.
 """
 
 import sys
@@ -20,7 +21,7 @@ from measure.spectrum import GPS_MASK, UWB_MASK, line_spectrum  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
 
 
-def main(folder, output):
+def main(folder, output, source):
     folder = Path(folder)
     out = read_wrdata(folder / "out.txt", 1)
     trig = read_wrdata(folder / "trig.txt", 1)
@@ -44,12 +45,12 @@ def main(folder, output):
     spectrum.set_ylabel("line power (dBm)")
     spectrum.grid(True)
 
-    figure.suptitle(f"pulse bench, {folder.name}, schematic", fontsize=10)
+    figure.suptitle(f"pulse bench, {folder.name}, {source}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:4])

@@ -62,7 +62,11 @@ To give the steered source more room at slow_cold, Ma was doubled to 16 um with 
 
 ## Band edges held by the shaper's Q and a shorter spike
 
-The spike still widens from 47 ps (fast_hot) to 93 ps (slow_cold), because vb peaks near 1.1 V and the source is in triode at the peak at 1.2 V. Two changes keep the band inside 3.4 to 10.3 GHz. The shaper's Q went from 2.3 to 2.8 (4.9 nH with its 18.5 ohm loss, 132 fF), which narrows the band around the same 6.25 GHz, so the edges depend less on the spike. The spike resistor went from 5.5 to 4.6 kohm, which shortens the time vb spends clipped at slow_cold and lifts its amplitude from 95 to 108 mV. The pulse bench reads 4.15 to 9.0 GHz at tt, 3.7 to 8.05 GHz at slow_cold and 4.55 to 10.15 GHz at fast_hot.
+The spike still widens from 47 ps (fast_hot) to 93 ps (slow_cold), because vb peaks near 1.1 V and the source is in triode at the peak at 1.2 V. Two changes keep the band inside 3.4 to 10.3 GHz. The shaper's Q went from 2.3 to 2.8 (4.9 nH with its 18.5 ohm loss, 132 fF), which narrows the band around the same 6.25 GHz, so the edges depend less on the spike. The spike resistor went from 5.5 to 4.6 kohm, which shortens the time vb spends clipped at slow_cold and lifts its amplitude from 95 to 108 mV. The pulse bench then read 4.15 to 9.0 GHz at tt, 3.7 to 8.05 GHz at slow_cold and 4.55 to 10.15 GHz at fast_hot (schematic).
+
+## The extracted mismatch run missed the band row's spread
+
+On the extracted core, the 40 samples at slow_cold spread more than on the schematic (amplitude sigma 8.3 mV against 5.3 mV, lower edge sigma 0.125 GHz against 0.088 GHz), and the extracted netlists list each finger of the steered source as a device of its own with its own draw. The lower edge's mean less three sigma read 3.07 GHz, under the 3.1 GHz row, and the amplitude's 70.1 mV, at the row's edge. The spike resistor went from 4.6 to 4.2 kohm, which shortens the spike at every corner. The extracted samples now read 77.1 mV and 3.27 GHz for the mean less three sigma, and fast_hot's upper edge stays at 9.5 GHz (sign-off run).
 
 ## A -15 dBm sine still does not fire the trigger
 
