@@ -24,7 +24,7 @@ XMld vload enb vcc vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=12.7u 
 XMt tail nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.1p ad=2.1p ps=16u pd=16u  $ six units, 0.12 mA; saturated down to 0.15 V
 
 * restoring comparator
-XMn1 o sq cs vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.7p ps=5.4u pd=5.4u  $ gates sit near vcc - 0.1 V; wide enough to switch fully on 0.2 V
+XMn1 o sq cs vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.7p ps=5.4u pd=5.4u  $ gates sit near vcc - 0.1 V; wide enough to switch fully on the pair's 0.18 V
 XMn2 o2 c1 cs vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.7p ps=5.4u pd=5.4u  $ matched to Mn1
 XMp1 o2 o2 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ short mirror load for speed
 XMp2 o o2 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matched to Mp1
@@ -49,6 +49,6 @@ XMin3 sq_cmos hb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=
 
 * steered spike current
 XMs x pbias vcc vcc sg13_lv_pmos w=150u l=0.25u ng=30 as=26p ad=26p ps=180u pd=180u  $ 25 units, 0.5 mA: sets the spike's height
-XMa vb hb x vcc sg13_lv_pmos w=8u l=0.13u ng=2 as=1.4p ad=1.4p ps=10u pd=10u  $ into vb while trig is high; about 0.1 V drop at 0.5 mA
+XMa vb hb x vcc sg13_lv_pmos w=8u l=0.13u ng=2 as=1.4p ad=1.4p ps=10u pd=10u  $ into vb while trig is high; about 30 mV drop at the spike's peak
 XMb vss h x vcc sg13_lv_pmos w=8u l=0.13u ng=2 as=1.4p ad=1.4p ps=10u pd=10u  $ as Ma, to ground while trig is low, so the source keeps its current
 .ends schmitt

@@ -1,8 +1,8 @@
 * pomspike output device, series capacitor and coil tap feed
 .subckt shaper vcc vss vb lc tap out nbias
 * output device
-XQo lc vb eo vss npn13G2 Nx=1             $ 2.4 to 2.7 mA peak, inside the 3 mA per Nx model range
-XRe eo vss vss rsil w=0.5u l=4.29u         $ 60 ohm: about 125 mV at tt, 87 mV at slow_cold, where the mismatch run needs margin above 70 mV
+XQo lc vb eo vss npn13G2 Nx=1             $ 1.7 to 2.4 mA peak, inside the 3 mA per Nx model range
+XRe eo vss vss rsil w=0.5u l=4.29u         $ 60 ohm: about 139 mV at tt and 100 mV at slow_cold, where the mismatch run needs margin above 70 mV
 
 * series capacitor into the 50 ohm load
 XCs lc out cap_cmim w=9.3u l=9.3u        $ 132 fF with 4.9 nH rings near 6.25 GHz, Q 2.8 on 50 ohm and the coil
