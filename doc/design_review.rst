@@ -95,7 +95,7 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
    * - P1
      - At ss, 70 C and 1.2 V, with en 8 ns before a trigger edge, the Schmitt trigger woke in its high state while its base networks settled, the sequencer took that as its synchronising edge, and code 1 fired 8.4 ns after en at 13.9 % under the settled amplitude.
      - high
-     - The comparator's output is held in its low state for about 5 ns after en (25 kohm and 200 fF on the pull-up's gate), so the pair's state before its bases settle never reaches the sequencer. Single wakes at tt now give the earliest code-1 pulse 16.2 ns after en (0.31 %), where 10.2 ns (5.7 %) was seen before, and at ss, 70 C and 1.2 V on the extracted core 14.3 ns (0.63 %).
+     - The comparator's output is held in its low state for about 5 ns after en (25 kohm and 200 fF on the pull-up's gate), so the pair's state before its bases settle never reaches the sequencer. Single wakes at tt now give the earliest code-1 pulse 16.2 ns after en (0.31 %, schematic), where 10.2 ns (5.7 %, extracted) was seen before, and at ss, 70 C and 1.2 V on the extracted core 14.3 ns (0.63 %).
      - wake bench with code 1 at the earliest phase found (4 ns after an edge) and code 3 at the latest (8 ns), rows wake_time and wake_pulses at every corner; single wakes at ss, 70 C and 1.2 V in 2 ns steps (design notes); the finer sweep and the stopped trigger are listed in the pending list.
    * - P2
      - At ff, 0 C and 1.35 V, Q_out peaked at 1.467 V, 33 mV under the 1.5 V row, because the spike height and the tap both follow vcc.

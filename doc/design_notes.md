@@ -78,7 +78,7 @@ When en rises shortly after a trigger edge, the Schmitt trigger powers up in its
 
 ## The slow base networks let the first pulse out before the bias settled
 
-With the re-planned input, the base networks take about 7 ns to settle, and until then the pair can sit in its high state even when trig is already low. A review of the changed plan found the case: with en at the falling trigger edge, the pair showed a short high state, the sequencer took it as its synchronising edge, and code 1 fired on the very next rising edge, 10 ns after en. Single wakes at tt confirmed it (en 10 ns after a rising edge: first pulse 10.2 ns after en, 5.7 % under the settled amplitude). The comparator's pull-up Mpu now holds its output in the low state for about 5 ns after en through a 25 kohm and 200 fF delay, so a state that the pair shows before its bases settle never reaches sq_cmos. The same single wakes now give the earliest code-1 pulse 16.2 ns after en (0.31 %) and the latest code-3 pulse 72.2 ns after en. At ss, 70 C and 1.2 V on the extracted core, with en 0.5 ns and 2 to 18 ns after an edge, the earliest code-1 pulse leaves 14.3 ns after en (0.63 %) and the latest code-3 pulse 72.4 ns after en.
+With the re-planned input, the base networks take about 7 ns to settle, and until then the pair can sit in its high state even when trig is already low. A review of the changed plan found the case: with en at the falling trigger edge, the pair showed a short high state, the sequencer took it as its synchronising edge, and code 1 fired on the very next rising edge, 10 ns after en. Single wakes at tt on the extracted core confirmed it (en 10 ns after a rising edge: first pulse 10.2 ns after en, 5.7 % under the settled amplitude). The comparator's pull-up Mpu now holds its output in the low state for about 5 ns after en through a 25 kohm and 200 fF delay, so a state that the pair shows before its bases settle never reaches sq_cmos. The same single wakes, on the schematic with the hold, give the earliest code-1 pulse 16.2 ns after en (0.31 %) and the latest code-3 pulse 72.2 ns after en. At ss, 70 C and 1.2 V on the extracted core, with en 0.5 ns and 2 to 18 ns after an edge, the earliest code-1 pulse leaves 14.3 ns after en (0.63 %) and the latest code-3 pulse 72.4 ns after en.
 
 ## ngspice stopped at the en edge
 
