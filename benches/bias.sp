@@ -49,8 +49,9 @@ Vsq sq 0 PWL(0 0 5n 0 6n {vdd})
 Vc1 c1 0 PWL(0 0 5n 0 6n {vdd-0.2})
 
 * estimated wire loads of the macro top
-Cw_vref vref 0 5f
-Cw_iref iref 0 15f
+Cw_vref vref 0 10f
+Cw_iref iref 0 27f
+Cw_pbias pbias 0 18f
 
 .control
 option reltol=1e-4 method=gear

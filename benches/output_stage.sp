@@ -24,7 +24,7 @@ Xcoil lc tap inductor
 Rload out 0 50
 
 * estimated wire loads of the macro top
-Cw_vb vb 0 3f
+Cw_vb vb 0 6f
 Cw_lc lc 0 8f
 Cw_out out 0 15f
 Cw_tap tap 0 20f

@@ -28,7 +28,7 @@ Vclamp clamp 0 0
 Xdut 0 vb clamp hb spike
 
 * estimated wire load of the macro top
-Cw_vb vb 0 3f
+Cw_vb vb 0 6f
 
 .control
 set wr_singlescale

@@ -43,13 +43,13 @@ The extracted figures come from one run of `signoff run signoff/pomspike.toml -j
 | Power-down current, trigger running | at most 2 uA (fast_hot) | - | - | 0.67 | - | - | 0.67 | met |
 | Enable to first pulse | at most 100 ns | 72.2 | 72.2 | 72.2 | 72.3 | 72.4 | 72.3 | met |
 | Largest pulse error after enable | at most 10 % | 0.15 | 0.14 | 0.13 | 0.15 | 0.21 | 0.11 | met |
-| Amplitude with a -15 dBm sine trigger (stretch) | at least 70 mV | 0.0011 | 0.0013 | not read | 0.0012 | 0.0013 | 0.0011 | missed (stretch, listed) |
+| Amplitude with a -15 dBm sine trigger (stretch) | at least 70 mV | 0.0011 | 0.0013 | no value | 0.0012 | 0.0013 | 0.0011 | missed (stretch, listed) |
 | Peak VCE through sleep and wake (own row) | at most 1.5 V | 1.275 | 1.200 | 1.366 | 1.275 | 1.200 | 1.409 | met |
 | Share of 40 mismatch samples over 70 mV | at least 39 of 40 (slow_cold) | - | 40 of 40 | - | - | 40 of 40 | - | met |
 | Amplitude, mean less three sigma of the 40 samples (own row) | at least 70 mV (slow_cold) | - | 87.0 | - | - | 77.1 | - | met |
 | Lower 10-dB edge, mean less three sigma of the 40 samples (own row) | at least 3.1 GHz (slow_cold) | - | 3.51 | - | - | 3.27 | - | met |
 
-Units are those of the limit column. The amplitude's mismatch samples at slow_cold read 84.3 to 112.0 mV with a sigma of 7.2 mV on the extracted core (4.9 mV on the schematic), and the lower 10-dB edge 3.35 to 3.80 GHz with a sigma of 0.10 GHz. Every band edge lies at least 0.3 GHz inside 3.1 to 10.6 GHz at every corner on the schematic and extracted alike. The model row and the sequencer's bench and flow rows are not built yet.
+Units are those of the limit column. On the schematic at fast_hot the sine bench's output was flat, and its measurement refused it (no pulse to count), so that cell has no value. The amplitude's mismatch samples at slow_cold read 84.3 to 112.0 mV with a sigma of 7.2 mV on the extracted core (4.9 mV on the schematic), and the lower 10-dB edge 3.35 to 3.80 GHz with a sigma of 0.10 GHz. Every band edge lies at least 0.3 GHz inside 3.1 to 10.6 GHz at every corner on the schematic and extracted alike. The model row and the sequencer's bench and flow rows are not built yet.
 
 Block budgets of the plan, from the same runs (rows of the macro's configuration):
 
@@ -64,14 +64,14 @@ Block budgets of the plan, from the same runs (rows of the macro's configuration
 | Logic supply power at 50 MHz, kit transistor-level cells | at most 0.064 mW | 0.0086 | 0.0075 | 0.0102 | 0.0086 | 0.0075 | 0.0102 | met |
 
 
-Each drawn block also has a configuration of its own with one row on that block alone, simulated on its extracted layout (`signoff run signoff/BLOCK.toml -j 2`, every one ending SIGNOFF PASS at commit 912f6bf):
+Each drawn block also has a configuration of its own with one row on that block alone, simulated on its extracted layout with the top's wire loads on its outputs (`signoff run signoff/BLOCK.toml -j 3`, every one ending SIGNOFF PASS on the tree of the last commit). The bias mirror meets its row at slow_cold by 0.02 ns only.
 
 | Block | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | Schmitt trigger | Hysteresis at the input base (trip currents times the base network's resistance) | 30 to 80 mV | 59.6 | 71.8 | 43.5 |
-| spike mirror | Lower 10-dB edge of the spike through the ideal shaper | at least 3.1 GHz | 3.84 | 3.53 | 4.04 |
+| spike mirror | Lower 10-dB edge of the spike through the ideal shaper | at least 3.1 GHz | 3.85 | 3.53 | 4.04 |
 | output stage | Ring frequency of out after a spike | 5.6 to 6.9 GHz | 5.94 | 5.68 | 6.24 |
-| bias mirror | Last time after en at which an output is outside 2 % of its final value | at most 15 ns | 13.8 | 14.6 | 12.4 |
+| bias mirror | Last time after en at which an output is outside 2 % of its final value | at most 15 ns | 14.08 | 14.98 | 12.72 |
 
 What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
 

@@ -54,7 +54,7 @@ The first hysteresis bench ramped the injected base current over 100 ns and read
 
 ## vref settled in 27 ns after the base networks grew
 
-With 60 kohm base resistors, the replica (13.8 kohm at 20 uA) had to charge both base networks after en, and vref took 23 to 31 ns to come within 2 % (bias bench). The replica now runs six units (120 uA) into 2.3 kohm and an Nx=6 diode, so vref is about six times stiffer, and its decoupling went down from 200 to 95 fF. The bias bench reads 10.8, 11.4 and 10.0 ns.
+With 60 kohm base resistors, the replica (13.8 kohm at 20 uA) had to charge both base networks after en, and vref took 23 to 31 ns to come within 2 % (bias bench). The replica now runs six units (120 uA) into 2.3 kohm and an Nx=6 diode, so vref is about six times stiffer, and its decoupling went down from 200 to 95 fF. The bias bench reads 10.8, 11.4 and 10.0 ns. On the drawn mirror, with the top's wire loads between the blocks on its outputs (10 fF on vref, 18 fF on pbias, 27 fF on iref), the block row reads 14.1, 15.0 and 12.7 ns, so slow_cold meets it by 0.02 ns only.
 
 ## A wider steering switch made the spike wider
 
