@@ -4,7 +4,7 @@ CONFIG := signoff/pomspike.toml
 
 .PHONY: all sim test signoff clean
 
-all: sequencer sequencer-cells
+all: sequencer sequencer-cells model
 
 # Macro at tt on the extracted blocks: pulse, wake and sine benches, then power-down at fast_hot
 sim: all layout
@@ -49,6 +49,8 @@ test-sequencer: $(BUILD)/sequencer_tb
 	$(VVP) -n $<
 
 include mk/cells.mk
+include mk/model.mk
+include mk/flow.mk
 
 # Housekeeping
 

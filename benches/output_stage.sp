@@ -34,6 +34,11 @@ option reltol=1e-4 method=gear
 save v(out) v(lc) v(xdut.eo) v(vb)
 tran 0.5p 16n 0 1p
 
+* out for the model's ring and damping
+set wr_singlescale
+set wr_vecnames
+wrdata ring.txt v(out)
+
 * peak VCE of Qo over the rising and the falling edge
 let vce = v(lc) - v(xdut.eo)
 let vce_peak_v = vecmax(vce)

@@ -14,9 +14,10 @@ Iref vcc nbias 20u
 XMr nbias nbias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Ipb pbias 0 40u
 XMp0 pbias pbias vcc vcc sg13_lv_pmos w=12u l=0.25u ng=2 as=2.2p ad=2.2p ps=15.4u pd=15.4u
-Ivref vcc vref 120u
-XRr vref rb 0 rppd w=2u l=17.7u
-XQr rb rb 0 0 npn13G2 Nx=6
+Ivref vcc vref 240u
+XRr vref rb 0 rppd w=4u l=17.7u
+XQr1 rb rb 0 0 npn13G2 Nx=6
+XQr2 rb rb 0 0 npn13G2 Nx=6
 XCr vref 0 cap_cmim w=8u l=8u
 
 * trigger pin at rest behind 50 ohm

@@ -25,7 +25,21 @@ Xspike 0 vb clamp reset spike
 Xshaper vcc 0 vb lc tap out iref shaper
 Xcoil lc tap inductor
 Rload out 0 50
-Csq sq_cmos 0 3f
+
+* estimated wire loads of the macro top
+Cw_trig trig 0 10f
+Cw_vb vb 0 6f
+Cw_lc lc 0 8f
+Cw_out out 0 15f
+Cw_tap tap 0 20f
+Cw_vref vref 0 10f
+Cw_pbias pbias 0 18f
+Cw_iref iref 0 27f
+Cw_en en 0 12f
+Cw_enb enb 0 12f
+Cw_sq sq_cmos 0 3f
+Cw_clamp clamp 0 2f
+Cw_reset reset 0 5f
 
 .control
 set wr_singlescale

@@ -213,12 +213,12 @@ class Block:
 def bias():
     size = {
         "mirror_n": (2.0, 0.5, 1),   # Mr is one unit, Mn1 two
-        "mirror_p": (6.0, 0.25, 1),  # Mp0 is two units, Mp1 six
+        "mirror_p": (6.0, 0.25, 1),  # Mp0 is two units, Mp1 twelve
         "Ms": (1.0, 0.13, 1),
         "Mps": (1.0, 0.13, 1),
-        "Rr": (2.0, 17.7),
+        "Rr": (4.0, 17.7),
         "Cr": (8.0, 8.0),
-        "Qr": 6,
+        "Qr": 6,                     # two devices
     }
     block = Block("bias", ["vcc", "vss", "iref", "en", "enb", "pbias", "vref", "rb"])
 
@@ -229,11 +229,11 @@ def bias():
     x = block.mos("nmos", x + 0.6, 0, size["Ms"], "iref", "enb", "vss") + 1.0
     x = block.tap("ptap1", x, 0.5, "vss") + 3.0
 
-    # pmos mirror in one well, common centroid: dummy B B A B B A B B dummy (A is Mp0, B is Mp1)
+    # pmos mirror in one well, common centroid: dummy B B B A B B B B B B A B B B dummy (A is Mp0, B is Mp1)
     well = x - 1.2
     x = block.tap("ntap1", x, 2.5, "vcc") + 1.0
     units = {"dummy": ("vcc", "vcc"), "A": ("pbias", "pbias"), "B": ("vref", "pbias")}
-    for unit in ["dummy", "B", "B", "A", "B", "B", "A", "B", "B", "dummy"]:
+    for unit in ["dummy"] + ["B"] * 3 + ["A"] + ["B"] * 6 + ["A"] + ["B"] * 3 + ["dummy"]:
         x = block.mos("pmos", x, 0, size["mirror_p"], *units[unit], "vcc") + 1.0
     x = block.mos("pmos", x + 0.6, 0, size["Mps"], "pbias", "en", "vcc") + 1.0
     x = block.tap("ntap1", x, 2.5, "vcc") + 0.5
@@ -241,6 +241,7 @@ def bias():
 
     # replica
     x += 6.0
+    x = block.npn(x, 3.0, size["Qr"], "rb", "rb", "vss") + 2.0
     x = block.npn(x, 3.0, size["Qr"], "rb", "rb", "vss") + 2.0
     x = block.resistor("rppd", x, -12.0, size["Rr"], "vref", "rb") + 3.0
     block.mim(x, 16.0, size["Cr"], "vref", "vss")

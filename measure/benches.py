@@ -54,6 +54,30 @@ def pulse_bench(folder, settled=4, amp_min_mv=70.0):
     }
 
 
+def model_pulse_bench(folder, settled=4):
+    """Amplitude, band and masks of the model's train: no supply or VCE to read."""
+    folder = Path(folder)
+    out = read_wrdata(folder / "out.txt", 1)
+    trig = read_wrdata(folder / "trig.txt", 1)
+
+    with _about(trig.path):
+        edges = rising_edges(trig.time, trig.column(0))
+        settled_edges(edges, settled)
+    with _about(out.path):
+        periods = period_figures(out.time, out.column(0), edges, settled)
+        start, stop = periods.edges[-2], periods.edges[-1]
+        lines = line_spectrum(out.time, out.column(0), start, stop - start)
+        low, high = ten_db_edges(lines.freq, lines.dbm)
+    return {
+        "amp_pp_mv": periods.amplitude * 1e3,
+        "f10_low_ghz": low / 1e9,
+        "f10_high_ghz": high / 1e9,
+        "mask_margin_db": mask_margin(lines, *UWB_MASK),
+        "gps_margin_db": mask_margin(lines, *GPS_MASK),
+        "count_error": periods.count_error,
+    }
+
+
 def wake_bench(folder, split_ns):
     """Two wake cases in one run: code 3 before split_ns, code 1 after it."""
     folder = Path(folder)

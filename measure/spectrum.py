@@ -58,6 +58,41 @@ def mask_margin(lines, limit_dbm, low, high):
     return float(np.min(limit_dbm - lines.dbm[band]))
 
 
+def density_dbm_per_mhz(time, value, start, stop, step=5e-12, load=LOAD_OHMS, bandwidth=1e6):
+    """Power in each whole 1 MHz band of a record [start, stop), in dBm.
+
+    The record is resampled on a uniform grid and each FFT bin above DC is
+    taken as a sinusoid of amplitude 2|c_k| into load, as for line_spectrum.
+    """
+    require_span(time, start, stop, "power density")
+    count = int(round((stop - start) / step))
+    if count < 2:
+        raise WaveformError("power density: record shorter than two samples")
+    grid = start + np.arange(count) * step
+    coefficients = np.fft.rfft(np.interp(grid, time, value)) / count
+    freq = np.arange(len(coefficients)) / (count * step)
+    watts = 2 * np.abs(coefficients) ** 2 / load
+    watts[0] = 0.0
+
+    band = np.floor(freq / bandwidth).astype(int)
+    whole = int(band[-1])
+    if whole < 1 or (stop - start) * bandwidth < 5:
+        raise WaveformError("power density: record too short for 1 MHz bands")
+    power = np.bincount(band, weights=watts)[:whole]
+    centres = (np.arange(whole) + 0.5) * bandwidth
+    dbm = 10 * np.log10(np.maximum(power, 1e-3 * 10 ** (FLOOR_DBM / 10)) / 1e-3)
+    return centres, dbm
+
+
+def density_margin(freq, dbm, limit_dbm, low, high):
+    """Smallest limit minus band power over bands centred in [low, high]."""
+    inside = (freq >= low) & (freq <= high)
+    if not np.any(inside):
+        raise WaveformError(f"density margin: no band between {low / 1e9:.6g} GHz "
+                            f"and {high / 1e9:.6g} GHz")
+    return float(np.min(limit_dbm - dbm[inside]))
+
+
 @dataclass
 class Shaper:
     inductance: float = 4.9e-9

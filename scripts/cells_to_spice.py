@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# Yosys's write_spice orders each cell's pins as the Liberty does, not as the kit's SPICE subcircuits do, and leaves out VDD and VSS, so the netlist is written here from the kit's SPICE.
 """Turn the Yosys JSON of the mapped sequencer into a SPICE subcircuit of SG13G2 cells."""
 
 import argparse

@@ -1,0 +1,30 @@
+* pomspike model on-off train: a trigger edge in each period whose bit is one
+
+* supply
+Vcc vcc 0 {vdd}
+
+* trigger edges of the pseudo-random bits, 200 ps 10-90 %, 50 ohm source
+.include train_source.sp
+Rtrig trig_source trig 50
+
+* enabled, clamp open
+Ven en 0 {vdd}
+Vclamp clamp 0 0
+
+Rload out 0 50
+Ndut vcc 0 trig en clamp out pomspike_fitted
+.model pomspike_fitted pomspike tau_spike={tau_spike} i_peak={i_peak} i_hold={i_hold}
++ l_coil={l_coil} c_series={c_series} c_node={c_node} r_coil={r_coil}
+
+* Braces are not read inside .control, so the length is set here.
+.tran 5p {train_stop} 0 5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-4 method=gear
+save v(out)
+run
+wrdata out.txt v(out)
+.endc
+.end

@@ -1,0 +1,46 @@
+# Verilog-A model, its long records and the datasheet
+
+OPENVAF ?= openvaf
+PYTHON ?= python3
+RECORDS_JOBS ?= 6
+DATASHEET_JOBS ?= 6
+RECORDS_CONFIG := records/pomspike.toml
+
+.PHONY: model long-records jitter datasheet datasheet-runs datasheet-doc
+
+model: $(BUILD)/model/pomspike.osdi
+
+$(BUILD)/model/pomspike.osdi: model/pomspike.va
+	mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
+# The on-off train and the supply and temperature sweeps run on the model
+# only, fitted at each point from the block benches. signoff sim exits
+# non-zero where a row misses, and the curves must still be written, so the
+# plot script reads each run's figures and fails on a missing one.
+long-records: all layout
+	-signoff sim $(RECORDS_CONFIG) model_train --corner tt -j 1 --out build/records/train
+	-signoff sim $(RECORDS_CONFIG) model_sweep --corner tt --at vdd=1.2,1.25,1.3,1.35 -j $(RECORDS_JOBS) --out build/records/supply
+	-signoff sim $(RECORDS_CONFIG) model_sweep --corner tt --at temp=0,27,50,70 -j $(RECORDS_JOBS) --out build/records/temperature
+	$(PYTHON) scripts/long_records.py build/records doc
+
+jitter: all layout
+	signoff sim $(RECORDS_CONFIG) jitter --corner tt,slow_cold,fast_hot -j 3 --out build/records/jitter
+
+# Sign-off runs on the extracted core and each drawn block, the macro's
+# benches on the schematic, the long records and the jitter estimate, all at
+# the commit written to build/datasheet_runs.txt.
+datasheet-runs: all layout
+	@{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } | paste -sd' ' > $(BUILD)/datasheet_runs.txt
+	signoff run signoff/pomspike.toml -j $(DATASHEET_JOBS)
+	for block in schmitt spike shaper bias; do signoff run signoff/$$block.toml -j 3 || exit 1; done
+	-signoff sim signoff/pomspike.toml pulse wake sleep schmitt spike logic model sequencer sequencer_flow --schematic --samples 0 -j $(DATASHEET_JOBS) --out build/signoff/pomspike_schematic
+	$(MAKE) long-records jitter
+
+datasheet-doc:
+	$(PYTHON) scripts/datasheet.py
+	$(PYTHON) scripts/plot_pulse.py doc/pulse_extracted.png extracted $(foreach corner,tt slow_cold fast_hot,build/signoff/pomspike/spec/pulse/$(corner))
+	$(PYTHON) scripts/plot_wake.py doc/wake_tt.png extracted build/signoff/pomspike/spec/wake/tt
+
+datasheet: datasheet-runs layout-png
+	$(MAKE) datasheet-doc

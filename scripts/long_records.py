@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Datasheet curves of the model's long records: sweeps against supply and temperature, the on-off train.
+
+Usage: python3 scripts/long_records.py RECORDS_FOLDER DOC_FOLDER
+RECORDS_FOLDER holds the signoff sim runs of make long-records (train,
+supply, temperature). Writes DOC_FOLDER/records_sweeps.png and
+DOC_FOLDER/records_train.png, and RECORDS_FOLDER/long_records.md, the
+table that scripts/datasheet.py puts in the datasheet. Needs matplotlib.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.spectrum import GPS_MASK, UWB_MASK  # noqa: E402
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+SWEEP_FIGURES = ["model_amp_pp_mv", "model_f10_low_ghz", "model_f10_high_ghz",
+                 "spike_fwhm_ps", "spike_peak_ma", "ring_ghz", "ring_q"]
+TRAIN_FIGURES = ["train_periods", "train_bit_errors", "train_mask_margin_db",
+                 "train_gps_margin_db", "model_amp_pp_mv"]
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_figures(log, names):
+    if not log.is_file():
+        raise RecordError(f"{log}: missing, the run did not finish")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"{log}: no {', '.join(missing)}")
+    return found
+
+
+def sweep(folder, key):
+    """Figures of each point of a sweep run, sorted by the swept value."""
+    runs = sorted((folder / "spec" / "model_sweep").glob(f"tt_{key}_*"))
+    if not runs:
+        raise RecordError(f"{folder}: no {key} points")
+    points = []
+    for run in runs:
+        value = float(run.name.split(f"_{key}_")[1])
+        points.append((value, read_figures(run / "command.log", SWEEP_FIGURES)))
+    return sorted(points, key=lambda point: point[0])
+
+
+def plot_sweeps(supply, temperature, output):
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.2))
+    for axis, points, label in ((axes[0], supply, "supply (V)"),
+                                (axes[1], temperature, "temperature (C)")):
+        x = [value for value, _ in points]
+        amplitude = [figures["model_amp_pp_mv"] for _, figures in points]
+        axis.plot(x, amplitude, "o-", color="C0")
+        axis.set_xlabel(label)
+        axis.set_ylabel("amplitude (mV pp)", color="C0")
+        axis.set_ylim(0, 200)
+        axis.grid(True)
+        edges = axis.twinx()
+        edges.plot(x, [figures["model_f10_low_ghz"] for _, figures in points], "s--", color="C1")
+        edges.plot(x, [figures["model_f10_high_ghz"] for _, figures in points], "s--", color="C1")
+        edges.axhline(3.1, color="C3", linewidth=0.8)
+        edges.axhline(10.6, color="C3", linewidth=0.8)
+        edges.set_ylim(0, 12)
+        edges.set_ylabel("10-dB edges (GHz)", color="C1")
+    axes[0].set_title("tt, 27 C", fontsize=9)
+    axes[1].set_title("tt, 1.275 V", fontsize=9)
+    figure.suptitle("Model, fitted at each point from the extracted block benches", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def plot_train(density_file, output):
+    data = np.loadtxt(density_file, skiprows=1)
+    freq, density = data[:, 0], data[:, 1]
+    figure, axis = plt.subplots(figsize=(9, 3.2))
+    axis.plot(freq, density, linewidth=0.5, label="on-off train, power in each 1 MHz")
+    for limit, low, high in (UWB_MASK, GPS_MASK):
+        axis.plot([low / 1e9, high / 1e9], [limit, limit], color="C3", linewidth=1.5)
+    axis.set_xlim(0, 12)
+    axis.set_ylim(-110, -30)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("dBm/MHz")
+    axis.set_title("Model, tt: 1023-period pseudo-random on-off train at 50 MHz, "
+                   "against -41.3 and -75.3 dBm/MHz", fontsize=9)
+    axis.grid(True)
+    axis.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RecordError("git rev-parse failed")
+    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def table(supply, temperature, train, made_by):
+    lines = [f"Model records of make long-records at commit {made_by}, tabled by scripts/long_records.py.",
+             "",
+             "| Point | Amplitude (mV pp) | Lower edge (GHz) | Upper edge (GHz) | "
+             "Spike FWHM (ps) | Spike peak (mA) | Ring (GHz) | Ring Q |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, points, unit in (("vdd", supply, "V"), ("temp", temperature, "C")):
+        for value, figures in points:
+            lines.append(f"| {name} {value:g} {unit} | {figures['model_amp_pp_mv']:.1f} | "
+                         f"{figures['model_f10_low_ghz']:.2f} | {figures['model_f10_high_ghz']:.2f} | "
+                         f"{figures['spike_fwhm_ps']:.1f} | {figures['spike_peak_ma']:.2f} | "
+                         f"{figures['ring_ghz']:.2f} | {figures['ring_q']:.2f} |")
+    lines += ["",
+              "| On-off train at tt | Value |",
+              "|---|---|",
+              f"| Periods | {train['train_periods']:.0f} |",
+              f"| Periods whose pulse count differs from the bit | {train['train_bit_errors']:.0f} |",
+              f"| Margin to -41.3 dBm/MHz, 3.1 to 10.6 GHz | {train['train_mask_margin_db']:.1f} dB |",
+              f"| Margin to -75.3 dBm/MHz, 0.96 to 1.61 GHz | {train['train_gps_margin_db']:.1f} dB |",
+              ""]
+    return "\n".join(lines)
+
+
+def main(records, doc):
+    records, doc = Path(records), Path(doc)
+    supply = sweep(records / "supply", "vdd")
+    temperature = sweep(records / "temperature", "temp")
+    train_run = records / "train" / "spec" / "model_train" / "tt"
+    train = read_figures(train_run / "command.log", TRAIN_FIGURES)
+    density = train_run / "train" / "density.txt"
+    if not density.is_file():
+        raise RecordError(f"{density}: missing")
+
+    plot_sweeps(supply, temperature, doc / "records_sweeps.png")
+    plot_train(density, doc / "records_train.png")
+    (records / "long_records.md").write_text(table(supply, temperature, train, commit()))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    try:
+        main(*sys.argv[1:])
+    except RecordError as error:
+        sys.exit(f"long_records: {error}")

@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""Model bench: fit the Verilog-A model from block runs, compare it with the macro."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from measure.benches import model_pulse_bench, pulse_bench, spike_bench  # noqa: E402
+from measure.model_fit import fit_shaper, ring_figures  # noqa: E402
+from measure.pulse import bursts, rising_edges  # noqa: E402
+from measure.spectrum import GPS_MASK, UWB_MASK, density_dbm_per_mhz, density_margin  # noqa: E402
+from measure.waves import WaveformError, read_wrdata  # noqa: E402
+
+MODEL_VA = ROOT / "model" / "pomspike.va"
+MODEL_OSDI = ROOT / "build" / "model" / "pomspike.osdi"
+KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
+NGSPICE_MINUTES = 30
+
+# shaper elements held by the fit: the coil, and the output device's
+# collector with the lc wire
+L_COIL = 4.9e-9
+C_NODE = 10e-15
+
+# on-off train
+PERIOD = 20e-9
+EDGE = 250e-12
+TRAIN_START = 2e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+def spiceinit(folder, model=False):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {kit / name}" for name in KIT_OSDI]
+    if model:
+        lines.append(f"osdi {MODEL_OSDI}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def expand(text):
+    """Inline the project's own includes and fill in $ROOT and $PDK_ROOT."""
+    lines = []
+    for line in text.splitlines():
+        line = line.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+        match = INCLUDE.match(line)
+        if match and match.group(1).startswith("$ROOT/"):
+            path = ROOT / match.group(1)[len("$ROOT/"):]
+            if not path.is_file():
+                raise BenchError(f"{path}: include not found")
+            lines.append(f"* {path.relative_to(ROOT)}")
+            lines.append(expand(path.read_text()))
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+class Run:
+    """One ngspice run of a deck with the corner's header, in its own folder."""
+
+    def __init__(self, deck, folder, header, netlist=None, params=None, model=False):
+        self.deck = deck
+        self.folder = folder
+        folder.mkdir(parents=True, exist_ok=True)
+        title, _, body = (ROOT / deck).read_text().partition("\n")
+        parts = [title, header.rstrip()]
+        if params:
+            parts.append(".param " + " ".join(f"{name}={value:.6g}"
+                                              for name, value in params.items()))
+        if netlist:
+            parts.append(f".include {netlist}")
+        parts.append(expand(body))
+        (folder / "run.sp").write_text("\n".join(parts) + "\n")
+        spiceinit(folder, model)
+        self.log = open(folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+
+    def wait(self):
+        try:
+            code = self.process.wait(timeout=NGSPICE_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            raise BenchError(f"{self.deck}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
+        finally:
+            self.log.close()
+        text = (self.folder / "run.log").read_text(errors="replace")
+        errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
+        if code != 0 or errors:
+            raise BenchError(f"{self.deck}: ngspice failed in {self.folder} "
+                             f"(exit {code}{'; ' + errors[0] if errors else ''})")
+        return self.folder
+
+
+def fit(work, header, netlist):
+    """Spike from the Schmitt-driven spike bench, ring from the output stage."""
+    spike_run = Run("benches/spike.sp", work / "spike", header, netlist)
+    ring_run = Run("benches/output_stage.sp", work / "ring", header, netlist)
+    spike = spike_bench(spike_run.wait())
+
+    wave = read_wrdata(ring_run.wait() / "ring.txt", 1)
+    time, out = wave.time, wave.column(0)
+
+    # The drive bends the first half cycle, so the ring is read from the
+    # second crossing after the first dip, as the output-stage bench does.
+    window = (time > 2e-9) & (time < 3e-9)
+    dips = rising_edges(time, -out, level=0.5 * np.max(-out[window]))
+    if len(dips) == 0:
+        raise WaveformError("ring: out never dips after the spike")
+    after = time > dips[0]
+    sign = out[after] > 0
+    crossings = time[after][1:][sign[1:] != sign[:-1]]
+    if len(crossings) < 2:
+        raise WaveformError("ring: out does not cross zero after its dip")
+    ring = ring_figures(time, out, crossings[1] - 1e-12, 10e-9)
+    shaper = fit_shaper(ring, L_COIL, C_NODE)
+
+    params = {
+        "tau_spike": spike["spike_fwhm_ps"] * 1e-12,
+        "i_peak": spike["spike_peak_ma"] * 1e-3,
+        "i_hold": spike["spike_hold_ma"] * 1e-3,
+        "l_coil": L_COIL,
+        "c_node": C_NODE,
+        "c_series": shaper.c_series,
+        "r_coil": shaper.r_coil,
+    }
+    figures = {
+        "spike_fwhm_ps": params["tau_spike"] * 1e12,
+        "spike_peak_ma": params["i_peak"] * 1e3,
+        "spike_hold_ma": params["i_hold"] * 1e3,
+        "ring_ghz": ring.freq / 1e9,
+        "ring_q": ring.q,
+        "c_series_ff": params["c_series"] * 1e15,
+        "r_coil_ohm": params["r_coil"],
+    }
+    return params, figures
+
+
+def prbs(count, seed=0x3FF):
+    """Bits of the 10-bit maximal-length sequence x^10 + x^7 + 1."""
+    state = seed
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 9) ^ (state >> 6)) & 1
+        state = ((state << 1) | bit) & 0x3FF
+        bits.append(bit)
+    return bits
+
+
+def write_train_source(folder, bits, vdd):
+    """Trigger with a rising edge in each period whose bit is one."""
+    points = [(0.0, 0.0)]
+    for index, bit in enumerate(bits):
+        if bit:
+            start = TRAIN_START + index * PERIOD
+            points += [(start, 0.0), (start + EDGE, vdd),
+                       (start + PERIOD / 2, vdd), (start + PERIOD / 2 + EDGE, 0.0)]
+    lines = ["Vtrig trig_source 0 PWL("]
+    lines += [f"+ {time:.6e} {value:.6g}" for time, value in points]
+    lines.append("+ )")
+    (folder / "train_source.sp").write_text("\n".join(lines) + "\n")
+
+
+def train_figures(folder, bits):
+    wave = read_wrdata(folder / "out.txt", 1)
+    time, out = wave.time, wave.column(0)
+    stop = TRAIN_START + len(bits) * PERIOD
+
+    # each one-bit period holds exactly one burst, each zero-bit period none
+    found = bursts(time, out, 0.02, TRAIN_START, stop, baseline=0.0)
+    counts = [0] * len(bits)
+    for burst in found:
+        counts[min(int((burst.start - TRAIN_START) // PERIOD), len(bits) - 1)] += 1
+    errors = sum(count != bit for count, bit in zip(counts, bits))
+
+    freq, density = density_dbm_per_mhz(time, out, TRAIN_START, stop)
+    with open(folder / "density.txt", "w") as table:
+        table.write("freq_ghz dbm_per_mhz\n")
+        for f, d in zip(freq, density):
+            if f <= 12e9:
+                table.write(f"{f / 1e9:.4f} {d:.3f}\n")
+    return {
+        "train_periods": len(bits),
+        "train_bit_errors": errors,
+        "train_mask_margin_db": density_margin(freq, density, *UWB_MASK),
+        "train_gps_margin_db": density_margin(freq, density, *GPS_MASK),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="scripts/model_bench.py")
+    parser.add_argument("--model-only", action="store_true",
+                        help="fit and simulate the model, leave out the macro's pulse bench")
+    parser.add_argument("--train", type=int, metavar="PERIODS",
+                        help="also run the model over a pseudo-random on-off train")
+    args = parser.parse_args(argv)
+
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise BenchError(f"${name} is not set")
+    if not MODEL_OSDI.is_file():
+        raise BenchError(f"{MODEL_OSDI.relative_to(ROOT)} is missing (make model)")
+    if MODEL_OSDI.stat().st_mtime < MODEL_VA.stat().st_mtime:
+        raise BenchError(f"{MODEL_OSDI.relative_to(ROOT)} is older than the model (make model)")
+
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # The macro's pulse bench is the long run, so it starts first.
+    macro_run = None
+    if not args.model_only:
+        macro_run = Run("benches/pulse.sp", work / "macro", header, netlist)
+    try:
+        figures = model_figures(args, work, header, netlist, macro_run)
+    finally:
+        if macro_run and macro_run.process.poll() is None:
+            macro_run.process.kill()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def model_figures(args, work, header, netlist, macro_run):
+    params, figures = fit(work, header, netlist)
+    model = model_pulse_bench(Run("benches/model_pulse.sp", work / "model", header,
+                                  params=params, model=True).wait())
+    figures.update({
+        "model_amp_pp_mv": model["amp_pp_mv"],
+        "model_f10_low_ghz": model["f10_low_ghz"],
+        "model_f10_high_ghz": model["f10_high_ghz"],
+        "model_mask_margin_db": model["mask_margin_db"],
+    })
+
+    if args.train:
+        bits = prbs(args.train)
+        folder = work / "train"
+        folder.mkdir(parents=True, exist_ok=True)
+        write_train_source(folder, bits, float(os.environ["SIGNOFF_VDD"]))
+        stop = TRAIN_START + len(bits) * PERIOD
+        Run("benches/model_train.sp", folder, header,
+            params=dict(params, train_stop=stop), model=True).wait()
+        figures.update(train_figures(folder, bits))
+
+    if macro_run:
+        macro = pulse_bench(macro_run.wait())
+        figures["macro_amp_pp_mv"] = macro["amp_pp_mv"]
+        figures["amp_error_pct"] = abs(model["amp_pp_mv"] / macro["amp_pp_mv"] - 1) * 100
+    return figures
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveformError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,197 @@
+"""The Verilog-A model, its fit from block waveforms and the model bench's helpers."""
+
+import importlib.util
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.model_fit import (FWHM_PER_TAU, Ring, fit_shaper, model_spike, ring_figures,
+                               ring_pole, shaper_poles)
+from measure.pulse import bursts, spike_figures
+from measure.spectrum import Shaper, density_dbm_per_mhz, density_margin, pulse_edges, shaped_pulse
+from measure.waves import WaveformError, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_VA = ROOT / "model" / "pomspike.va"
+MODEL_OSDI = ROOT / "build" / "model" / "pomspike.osdi"
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "scripts" / "model_bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# source of the model
+
+def test_model_has_no_events():
+    text = re.sub(r"//[^\n]*", "", MODEL_VA.read_text())
+    for word in ("cross", "above", "timer", "transition", "idtmod", "absdelay", "slew",
+                 "last_crossing", "initial_step", "final_step"):
+        assert not re.search(rf"\b{word}\s*\(", text), word
+    assert "@" not in text
+
+
+def test_model_compiles(tmp_path):
+    openvaf = shutil.which("openvaf")
+    assert openvaf, "openvaf must be on the PATH"
+    done = subprocess.run([openvaf, str(MODEL_VA), "-o", str(tmp_path / "pomspike.osdi")],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert (tmp_path / "pomspike.osdi").stat().st_size > 0
+
+
+def test_model_spike_width_constant():
+    assert FWHM_PER_TAU == pytest.approx(3.3947, abs=1e-4)
+    text = MODEL_VA.read_text()
+    assert re.search(r"fwhm_per_tau\s*=\s*3\.3947;", text)
+
+
+# the model in ngspice
+
+@pytest.fixture(scope="module")
+def enable_clamp(tmp_path_factory):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice must be on the PATH"
+    folder = tmp_path_factory.mktemp("model")
+    osdi = folder / "pomspike.osdi"
+    done = subprocess.run(["openvaf", str(MODEL_VA), "-o", str(osdi)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    shutil.copy(CASES / "enable_clamp.sp", folder / "run.sp")
+    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return read_wrdata(folder / "out.txt", 1)
+
+
+def test_model_pulses_only_while_enabled_and_open(enable_clamp):
+    time, out = enable_clamp.time, enable_clamp.column(0)
+    pulsing = bursts(time, out, 0.02, 1e-9, 100e-9, baseline=0.0)
+    clamped = bursts(time, out, 0.02, 101e-9, 200e-9, baseline=0.0)
+    asleep = bursts(time, out, 0.02, 201e-9, 300e-9, baseline=0.0)
+    # five rising and four falling edges; only the rising ones spike
+    assert len(pulsing) == 5
+    assert 0.08 < max(burst.pp for burst in pulsing) < 0.2
+    assert clamped == []
+    assert asleep == []
+
+
+# spike shape and the width row
+
+def test_model_spike_has_its_width():
+    time = np.arange(0, 1.001e-9, 0.1e-12)
+    for fwhm in (50e-12, 75e-12, 100e-12):
+        spike = spike_figures(time, model_spike(time, fwhm), 0.0, 1e-9)
+        assert spike.fwhm == pytest.approx(fwhm, rel=2e-3)
+        assert spike.peak == pytest.approx(1.0, rel=1e-4)
+
+
+def spike_band(fwhm):
+    time = np.arange(0, 4e-9, 0.25e-12)
+    grid, out = shaped_pulse(time, model_spike(time, fwhm), 0.0, 4e-9, Shaper())
+    return pulse_edges(grid, out)
+
+
+def test_spike_width_row_limits():
+    # the limits of model_spike_width in signoff/pomspike.toml
+    assert spike_band(45e-12)[1] <= 10.6e9
+    assert spike_band(40e-12)[1] > 10.6e9
+    assert spike_band(120e-12)[0] >= 3.1e9
+    assert spike_band(130e-12)[0] < 3.1e9
+
+
+# ring and shaper fit
+
+def damped(freq, decay, stop=6e-9, step=0.5e-12):
+    time = np.arange(0, stop, step)
+    return time, np.exp(-decay * time) * np.sin(2 * np.pi * freq * time)
+
+
+def test_ring_figures_of_a_damped_sine():
+    time, value = damped(6.0e9, 6.0e9)
+    ring = ring_figures(time, value, 0.01e-9, 3e-9)
+    assert ring.freq == pytest.approx(6.0e9, rel=1e-3)
+    assert ring.decay == pytest.approx(6.0e9, rel=0.02)
+
+
+def test_ring_figures_refuse_too_few_cycles():
+    time, value = damped(6.0e9, 6.0e9)
+    with pytest.raises(WaveformError, match="zero crossings"):
+        ring_figures(time, value, 0.01e-9, 0.3e-9)
+
+
+def test_ring_figures_refuse_a_growing_ring():
+    time, value = damped(6.0e9, -1.0e9)
+    with pytest.raises(WaveformError, match="does not decay"):
+        ring_figures(time, value, 0.01e-9, 3e-9)
+
+
+def test_fit_shaper_recovers_its_elements():
+    pole = ring_pole(shaper_poles(4.9e-9, 16.0, 125e-15, 10e-15))
+    ring = Ring(pole.imag / (2 * np.pi), -pole.real)
+    found = fit_shaper(ring, 4.9e-9, 10e-15)
+    assert found.c_series == pytest.approx(125e-15, rel=1e-4)
+    assert found.r_coil == pytest.approx(16.0, rel=1e-3)
+
+
+def test_fit_shaper_refuses_an_unreachable_ring():
+    # 30 GHz needs far less than any positive capacitance leaves with 4.9 nH and 10 fF
+    with pytest.raises(WaveformError, match="shaper fit"):
+        fit_shaper(Ring(30e9, 5e9), 4.9e-9, 10e-15)
+
+
+# power density of the on-off train
+
+def test_density_of_a_sine():
+    step = 5e-12
+    time = np.arange(0, 10e-6, step)
+    value = 0.1 * np.sin(2 * np.pi * 5.0005e9 * time)
+    freq, dbm = density_dbm_per_mhz(time, value, 0.0, 10e-6 - step / 2, step)
+    expected = 10 * np.log10(0.1 ** 2 / 2 / 50 / 1e-3)
+    assert dbm[np.argmin(np.abs(freq - 5.0005e9))] == pytest.approx(expected, abs=0.05)
+    assert np.max(dbm[np.abs(freq - 5.0005e9) > 5e6]) < expected - 60
+    assert density_margin(freq, dbm, -41.3, 3.1e9, 10.6e9) == pytest.approx(-41.3 - expected,
+                                                                            abs=0.05)
+
+
+def test_density_refuses_a_short_record():
+    time = np.arange(0, 2e-9, 5e-12)
+    with pytest.raises(WaveformError, match="too short"):
+        density_dbm_per_mhz(time, np.zeros_like(time), 0.0, 1.9e-9)
+
+
+# model bench helpers
+
+def test_prbs_is_maximal_length():
+    bench = load_bench()
+    bits = bench.prbs(2046)
+    assert bits[:1023] == bits[1023:]
+    assert sum(bits[:1023]) == 512
+    # no shorter period: no rotation by a divisor of 1023 gives the sequence back
+    for shift in (3, 11, 31, 33, 93, 341):
+        assert bits[shift:shift + 1023] != bits[:1023]
+
+
+def test_expand_inlines_project_includes(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "ROOT", ROOT)
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    text = bench.expand(".include $ROOT/circuits/inductor.sp\n.include $PDK_ROOT/x.spice\n")
+    assert ".subckt inductor a b" in text
+    assert ".include /kits/x.spice" in text
+
+
+def test_expand_refuses_a_missing_include(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "ROOT", ROOT)
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    with pytest.raises(bench.BenchError, match="include not found"):
+        bench.expand(".include $ROOT/circuits/nokit.sp\n")

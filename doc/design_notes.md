@@ -107,3 +107,51 @@ With the default tolerances, a run could stop with "timestep too small" at the f
 ## Current budget moved into the Schmitt block
 
 In the plan the steered current was the Schmitt tail itself, 0.25 mA inside a 0.65 mA block budget. The steered source is now a separate 0.5 mA, so the Schmitt block carries about 0.81 mA (tail 0.25 mA, comparator 0.06 mA, steered source 0.5 mA, the last half of each period dumped to ground). The macro draws 1.69 mW at tt, under the 3.2 mW design limit and the 4 mW row, so the block budget was moved rather than the design squeezed.
+
+## vref settled in 15.9 ns at two crossings
+
+At ff, 1.35 V, 70 C and at ss, 1.2 V, 70 C, both with wcs passives, the drawn bias mirror's vref came within 2 % of its final value 15.8 and 15.9 ns after en (crossings table), and at slow_cold it met the 15 ns row by 0.02 ns. vref was last every time: after en the two base networks of the Schmitt trigger charge through their 60 kohm resistors from vref, and that charge dips vref by the current times the replica's 2.5 kohm. The replica now runs twelve units (240 uA) into 1.15 kohm and two Nx=6 diodes, the same 0.27 V over VBE at half the impedance. The extracted bias bench reads at most 13.7 ns over the seven crossings and 13.5 ns at slow_cold, where the steered source now settles last, for 0.15 mW more at tt.
+
+## The model's spike came from a bench without the top's wire loads
+
+The first model fit took the spike's peak and width from the Schmitt-driven spike bench, which had none of the top's estimated wire loads (6 fF on vb among them). Its peak read 2.13 mA at tt against 1.99 mA on the output device in the macro's own pulse bench, and the model's amplitude came out 8.8 % over the macro's at fast_hot. The spike bench now carries the top's wire loads, and the model agrees with the macro within 2.5 % at the three corners.
+
+## The shaper fit found no node capacitance at fast_hot
+
+The first fit held the series capacitor at its drawn 132 fF and fitted the collector node's capacitance and the coil's loss to the output stage's ring. At fast_hot the bcs capacitor is smaller, the ring sits at 6.25 GHz, and no positive node capacitance gave it. The fit now holds the node at 10 fF and fits the series capacitance (120 fF at fast_hot, 146 fF at slow_cold) with the loss.
+
+## The model's trigger delay slowed its steered edge
+
+A first-order bistable with its time constant set by the trigger's 0.42 ns delay (trig crossing to vb, pulse bench at tt) switched its steered current in about as long, which widened the model's spike and cut its amplitude to 33 mV. The bistable now switches in a few 5 ps time constants, and a lag line of four equal poles ahead of it makes up the delay. The model's delay from the trigger's half-supply crossing to the first dip of out is 429 ps against 442 ps for the macro at tt.
+
+## The stock flow's power grid needs a wider core
+
+The sequencer on a 30 um core stopped the flow with PDN-0185, because the kit's TopMetal1 stripes need a core at least about 54 um wide. The die is 95 um with a 59.5 x 56.7 um core on the 0.48 um site and 3.78 um row grid, so the floorplan does not snap it (IFP-0028).
+
+## The flow's Liberty is an older revision than the kit's
+
+The flow's platform carries Liberty 0.1.3, and the kit's is 0.1.4, with other pin capacitances and footprint names. The flow's configuration points every corner at the kit's files, so the flow repairs against the same views that its slack script reads.
+
+## A clean route leaves an empty violation report
+
+Detailed routing writes no violations to its report when it ends clean, so an empty report could equally mean a missing one. The flow script reads the count from the router's log and checks it against the report's markers.
+
+## The flow writes into the kit's folder when run from there
+
+Run as root with make -C on the flow's folder, the flow writes its results next to the platform's files. The script runs make -f on the flow's Makefile from build/flow instead.
+
+## Icarus 13 stopped on the testbench's own constructs
+
+vvp crashed when an automatic function returned from inside a begin block that declared its own variable, and iverilog aborted with an internal assertion when a queue was passed as an inout task argument. The declarations now sit at the top of each function, and the lists are module-level queues. A genvar named clocking, a SystemVerilog keyword, gave errors at unrelated lines until it was renamed.
+
+## The reset test missed a synchronous clear at first
+
+A mutant of the sequencer whose count cleared only on a clock edge passed the first reset test, because the clock ran during sleep and cleared the count before the wake. The reset test now also restarts the clock only after en rises, which catches it.
+
+## .noise refused KLU, and vectors did not survive an analysis
+
+ngspice 45 stops with "Noise simulation is not (yet) supported with 'option KLU'", so the jitter bench sets the sparse solver. A vector made with let stays in its analysis's plot and is gone after the next analysis, so the bench carries the noise figure to the transient in a set variable.
+
+## Yosys's write_spice cannot give the logic's netlist
+
+write_spice orders each cell's pins as the Liberty does (sg13g2_inv_1 as A Y) and leaves out VDD and VSS, so ngspice stops with "too few nodes". The kit's Verilog has the SPICE pin order, but read_verilog -lib fails on its specify blocks. A Tcl parser of the kit's SPICE with blackbox stubs gave the same logic_power_mw at the three corners, but it only moved the generator's work into Tcl without its checks, so scripts/cells_to_spice.py stays.
