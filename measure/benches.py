@@ -3,6 +3,8 @@
 from contextlib import contextmanager
 from pathlib import Path
 
+import numpy as np
+
 from .pulse import (mean_current, peak_vce, period_figures, rising_edges, settled_edges,
                     spike_figures, supply_power, wake_figures)
 from .spectrum import (GPS_MASK, UWB_MASK, Shaper, line_spectrum, mask_margin, pulse_edges,
@@ -18,12 +20,10 @@ def _about(label):
         raise WaveformError(f"{label}: {error}") from None
 
 
-def pulse_bench(folder, settled=4, amp_min_mv=70.0):
-    folder = Path(folder)
+def _train_figures(folder, settled):
+    """Amplitude, band and masks of a settled train, and its periods."""
     out = read_wrdata(folder / "out.txt", 1)
     trig = read_wrdata(folder / "trig.txt", 1)
-    supply = read_wrdata(folder / "supply.txt", 2)
-    vce = read_wrdata(folder / "vce.txt", 1)
 
     with _about(trig.path):
         edges = rising_edges(trig.time, trig.column(0))
@@ -35,47 +35,45 @@ def pulse_bench(folder, settled=4, amp_min_mv=70.0):
         low, high = ten_db_edges(lines.freq, lines.dbm)
         uwb = mask_margin(lines, *UWB_MASK)
         gps = mask_margin(lines, *GPS_MASK)
-    with _about(supply.path):
-        power = supply_power(supply.time, supply.column(0), supply.column(1),
-                             periods.edges[0], periods.edges[-1])
 
     amplitude_mv = periods.amplitude * 1e3
-    return {
+    return periods, {
         "amp_pp_mv": amplitude_mv,
-        "amp_ok": int(amplitude_mv >= amp_min_mv),
         "bw10_ghz": (high - low) / 1e9,
         "f10_low_ghz": low / 1e9,
         "f10_high_ghz": high / 1e9,
         "mask_margin_db": uwb,
         "gps_margin_db": gps,
-        "vce_peak_v": peak_vce(vce.data),
         "count_error": periods.count_error,
+    }
+
+
+def pulse_bench(folder, settled=4, amp_min_mv=70.0):
+    folder = Path(folder)
+    periods, figures = _train_figures(folder, settled)
+    supply = read_wrdata(folder / "supply.txt", 2)
+    vce = read_wrdata(folder / "vce.txt", 1)
+    with _about(supply.path):
+        power = supply_power(supply.time, supply.column(0), supply.column(1),
+                             periods.edges[0], periods.edges[-1])
+
+    return {
+        "amp_pp_mv": figures["amp_pp_mv"],
+        "amp_ok": int(figures["amp_pp_mv"] >= amp_min_mv),
+        "bw10_ghz": figures["bw10_ghz"],
+        "f10_low_ghz": figures["f10_low_ghz"],
+        "f10_high_ghz": figures["f10_high_ghz"],
+        "mask_margin_db": figures["mask_margin_db"],
+        "gps_margin_db": figures["gps_margin_db"],
+        "vce_peak_v": peak_vce(vce.data),
+        "count_error": figures["count_error"],
         "power_mw": power * 1e3,
     }
 
 
 def model_pulse_bench(folder, settled=4):
-    """Amplitude, band and masks of the model's train: no supply or VCE to read."""
-    folder = Path(folder)
-    out = read_wrdata(folder / "out.txt", 1)
-    trig = read_wrdata(folder / "trig.txt", 1)
-
-    with _about(trig.path):
-        edges = rising_edges(trig.time, trig.column(0))
-        settled_edges(edges, settled)
-    with _about(out.path):
-        periods = period_figures(out.time, out.column(0), edges, settled)
-        start, stop = periods.edges[-2], periods.edges[-1]
-        lines = line_spectrum(out.time, out.column(0), start, stop - start)
-        low, high = ten_db_edges(lines.freq, lines.dbm)
-    return {
-        "amp_pp_mv": periods.amplitude * 1e3,
-        "f10_low_ghz": low / 1e9,
-        "f10_high_ghz": high / 1e9,
-        "mask_margin_db": mask_margin(lines, *UWB_MASK),
-        "gps_margin_db": mask_margin(lines, *GPS_MASK),
-        "count_error": periods.count_error,
-    }
+    """The pulse bench's train figures for the model, which has no supply or VCE to read."""
+    return _train_figures(Path(folder), settled)[1]
 
 
 def wake_bench(folder, split_ns):
@@ -104,6 +102,45 @@ def wake_bench(folder, split_ns):
         "pulse_error_c3_pct": error_pct["c3"],
         "pulse_error_c1_pct": error_pct["c1"],
         "vce_peak_v": peak_vce(vce.data),
+    }
+
+
+# The first burst leaves within this time of the edge that fired it
+FIRING_WINDOW = 2e-9
+
+
+def firing_edge(edges, enable, start, label):
+    """1-based count of the edges after enable up to the one nearest start."""
+    after = edges[edges > enable]
+    if len(after) == 0:
+        raise WaveformError(f"no rising edge of {label} after the enable edge")
+    nearest = int(np.argmin(np.abs(after - start)))
+    if abs(after[nearest] - start) > FIRING_WINDOW:
+        raise WaveformError(f"the first burst at {start * 1e9:.3f} ns is more than "
+                            f"{FIRING_WINDOW * 1e9:g} ns from every rising edge of {label}")
+    return nearest + 1
+
+
+def wake_phase_bench(folder):
+    """One wake: its time, pulse error and the trigger and clock edges it fired on."""
+    folder = Path(folder)
+    wave = read_wrdata(folder / "wake.txt", 3)
+    clock = read_wrdata(folder / "sq.txt", 1)
+
+    with _about(wave.path):
+        wake = wake_figures(wave.time, wave.column(0), wave.column(1), wave.column(2))
+        start = wake.bursts[0].start
+        trigger_edges = rising_edges(wave.time, wave.column(2))
+        first_edge = firing_edge(trigger_edges, wake.enable, start, "trig")
+    with _about(clock.path):
+        clock_edges = rising_edges(clock.time, clock.column(0))
+        first_clock_edge = firing_edge(clock_edges, wake.enable, start, "sq_cmos")
+
+    return {
+        "wake_ns": wake.wake_time * 1e9,
+        "pulse_error_pct": wake.pulse_error_pct,
+        "first_edge": first_edge,
+        "first_clock_edge": first_clock_edge,
     }
 
 

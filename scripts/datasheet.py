@@ -10,6 +10,7 @@ A missing run, figure or marker is an error.
 
 import argparse
 import csv
+import math
 import re
 import statistics
 import sys
@@ -17,6 +18,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from crossings_table import limit_text  # noqa: E402
+
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 BLOCKS = ["schmitt", "spike", "shaper", "bias"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -36,9 +40,12 @@ def figures_of(log, names=()):
         match = FIGURE.match(line.strip())
         if match:
             try:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
-                raise DatasheetError(f"{log}: unreadable figure line {line!r}") from None
+                value = float("nan")
+            if not math.isfinite(value):
+                raise DatasheetError(f"{log}: unreadable figure line {line!r}")
+            found[match.group(1)] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise DatasheetError(f"{log}: no {', '.join(missing)}")
@@ -74,15 +81,6 @@ def pending_keys():
         if line.strip() and not line.startswith("#"):
             keys.add(line.split()[0])
     return keys
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "min" in row:
-        return f"at least {row['min']:g}{unit}"
-    return f"at most {row['max']:g}{unit}"
 
 
 def meets(row, value):

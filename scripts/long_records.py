@@ -9,7 +9,6 @@ table that scripts/datasheet.py puts in the datasheet. Needs matplotlib.
 """
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,11 +19,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossings_table import commit  # noqa: E402
 from measure.spectrum import GPS_MASK, UWB_MASK  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SWEEP_FIGURES = ["model_amp_pp_mv", "model_f10_low_ghz", "model_f10_high_ghz",
-                 "spike_fwhm_ps", "spike_peak_ma", "ring_ghz", "ring_q"]
+                 "model_gps_margin_db", "spike_fwhm_ps", "spike_peak_ma", "ring_ghz", "ring_q"]
 TRAIN_FIGURES = ["train_periods", "train_bit_errors", "train_mask_margin_db",
                  "train_gps_margin_db", "model_amp_pp_mv"]
 
@@ -105,26 +106,17 @@ def plot_train(density_file, output):
     plt.close(figure)
 
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RecordError("git rev-parse failed")
-    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
-
 def table(supply, temperature, train, made_by):
     lines = [f"Model records of make long-records at commit {made_by}, tabled by scripts/long_records.py.",
              "",
-             "| Point | Amplitude (mV pp) | Lower edge (GHz) | Upper edge (GHz) | "
+             "| Point | Amplitude (mV pp) | Lower edge (GHz) | Upper edge (GHz) | GPS-band margin (dB) | "
              "Spike FWHM (ps) | Spike peak (mA) | Ring (GHz) | Ring Q |",
-             "|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|"]
     for name, points, unit in (("vdd", supply, "V"), ("temp", temperature, "C")):
         for value, figures in points:
             lines.append(f"| {name} {value:g} {unit} | {figures['model_amp_pp_mv']:.1f} | "
                          f"{figures['model_f10_low_ghz']:.2f} | {figures['model_f10_high_ghz']:.2f} | "
-                         f"{figures['spike_fwhm_ps']:.1f} | {figures['spike_peak_ma']:.2f} | "
+                         f"{figures['model_gps_margin_db']:.1f} | {figures['spike_fwhm_ps']:.1f} | {figures['spike_peak_ma']:.2f} | "
                          f"{figures['ring_ghz']:.2f} | {figures['ring_q']:.2f} |")
     lines += ["",
               "| On-off train at tt | Value |",

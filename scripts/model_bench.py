@@ -240,6 +240,7 @@ def model_figures(args, work, header, netlist, macro_run):
         "model_f10_low_ghz": model["f10_low_ghz"],
         "model_f10_high_ghz": model["f10_high_ghz"],
         "model_mask_margin_db": model["mask_margin_db"],
+        "model_gps_margin_db": model["gps_margin_db"],
     })
 
     if args.train:
