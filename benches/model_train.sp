@@ -14,7 +14,7 @@ Vclamp clamp 0 0
 Rload out 0 50
 Ndut vcc 0 trig en clamp out pomspike_fitted
 .model pomspike_fitted pomspike tau_spike={tau_spike} i_peak={i_peak} i_hold={i_hold}
-+ l_coil={l_coil} c_series={c_series} c_node={c_node} r_coil={r_coil}
++ l_coil={l_coil} c_series={c_series} c_node={c_node} r_coil={r_coil} r_tap={r_tap} c_tap={c_tap}
 
 * Braces are not read inside .control, so the length is set here.
 .tran 5p {train_stop} 0 5p

@@ -5,7 +5,8 @@ import math
 import os
 import sys
 
-from .benches import pulse_bench, sine_bench, sleep_bench, spike_bench, wake_bench
+from .benches import (pulse_bench, sine_bench, sleep_bench, spike_bench, wake_bench,
+                      wake_phase_bench)
 from .spectrum import Shaper
 from .waves import WaveformError
 
@@ -22,6 +23,8 @@ def _parser():
     wake = benches.add_parser("wake")
     wake.add_argument("--split", type=float, required=True, metavar="NS")
 
+    wake_phase = benches.add_parser("wake-phase")
+
     sleep = benches.add_parser("sleep")
     sleep.add_argument("--window", type=float, default=40.0, metavar="NS")
 
@@ -36,7 +39,7 @@ def _parser():
     spike.add_argument("--r-out", type=float, default=Shaper.r_out)
 
     # --dir is accepted after the bench name too
-    for bench in (pulse, wake, sleep, sine, spike):
+    for bench in (pulse, wake, wake_phase, sleep, sine, spike):
         bench.add_argument("--dir", dest="bench_dir", help=argparse.SUPPRESS)
     return parser
 
@@ -46,6 +49,8 @@ def _figures(args, folder):
         return pulse_bench(folder, args.settled, args.amp_min_mv)
     if args.bench == "wake":
         return wake_bench(folder, args.split)
+    if args.bench == "wake-phase":
+        return wake_phase_bench(folder)
     if args.bench == "sleep":
         return sleep_bench(folder, args.window)
     if args.bench == "sine":

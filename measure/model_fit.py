@@ -63,14 +63,22 @@ def ring_figures(time, value, start, stop, cycles=3):
     return Ring(float(freq), float(-slope))
 
 
-def shaper_poles(l_coil, r_coil, c_series, c_node, r_load=LOAD_OHMS):
-    """Natural frequencies of the collector node: coil to the supply, node
-    capacitance to ground, series capacitor into the load."""
-    coefficients = [c_node * l_coil * c_series * r_load,
-                    c_node * l_coil + c_node * r_coil * c_series * r_load + c_series * l_coil,
-                    c_series * r_load + c_node * r_coil + c_series * r_coil,
-                    1.0]
-    return np.roots(coefficients)
+def shaper_poles(l_coil, r_coil, c_series, c_node, r_tap, c_tap, r_load=LOAD_OHMS):
+    """Natural frequencies of the collector node: coil to the tap, which is
+    r_tap to the supply with c_tap to ground, node capacitance to ground, and
+    the series capacitor into the load.
+
+    The node's admittance is Dc/Nc + s c_node + s c_series/(1 + s c_series r_load)
+    with Nc/Dc = r_coil + s l_coil + r_tap/(1 + s r_tap c_tap), so its
+    numerator over Nc (1 + s c_series r_load) vanishes at the poles.
+    """
+    tap = [r_tap * c_tap, 1.0]
+    coil = np.polyadd(np.polymul([l_coil, r_coil], tap), [r_tap])
+    load = [c_series * r_load, 1.0]
+    numerator = np.polyadd(np.polyadd(np.polymul(tap, load),
+                                      np.polymul([c_node, 0.0], np.polymul(coil, load))),
+                           np.polymul([c_series, 0.0], coil))
+    return np.roots(numerator)
 
 
 def ring_pole(poles):
@@ -87,12 +95,12 @@ class ShaperFit:
     r_coil: float
 
 
-def fit_shaper(ring, l_coil, c_node, r_load=LOAD_OHMS, guess=(132e-15, 18.5)):
+def fit_shaper(ring, l_coil, c_node, r_tap, c_tap, r_load=LOAD_OHMS, guess=(132e-15, 18.5)):
     """Series capacitance and coil loss that put the ring pole at the measured one.
 
     The capacitor moves with the corner and the coil's loss stands for every
-    loss of the tank, so these two are fitted; the coil and the node's own
-    capacitance are held.
+    loss of the tank, so these two are fitted; the coil, the node's own
+    capacitance and the tap's feed are held.
     """
     from scipy.optimize import least_squares
 
@@ -102,7 +110,7 @@ def fit_shaper(ring, l_coil, c_node, r_load=LOAD_OHMS, guess=(132e-15, 18.5)):
     def error(x):
         c_series, r_coil = x * scale
         try:
-            pole = ring_pole(shaper_poles(l_coil, r_coil, c_series, c_node, r_load))
+            pole = ring_pole(shaper_poles(l_coil, r_coil, c_series, c_node, r_tap, c_tap, r_load))
         except WaveformError:
             return [1e3, 1e3]
         return [(pole.real - target.real) / abs(target), (pole.imag - target.imag) / abs(target)]

@@ -35,6 +35,7 @@ datasheet-runs: all layout
 	signoff run signoff/pomspike.toml -j $(DATASHEET_JOBS)
 	for block in schmitt spike shaper bias; do signoff run signoff/$$block.toml -j 3 || exit 1; done
 	-signoff sim signoff/pomspike.toml pulse wake sleep schmitt spike logic model sequencer sequencer_flow --schematic --samples 0 -j $(DATASHEET_JOBS) --out build/signoff/pomspike_schematic
+	-signoff sim signoff/pomspike.toml sine --schematic --samples 0 -j 3 --out build/signoff/pomspike_schematic_sine
 	$(MAKE) long-records jitter
 
 datasheet-doc:

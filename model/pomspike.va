@@ -5,8 +5,8 @@
 module pomspike(vcc, vss, trig, en, clamp, out);
     inout vcc, vss, trig, en, clamp, out;
     electrical vcc, vss, trig, en, clamp, out;
-    electrical lag1, lag2, lag3, lag4, state, edge1, edge2, edge3, lc;
-    branch (vcc, lc) coil;
+    electrical lag1, lag2, lag3, lag4, state, edge1, edge2, edge3, lc, tap;
+    branch (tap, lc) coil;
 
     // Schmitt trigger
     parameter real v_high = 0.74;          // trig level that sets the trigger
@@ -24,6 +24,8 @@ module pomspike(vcc, vss, trig, en, clamp, out);
     parameter real r_coil = 18.5;
     parameter real c_series = 132f;
     parameter real c_node = 10f;           // output-device collector and wiring
+    parameter real r_tap = 820;            // tap feed from the supply
+    parameter real c_tap = 4p;             // tap decoupling
 
     // Regeneration of 2 gives two stable states at +-0.71. The input gain puts
     // the thresholds at v_high and v_low: a state at -0.71 flips when
@@ -92,9 +94,13 @@ module pomspike(vcc, vss, trig, en, clamp, out);
         blanked = 0.5 * (1 + tanh((V(clamp, vss) - V(vcc, vss) / 2) / logic_slope));
         I(lc, vss) <+ (1 - blanked) * current;
 
-        // shaper: coil with its loss to the supply, series capacitor into the load
+        // shaper: coil with its loss to the tap, series capacitor into the load
         V(coil) <+ r_coil * I(coil) + ddt(l_coil * I(coil));
         I(lc, out) <+ c_series * ddt(V(lc, out));
         I(lc, vss) <+ c_node * ddt(V(lc, vss));
+
+        // tap: fed from the supply, decoupled to ground
+        I(vcc, tap) <+ V(vcc, tap) / r_tap;
+        I(tap, vss) <+ c_tap * ddt(V(tap, vss));
     end
 endmodule

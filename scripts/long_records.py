@@ -23,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from crossings_table import commit  # noqa: E402
 from measure.spectrum import GPS_MASK, UWB_MASK  # noqa: E402
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 SWEEP_FIGURES = ["model_amp_pp_mv", "model_f10_low_ghz", "model_f10_high_ghz",
                  "model_gps_margin_db", "spike_fwhm_ps", "spike_peak_ma", "ring_ghz", "ring_q"]
 TRAIN_FIGURES = ["train_periods", "train_bit_errors", "train_mask_margin_db",

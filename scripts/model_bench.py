@@ -25,10 +25,12 @@ KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
 NGSPICE_MINUTES = 30
 
-# shaper elements held by the fit: the coil, and the output device's
-# collector with the lc wire
+# shaper elements held by the fit: the coil, the output device's collector
+# with the lc wire, and the tap's feed and decoupling as drawn
 L_COIL = 4.9e-9
 C_NODE = 10e-15
+R_TAP = 820.0
+C_TAP = 4e-12
 
 # on-off train
 PERIOD = 20e-9
@@ -124,7 +126,7 @@ def fit(work, header, netlist):
     if len(crossings) < 2:
         raise WaveformError("ring: out does not cross zero after its dip")
     ring = ring_figures(time, out, crossings[1] - 1e-12, 10e-9)
-    shaper = fit_shaper(ring, L_COIL, C_NODE)
+    shaper = fit_shaper(ring, L_COIL, C_NODE, R_TAP, C_TAP)
 
     params = {
         "tau_spike": spike["spike_fwhm_ps"] * 1e-12,
@@ -132,6 +134,8 @@ def fit(work, header, netlist):
         "i_hold": spike["spike_hold_ma"] * 1e-3,
         "l_coil": L_COIL,
         "c_node": C_NODE,
+        "r_tap": R_TAP,
+        "c_tap": C_TAP,
         "c_series": shaper.c_series,
         "r_coil": shaper.r_coil,
     }
@@ -255,7 +259,8 @@ def model_figures(args, work, header, netlist, macro_run):
 
     if macro_run:
         macro = pulse_bench(macro_run.wait())
-        figures["macro_amp_pp_mv"] = macro["amp_pp_mv"]
+        for name in ("amp_pp_mv", "f10_low_ghz", "f10_high_ghz", "gps_margin_db"):
+            figures[f"macro_{name}"] = macro[name]
         figures["amp_error_pct"] = abs(model["amp_pp_mv"] / macro["amp_pp_mv"] - 1) * 100
     return figures
 

@@ -135,17 +135,27 @@ def test_ring_figures_refuse_a_growing_ring():
 
 
 def test_fit_shaper_recovers_its_elements():
-    pole = ring_pole(shaper_poles(4.9e-9, 16.0, 125e-15, 10e-15))
+    pole = ring_pole(shaper_poles(4.9e-9, 16.0, 125e-15, 10e-15, 820.0, 4e-12))
     ring = Ring(pole.imag / (2 * np.pi), -pole.real)
-    found = fit_shaper(ring, 4.9e-9, 10e-15)
+    found = fit_shaper(ring, 4.9e-9, 10e-15, 820.0, 4e-12)
     assert found.c_series == pytest.approx(125e-15, rel=1e-4)
     assert found.r_coil == pytest.approx(16.0, rel=1e-3)
+
+
+def test_shaper_poles_without_the_tap():
+    # a stiff tap leaves the third-order network of coil, node and series capacitor
+    l_coil, r_coil, c_series, c_node = 4.9e-9, 18.5, 132e-15, 10e-15
+    plain = np.roots([c_node * l_coil * c_series * 50,
+                      c_node * l_coil + c_node * r_coil * c_series * 50 + c_series * l_coil,
+                      c_series * 50 + c_node * r_coil + c_series * r_coil, 1.0])
+    stiff = ring_pole(shaper_poles(l_coil, r_coil, c_series, c_node, 1e-3, 1e-15))
+    assert stiff == pytest.approx(ring_pole(plain), rel=1e-4)
 
 
 def test_fit_shaper_refuses_an_unreachable_ring():
     # 30 GHz needs far less than any positive capacitance leaves with 4.9 nH and 10 fF
     with pytest.raises(WaveformError, match="shaper fit"):
-        fit_shaper(Ring(30e9, 5e9), 4.9e-9, 10e-15)
+        fit_shaper(Ring(30e9, 5e9), 4.9e-9, 10e-15, 820.0, 4e-12)
 
 
 # power density of the on-off train

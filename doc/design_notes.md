@@ -155,3 +155,7 @@ ngspice 45 stops with "Noise simulation is not (yet) supported with 'option KLU'
 ## Yosys's write_spice cannot give the logic's netlist
 
 write_spice orders each cell's pins as the Liberty does (sg13g2_inv_1 as A Y) and leaves out VDD and VSS, so ngspice stops with "too few nodes". The kit's Verilog has the SPICE pin order, but read_verilog -lib fails on its specify blocks. A Tcl parser of the kit's SPICE with blackbox stubs gave the same logic_power_mw at the three corners, but it only moved the generator's work into Tcl without its checks, so scripts/cells_to_spice.py stays.
+
+## The model's GPS-band lines sat 5 dB high
+
+With its coil tied straight to the supply, the model met the macro's amplitude within 1 % at tt, but its lines from 0.96 to 1.61 GHz left 0.1 dB to the -75.3 dBm/MHz mask against the macro's 5.0 dB (sign-off run at 2ee6d5b and the same model deck rerun by hand). In the macro the coil hangs from a tap fed through 820 ohm and decoupled by 4 pF, which is about 30 ohm at 1.3 GHz, so the held current's harmonics there see another network. The model now has the tap as drawn, and the fit holds it while it fits the series capacitance and the coil's loss. The same deck then read 5.2 dB in the GPS band and a lower 10-dB edge of 4.05 GHz, as the macro does.
