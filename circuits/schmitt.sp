@@ -29,7 +29,7 @@ XMn2 o2 c1 cs vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.7p ps=5.4u pd=5.4u
 XMp1 o2 o2 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ short mirror load for speed
 XMp2 o o2 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matched to Mp1
 XMct cs nbias vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=1.2p ad=1.2p ps=8.7u pd=8.7u  $ three units, 60 uA: output edges near 100 ps
-XMpu o hold vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ holds o high in power-down and for about 5 ns after en; outpulls Mn1's 60 uA
+XMpu o hold vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ holds o high in power-down and for about 13 ns after en; outpulls Mn1's 60 uA
 
 * wake hold
 * The base networks take a few time constants to settle after en, and until
@@ -37,7 +37,7 @@ XMpu o hold vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * output in its low state meanwhile, so the first pulse cannot leave before
 * the bias has settled.
 XRh en hold vss rppd w=0.5u l=48u          $ 25 kohm
-XCh hold vss cap_cmim w=11.5u l=11.5u      $ 200 fF: 5 ns with Rh
+XCh hold vss cap_cmim w=11.5u l=29.7u      $ 520 fF: about 13 ns with Rh, past the base networks' settling at ss, 70 C; tall to clear inp on m2
 
 * CMOS copies of the trigger state
 XMip1 h o vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 as=1.0p ad=1.0p ps=7.4u pd=7.4u  $ sharpens o and lifts h fast, so Ma turns on within the vb rise budget

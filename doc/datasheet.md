@@ -8,7 +8,7 @@ A trigger edge reaches the base of a bipolar Schmitt trigger through a 66 fF cou
 
 The spike comes from a diode-connected npn13G2 (four units) with a 4.2 kohm resistor in its base. When the current arrives, the diode's base has not charged yet, so vb overshoots until the base catches up through the resistor. The output device Q_out, whose base is vb, conducts a current spike of about 2 mA and 75 ps at half height at tt, then holds about 0.1 mA. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector to a tap 0.22 V under vcc, and a 132 fF capacitor into the 50 ohm load, which together ring near 6 GHz with a Q near 3. While trig is low, vb is held at 0 V, so every spike starts from the same state. The falling trigger edge turns the held current off, which rings the shaper a few percent as much.
 
-A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the steered source, the tap's bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, keeps a clamp on vb shut for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. For about 5 ns after en the restoring stage is held low, so a state that the Schmitt pair shows before its base networks settle never reaches the sequencer.
+A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the steered source, the tap's bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, keeps a clamp on vb shut for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. For about 13 ns after en the restoring stage is held low, so a state that the Schmitt pair shows before its base networks settle never reaches the sequencer.
 
 For example, with blank = 3 and en raised just after a trigger edge, the edges at 20, 40 and 60 ns after en are blanked and the first pulse leaves about 72 ns after en.
 
@@ -82,7 +82,7 @@ The tables below were written by scripts/datasheet.py from runs at commit 2ee6d5
 | Sequencer supply power at 50 MHz on the kit's transistor-level cells, the plan's 0.05 mA share | at most 0.064 mW | 0.0086 | 0.0075 | 0.01 | 0.0086 | 0.0075 | 0.01 | met |
 <!-- end of results -->
 
-Units are those of the limit column. A sampled row shows its judged value, the mean less (or plus) three sigma, or the yield. A row marked pending is on the project's pending list with its reason. The stretch rows gate nothing: the GPS-band margin is met, and a -15 dBm sine does not fire the trigger, because it leaves about 25 mV at the input base where the trigger needs about 70 mV.
+Units are those of the limit column. A sampled row shows its judged value, the mean less (or plus) three sigma, or the yield. A row marked pending is on the project's pending list with its reason. The stretch rows gate nothing: the GPS-band margin is met, and a -15 dBm sine does not fire the trigger, because it leaves about 25 mV at the input base where the trigger needs about 70 mV. On the schematic at fast_hot the sine bench's output was flat, and its measurement refused it (no pulse to count), so that cell has no value.
 
 Each drawn block also has its own row, simulated on the extracted block alone (`signoff run signoff/BLOCK.toml`):
 
