@@ -160,8 +160,9 @@ def render(config_path, config, folders, runs, defaults, revision):
         "",
         "The blanking rule puts the first pulse on rising edge max(c, 1) + 1 of sq_cmos after en, counting "
         "the edge the sequencer synchronises on. We count these edges as first_clock_edge and the rising "
-        "trigger edges after en up to the one that fired as first_edge. The two differ when the Schmitt "
-        "trigger's own power-up edge reaches sq_cmos ahead of the first trigger edge.",
+        "trigger edges after en up to the one that fired as first_edge. first_edge is one more when a "
+        "trigger edge comes too soon after en for the Schmitt trigger to pass it on, and one less when "
+        "the trigger is high as the wake hold lets go, so that sq_cmos rises without a trigger edge.",
     ]
 
     departures = [run for run in runs if not run.fault
