@@ -12,24 +12,26 @@ Iref ref_supply iref 20u
 Vtrig trig_source 0 PULSE(0 {vdd} 2n 250p 250p 9.75n 20n)
 Rtrig trig_source trig 50
 
-* Within about 5 ns after a trigger edge the Schmitt trigger leaves its wake
-* hold in its high state and hands the sequencer an edge of its own, so the
-* two cases sit on either side of that window.
-* Single wakes were tried at tt with en 0.5, 4, 8, 10, 12 and 16 ns after an
-* edge.
-* code 3: en 8 ns after an edge, the latest first pulse of those, twice; the
-* second wake is judged
-* code 1: en 4 ns after an edge, after a burst and a sleep; the hold's own edge
-* counts, so this gives the earliest first pulse of those
+* From power-down held since the start, a trigger edge less than about 1.5 ns
+* after en (1 ns at tt) is not passed on to the sequencer (wake phases table:
+* single wakes at tt with en 0.5 to 19.5 ns after an edge, and at ss, 70 C,
+* 1.2 V in 0.5 ns steps). After this bench's 72 ns sleep an edge 0.5 ns after
+* en was passed on at tt, so the latest case sits just after an edge instead,
+* within 2 ns of the latest first pulse of the table.
+* code 3: en 0.5 ns after an edge, twice; the second wake is judged
+* code 1: en 18 ns after an edge, after a burst and a sleep: the earliest first
+* pulse, with the least time for the bias to settle
 * Each en edge starts 75 ps off the trigger's 0.125 ns grid: with en rising
 * exactly 6 ns after a trigger edge, ngspice stopped with "timestep too small"
 * at the first step of the edge.
-* the post splits the run at 315 ns
-Ven en_source 0 PWL(0 0 30.2n 0 30.3n {vdd} 130n {vdd} 130.1n 0
-+ 190.2n 0 190.3n {vdd} 310n {vdd} 310.1n 0
-+ 346.2n 0 346.3n {vdd})
+* Each wake runs two whole periods past its first pulse, since the post takes
+* the settled amplitude from the last whole period; the post splits the run
+* at 355 ns.
+Ven en_source 0 PWL(0 0 22.7n 0 22.8n {vdd} 130n {vdd} 130.1n 0
++ 202.7n 0 202.8n {vdd} 350n {vdd} 350.1n 0
++ 380.2n 0 380.3n {vdd})
 Ren en_source en 50
-Vblank1 blank1 0 PWL(0 {vdd} 320n {vdd} 320.1n 0)
+Vblank1 blank1 0 PWL(0 {vdd} 360n {vdd} 360.1n 0)
 Vblank0 blank0 0 {vdd}
 
 Rload out 0 50
@@ -40,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
 save v(out) v(en) v(trig) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc) v(xdut.xshaper.eo)
-tran 1p 405n 0 2p
+tran 1p 465n 0 2p
 wrdata wake.txt v(out) v(en) v(trig)
 wrdata vce.txt v(xdut.xschmitt.c1)-v(xdut.xschmitt.tail) v(xdut.xschmitt.sq)-v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc)-v(xdut.xshaper.eo)
 .endc

@@ -1,4 +1,4 @@
-"""Datasheet plot of the wake bench: en, the trigger and out through both wakes.
+"""Datasheet plot of the wake bench: en, the trigger and out through its three wakes.
 
 Usage: python3 scripts/plot_wake.py OUTPUT.png SOURCE RUN_FOLDER
 RUN_FOLDER is a wake bench run (wake.txt), e.g.
@@ -33,7 +33,7 @@ def main(output, source, folder):
     out.set_xlabel("time (ns)")
     out.set_ylabel("out (mV)")
     out.grid(True)
-    figure.suptitle(f"wake bench, {folder.name}, {source}: code 3, sleep, then code 1", fontsize=10)
+    figure.suptitle(f"wake bench, {folder.name}, {source}: code 3 twice with a sleep between, then code 1", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

@@ -162,4 +162,4 @@ With its coil tied straight to the supply, the model met the macro's amplitude w
 
 ## The wake hold released before the base networks settled
 
-At ss, 1.2 V, 70 C with wcs passives, on the extracted core, code 1 with en 7.125 ns after a rising trigger edge gave a runt first pulse 20.04 % under the settled amplitude (wake phase sweep, in the wake phases table as run at commit 98197b2). The 25 kohm and 200 fF hold released after about 6.5 ns there, while the base networks settle in about 12.8 ns; a false high of the pair then ended just before a real rising edge, sq_cmos stayed low for only 0.22 ns, and the clamp opened in the middle of the spike. The hold capacitor is now 520 fF (11.5 x 29.7 um, tall so that it clears inp on Metal2), about 13 ns with Rh. Single wakes at the same corner on the extracted core with the new hold, code 1 at phases 6.5 to 8 ns (fine steps around 7.125 ns): every first pulse on the second clock edge, at most 0.085 % off, 32.4 to 33.9 ns after en; code 3 at phases 0.5, 4.5, 7.25, 12.5, 16.5 and 19.5 ns: at most 80.9 ns after en and 0.16 % off. These were run with signoff sim on the wake phase configuration at commit 98197b2, with the hold change of commit 33d371d applied but not yet committed. The full sweep (`make wake-phases`) has not been rerun with the new hold.
+At ss, 1.2 V, 70 C with wcs passives, on the extracted core, code 1 with en 7.125 ns after a rising trigger edge gave a runt first pulse 20.04 % under the settled amplitude (wake phase sweep, in the wake phases table as run at commit 98197b2). The 25 kohm and 200 fF hold released after about 6.5 ns there, while the base networks settle in about 12.8 ns; a false high of the pair then ended just before a real rising edge, sq_cmos stayed low for only 0.22 ns, and the clamp opened in the middle of the spike. The hold capacitor is now 520 fF (11.5 x 29.7 um, tall so that it clears inp on Metal2), about 13 ns with Rh. Single wakes at the same corner on the extracted core with the new hold, code 1 at phases 6.5 to 8 ns (fine steps around 7.125 ns): every first pulse on the second clock edge, at most 0.085 % off, 32.4 to 33.9 ns after en; code 3 at phases 0.5, 4.5, 7.25, 12.5, 16.5 and 19.5 ns: at most 80.9 ns after en and 0.16 % off. These were run with signoff sim on the wake phase configuration at commit 98197b2, with the hold change of commit 33d371d applied but not yet committed. The full sweep (`make wake-phases`), rerun with the new hold at commits 6007402 and 8ebb813, met both rows in every case (wake phases table): the latest first pulse was 81.8 ns after en and the largest pulse error 0.19 %, both at ss, 70 C, 1.2 V, and every first pulse left on clock edge max(c, 1) + 1. A trigger edge less than about 1.5 ns after en is not passed on there, so the latest first pulse now comes with en just before an edge, where the old hold gave it with en 8 ns after one.
