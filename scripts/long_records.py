@@ -20,7 +20,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from crossings_table import commit  # noqa: E402
 from measure.spectrum import GPS_MASK, UWB_MASK  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
@@ -139,9 +138,14 @@ def main(records, doc):
     if not density.is_file():
         raise RecordError(f"{density}: missing")
 
+    stamp = records / "commit.txt"
+    if not stamp.is_file():
+        raise RecordError(f"{stamp}: missing, so the commit the runs were made at is unknown")
+    made_by = stamp.read_text().strip()
+
     plot_sweeps(supply, temperature, doc / "records_sweeps.png")
     plot_train(density, doc / "records_train.png")
-    (records / "long_records.md").write_text(table(supply, temperature, train, commit()))
+    (records / "long_records.md").write_text(table(supply, temperature, train, made_by))
 
 
 if __name__ == "__main__":

@@ -20,13 +20,13 @@ The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A qu
 | vss | ground | 0 V | |
 | trig | input | 0 to vcc, 50 MHz | AC coupled inside through 66 fF, about 50 fF at the pin |
 | en | input | CMOS | low is power-down; asynchronous to trig |
-| blank[1:0] | input | CMOS, static | code c: the first pulse leaves on trigger edge max(c, 1) + 1 after en |
+| blank[1:0] | input | CMOS, static | code c: the first pulse leaves on trigger edge max(c, 1) + 1 after en, or one edge sooner at some enable phases after a short sleep (pending list) |
 | iref | input | 20 uA into the pin | from the system's own reference supply |
 | out | output | AC coupled | into an external 50 ohm load |
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/pomspike.toml -j 5` at commit 2ee6d5b, which ended SIGNOFF PASS, on the four drawn blocks extracted with their wiring capacitance. The interface cells and the logic are the kit's own SPICE netlists, so signoff labels the macro's rows "on the schematic" although the analog blocks in them are extracted. Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs passives) and fast_hot (ff, 1.35 V, 70 C, bcs passives). The [datasheet](doc/datasheet.md) has every row at each corner, schematic beside extracted, the model's fit, the mismatch statistics, the long records and the plots.
+The figures below come from one run of `signoff run signoff/pomspike.toml -j 7` at commit 49d14ff, which ended SIGNOFF PASS, on the four drawn blocks extracted with their wiring capacitance. The interface cells and the logic are the kit's own SPICE netlists, so signoff labels the macro's rows "on the schematic" although the analog blocks in them are extracted. Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs passives) and fast_hot (ff, 1.35 V, 70 C, bcs passives). The [datasheet](doc/datasheet.md) has every row at each corner, schematic beside extracted, the model's fit, the mismatch statistics, the long records and the plots.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -37,15 +37,15 @@ The figures below come from one run of `signoff run signoff/pomspike.toml -j 5` 
 | Peak VCE of any npn13G2 while pulsing | at most 1.5 V | 1.26 | 1.09 | 1.42 |
 | Supply power at 50 MHz | at most 4 mW | 1.81 | - | - |
 | Power-down current, trigger running | at most 2 uA | - | - | 0.68 |
-| Enable to first pulse | at most 100 ns | 72.3 | 72.4 | 72.3 |
-| Largest pulse error after enable | at most 10 % | 0.21 | 0.40 | 0.14 |
+| Enable to first pulse | at most 100 ns | 79.8 | 59.9 | 79.8 |
+| Largest pulse error after enable | at most 10 % | 0.15 | 0.15 | 0.15 |
 | Amplitude, mean less three sigma of 40 mismatch samples | at least 70 mV | - | 81.4 | - |
-| Model amplitude against the macro's | at most 10 % | 1.0 | 2.9 | 4.2 |
+| Model amplitude against the macro's | at most 10 % | 3.6 | 0.6 | 2.1 |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | - | - |
 | Sequencer flow: routing violations, setup and hold slack | 0, at least 0 ns | 0, 9.24 ns, 0.185 ns | - | - |
 | Amplitude with a -15 dBm sine trigger (stretch) | at least 70 mV | 0.0012 | 0.0013 | 0.0011 |
 
-Every row is met except the sine-trigger stretch row, which gates nothing. Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS at the same commit. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
+Every row is met except the sine-trigger stretch row, which gates nothing. At slow_cold the wake bench's first pulse left one trigger edge early. After the bench's sleep the wake hold let go about 9 ns after en, shortly before the trigger fell, and the 1.1 ns high it passed on was taken by the sequencer as its first edge (0.12 ns at tt on the schematic, where the same happened). The pulses were still within 0.16 % of the settled amplitude, and the finding is open on the pending list. Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS at the same commit. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
 
 ![Pulse and line spectrum at the three corners, extracted](doc/pulse_extracted.png)
 
@@ -55,7 +55,7 @@ Every row is met except the sine-trigger stretch row, which gates nothing. Each 
 
 | Block | Area | Picture |
 |---|---|---|
-| Schmitt trigger | 9788 um2 | ![Schmitt trigger](doc/layout_schmitt.png) |
+| Schmitt trigger | 11719 um2 | ![Schmitt trigger](doc/layout_schmitt.png) |
 | spike mirror | 217 um2 | ![spike mirror](doc/layout_spike.png) |
 | output stage | 7132 um2 | ![output stage](doc/layout_shaper.png) |
 | bias mirror | 4326 um2 | ![bias mirror](doc/layout_bias.png) |

@@ -163,3 +163,9 @@ With its coil tied straight to the supply, the model met the macro's amplitude w
 ## The wake hold released before the base networks settled
 
 At ss, 1.2 V, 70 C with wcs passives, on the extracted core, code 1 with en 7.125 ns after a rising trigger edge gave a runt first pulse 20.04 % under the settled amplitude (wake phase sweep, in the wake phases table as run at commit 98197b2). The 25 kohm and 200 fF hold released after about 6.5 ns there, while the base networks settle in about 12.8 ns; a false high of the pair then ended just before a real rising edge, sq_cmos stayed low for only 0.22 ns, and the clamp opened in the middle of the spike. The hold capacitor is now 520 fF (11.5 x 29.7 um, tall so that it clears inp on Metal2), about 13 ns with Rh. Single wakes at the same corner on the extracted core with the new hold, code 1 at phases 6.5 to 8 ns (fine steps around 7.125 ns): every first pulse on the second clock edge, at most 0.085 % off, 32.4 to 33.9 ns after en; code 3 at phases 0.5, 4.5, 7.25, 12.5, 16.5 and 19.5 ns: at most 80.9 ns after en and 0.16 % off. These were run with signoff sim on the wake phase configuration at commit 98197b2, with the hold change of commit 33d371d applied but not yet committed. The full sweep (`make wake-phases`), rerun with the new hold at commits 6007402 and 8ebb813, met both rows in every case (wake phases table): the latest first pulse was 81.8 ns after en and the largest pulse error 0.19 %, both at ss, 70 C, 1.2 V, and every first pulse left on clock edge max(c, 1) + 1. A trigger edge less than about 1.5 ns after en is not passed on there, so the latest first pulse now comes with en just before an edge, where the old hold gave it with en 8 ns after one.
+
+## The wake hold can let go just before the trigger falls
+
+The wake bench at commit 49d14ff wakes twice with code 3 and en 0.5 ns after a rising trigger edge, the second time after a 72 ns sleep. In that second wake the first pulse left on the third trigger edge after en, 59.9 ns after en, at slow_cold on the extracted core, and 59.7 ns at tt and slow_cold on the schematic, where the fourth edge (about 80 ns) was due. We reran the decks with the hold node, the comparator output o and sq_cmos written out. At slow_cold the comparator overcame the hold's pull-up about 8.5 ns after en, while the trigger was still high, and sq_cmos went high for 1.1 ns until the trigger fell. At tt on the schematic o only dipped to 0.68 V as the trigger fell, and sq_cmos gave a 0.12 ns pulse. The sequencer took either as its synchronising edge. In the first wake, from a cold start, o had not moved by the falling edge. Why the comparator pulls sooner after the sleep was not traced further.
+
+The pulses stayed within 0.16 % of the settled amplitude, so the wake rows are met. The cause is that the hold lets go slowly and asynchronously to the trigger, so some enable phase always puts the release just before a falling edge and the high it passes on can be as short as the time left. The fix in view is a release that takes effect only at a rising trigger edge, such as a kit flop clocked by trig that passes the hold on, cleared while en is low. It is not built yet and the finding is on the pending list. The wake phase sweep did not show this, because each of its runs wakes once from a cold start.
