@@ -168,4 +168,4 @@ At ss, 1.2 V, 70 C with wcs passives, on the extracted core, code 1 with en 7.12
 
 The wake bench at commit 49d14ff wakes twice with code 3 and en 0.5 ns after a rising trigger edge, the second time after a 72 ns sleep. In that second wake the first pulse left on the third trigger edge after en, 59.9 ns after en, at slow_cold on the extracted core, and 59.7 ns at tt and slow_cold on the schematic, where the fourth edge (about 80 ns) was due. We reran the decks with the hold node, the comparator output o and sq_cmos written out. At slow_cold the comparator overcame the hold's pull-up about 8.5 ns after en, while the trigger was still high, and sq_cmos went high for 1.1 ns until the trigger fell. At tt on the schematic o only dipped to 0.68 V as the trigger fell, and sq_cmos gave a 0.12 ns pulse. The sequencer took either as its synchronising edge. In the first wake, from a cold start, o had not moved by the falling edge. Why the comparator pulls sooner after the sleep was not traced further.
 
-The pulses stayed within 0.16 % of the settled amplitude, so the wake rows are met. The cause is that the hold lets go slowly and asynchronously to the trigger, so some enable phase always puts the release just before a falling edge and the high it passes on can be as short as the time left. The fix in view is a release that takes effect only at a rising trigger edge, such as a kit flop clocked by trig that passes the hold on, cleared while en is low. It is not built yet and the finding is on the pending list. The wake phase sweep did not show this, because each of its runs wakes once from a cold start.
+The pulses stayed within 0.16 % of the settled amplitude, so the wake rows are met. The cause is that the hold lets go slowly and asynchronously to the trigger, so some enable phase always puts the release just before a falling edge and the high it passes on can be as short as the time left. The fix in view is a release that takes effect only at a rising trigger edge. We tried it on the wake bench's deck at tt on the schematic, outside the project's circuits: the hold node brought out of the Schmitt trigger through a kit sg13g2_buf_1 into the D input of a kit sg13g2_dfrbpq_1 clocked by trig and cleared by en, whose output drives the hold's pull-up in place of the RC node. Both code-3 wakes then fired on the fourth clock edge, 79.7 ns after en, the first high of sq_cmos after the release lasted 9.9 ns, and the largest pulse error was 0.12 %. The earliest first pulse at code 1 moves from about 22 ns to 42 ns after en, because the first edge counted is now the first rising edge after the release. The buffer lets go about 9.8 ns after en at tt, short of the base networks' 12.8 ns at ss, 70 C, so the hold must grow with it, and we estimate the latest first pulse at code 3 near 94 ns, inside the 100 ns row but past the plan's 90 ns. The fix is not yet in the circuits, the layout or the runs, and the finding is on the pending list. The wake phase sweep did not show this, because each of its runs wakes once from a cold start.
