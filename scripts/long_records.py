@@ -3,7 +3,7 @@
 
 Usage: python3 scripts/long_records.py RECORDS_FOLDER DOC_FOLDER
 RECORDS_FOLDER holds the signoff sim runs of make long-records (train,
-supply, temperature). Writes DOC_FOLDER/records_sweeps.png and
+supply, temperature) and commit.txt, the commit they were made at. Writes DOC_FOLDER/records_sweeps.png and
 DOC_FOLDER/records_train.png, and RECORDS_FOLDER/long_records.md, the
 table that scripts/datasheet.py puts in the datasheet. Needs matplotlib.
 """
