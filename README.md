@@ -45,7 +45,7 @@ The figures below come from one run of `signoff run signoff/pomspike.toml -j 7` 
 | Sequencer flow: routing violations, setup and hold slack | 0, at least 0 ns | 0, 9.24 ns, 0.185 ns | - | - |
 | Amplitude with a -15 dBm sine trigger (stretch) | at least 70 mV | 0.0012 | 0.0013 | 0.0011 |
 
-Every row is met except the sine-trigger stretch row, which gates nothing. At slow_cold the wake bench's first pulse left one trigger edge early. After the bench's sleep the wake hold let go about 9 ns after en, shortly before the trigger fell, and the 1.1 ns high it passed on was taken by the sequencer as its first edge (0.12 ns at tt on the schematic, where the same happened). The pulses were still within 0.16 % of the settled amplitude, and the finding is open on the pending list. Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS at the same commit. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
+Every row is met except the sine-trigger stretch row, which gates nothing. At slow_cold the wake bench's first pulse left one trigger edge early. After the bench's sleep the comparator overcame the wake hold about 8.5 ns after en, shortly before the trigger fell, and the 1.1 ns high it passed on was taken by the sequencer as its first edge (0.12 ns at tt on the schematic, where the same happened). The pulses were still within 0.16 % of the settled amplitude, and the finding is open on the pending list. Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS at the same commit. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
 
 ![Pulse and line spectrum at the three corners, extracted](doc/pulse_extracted.png)
 
