@@ -31,7 +31,8 @@ Cw_trig trig 0 10f     $ the macro's wire load on trig
 XQd vb vb 0 0 npn13G2 Nx=4
 Csq sq_cmos 0 3f
 
-Xschmitt vcc 0 trig en enb vref nbias pbias vb sq_cmos hb schmitt
+* enabled from the start, with the hold's pull-up off as after the macro's wake release
+Xschmitt vcc 0 trig en enb vref nbias pbias vb sq_cmos hb hold en schmitt
 
 * small-signal input at the base
 * The balance is unstable in a transient, but the symmetric pair's .op lands

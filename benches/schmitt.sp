@@ -13,7 +13,8 @@ Rtrig trig_source trig 50
 Vclamp clamp 0 0
 
 Xbias vcc 0 iref en enb pbias vref bias
-Xschmitt vcc 0 trig en enb vref iref pbias vb_drive sq_cmos reset schmitt
+* enabled from the start, with the hold's pull-up off as after the macro's wake release
+Xschmitt vcc 0 trig en enb vref iref pbias vb_drive sq_cmos reset hold en schmitt
 Vvb vb_drive vb 0
 Xspike 0 vb clamp reset spike
 XQout lc vb eo 0 npn13G2 Nx=1

@@ -20,7 +20,8 @@ Vmark mark 0 PWL(0 0 21.1n 0 21.15n 1)
 Vclamp clamp 0 0
 
 Xbias vcc 0 iref en enb pbias vref bias
-Xschmitt vcc 0 trig en enb vref iref pbias vb sq_cmos reset schmitt
+* enabled from the start, with the hold's pull-up off as after the macro's wake release
+Xschmitt vcc 0 trig en enb vref iref pbias vb sq_cmos reset hold en schmitt
 Xspike 0 vb clamp reset spike
 Xshaper vcc 0 vb lc tap out iref shaper
 Xcoil lc tap inductor

@@ -12,26 +12,30 @@ Iref ref_supply iref 20u
 Vtrig trig_source 0 PULSE(0 {vdd} 2n 250p 250p 9.75n 20n)
 Rtrig trig_source trig 50
 
-* From power-down held since the start, a trigger edge less than about 1.5 ns
-* after en (1 ns at tt) is not passed on to the sequencer (wake phases table:
-* single wakes at tt with en 0.5 to 19.5 ns after an edge, and at ss, 70 C,
-* 1.2 V in 0.5 ns steps). After this bench's 72 ns sleep an edge 0.5 ns after
-* en was passed on at tt, so the latest case sits just after an edge instead,
-* within 2 ns of the latest first pulse of the table.
-* code 3: en 0.5 ns after an edge, twice; the second wake is judged
-* code 1: en 18 ns after an edge, after a burst and a sleep: the earliest first
-* pulse, with the least time for the bias to settle
+* The wake release lets the Schmitt trigger's output go at the first rising
+* trigger edge after the hold has ramped past the release buffer's threshold,
+* and the sequencer counts from that edge. The hold passes the threshold
+* about 13.6 ns after en at ss, 70 C, 1.2 V on the extracted core (wake
+* phases table), sooner at tt and the fast corners.
+* code 3: en 7.575 ns after an edge, twice. The next edge comes 12.55 ns
+* after en, before the slow corners' release, so the first pulse leaves on
+* the fifth edge after en there, the latest case; the second wake, after a
+* burst and an 80 ns sleep, is judged.
+* code 1: en 5.575 ns after an edge. The next edge comes 14.55 ns after en,
+* after the release at every corner, so the first pulse leaves on the second
+* edge after en, the earliest that the slow corners allow, with the least
+* time for the bias to settle.
 * Each en edge starts 75 ps off the trigger's 0.125 ns grid: with en rising
 * exactly 6 ns after a trigger edge, ngspice stopped with "timestep too small"
 * at the first step of the edge.
-* Each wake runs two whole periods past its first pulse, since the post takes
-* the settled amplitude from the last whole period; the post splits the run
-* at 355 ns.
-Ven en_source 0 PWL(0 0 22.7n 0 22.8n {vdd} 130n {vdd} 130.1n 0
-+ 202.7n 0 202.8n {vdd} 350n {vdd} 350.1n 0
-+ 380.2n 0 380.3n {vdd})
+* Each wake runs two whole periods past its latest first pulse, since the
+* post takes the settled amplitude from the last whole period; the post
+* splits the run at 395 ns, after the second wake's last whole period.
+Ven en_source 0 PWL(0 0 29.7n 0 29.8n {vdd} 170n {vdd} 170.1n 0
++ 249.7n 0 249.8n {vdd} 390n {vdd} 390.1n 0
++ 467.7n 0 467.8n {vdd})
 Ren en_source en 50
-Vblank1 blank1 0 PWL(0 {vdd} 360n {vdd} 360.1n 0)
+Vblank1 blank1 0 PWL(0 {vdd} 400n {vdd} 400.1n 0)
 Vblank0 blank0 0 {vdd}
 
 Rload out 0 50
@@ -41,9 +45,10 @@ Xdut vcc 0 trig en blank1 blank0 iref out pomspike
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
-save v(out) v(en) v(trig) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc) v(xdut.xshaper.eo)
-tran 1p 465n 0 2p
+save v(out) v(en) v(trig) v(xdut.sq_cmos) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc) v(xdut.xshaper.eo)
+tran 1p 550n 0 2p
 wrdata wake.txt v(out) v(en) v(trig)
+wrdata sq.txt v(xdut.sq_cmos)
 wrdata vce.txt v(xdut.xschmitt.c1)-v(xdut.xschmitt.tail) v(xdut.xschmitt.sq)-v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc)-v(xdut.xshaper.eo)
 .endc
 .end

@@ -46,10 +46,15 @@ Rload out 0 50
 Xdut vcc 0 trig en blank1 blank0 iref out pomspike
 
 * run length
-* The rule puts the first pulse on rising edge max(code, 1) + 1 after en, and
-* the run goes on for three periods and 5 ns after that edge.
+* The wake release lets go at the first rising edge after the hold passes
+* its threshold, at most about 14 ns after en (ss, 70 C, 1.2 V, extracted),
+* and the rule puts the first pulse on rising edge max(code, 1) + 1 counted
+* from that edge. An edge sooner than 16 ns after en may be passed over, so
+* the run allows for one more period then, and goes on for three periods and
+* 5 ns after the first pulse.
 .param first_rise_ns = {stopped == 0 ? 20 - phase : restart + (stopped == 2 ? 10 : 0)}
-.param stop_ns = {en_ns + first_rise_ns + 20 * max(code, 1) + 65}
+.param release_ns = {first_rise_ns < 16 ? first_rise_ns + 20 : first_rise_ns}
+.param stop_ns = {en_ns + release_ns + 20 * max(code, 1) + 65}
 .tran 1p {stop_ns * 1n} 0 2p
 
 .control

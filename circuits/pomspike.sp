@@ -7,7 +7,15 @@ Xen en_i enb vcc vss sg13g2_inv_1
 
 * analog core
 Xbias vcc vss iref en_i enb pbias vref bias
-Xschmitt vcc vss trig en_i enb vref iref pbias vb sq_cmos reset schmitt
+Xschmitt vcc vss trig en_i enb vref iref pbias vb sq_cmos reset hold rel schmitt
+
+* wake release
+* The comparator's hold lets go only at a rising trigger edge. A release
+* between edges can meet a falling edge and hand the sequencer a clock pulse
+* far shorter than a period, which it counts as its synchronising edge.
+Xholdbuf hold_d hold vcc vss sg13g2_buf_1                 $ squares the hold's slow ramp for the flop's D
+Xrelclk rel_clk trig en_i vcc vss sg13g2_and2_1           $ stops the flop's clock in power-down, where it drew 1.1 uA at fast_hot
+Xrel rel rel_clk hold_d en_i vcc vss sg13g2_dfrbpq_1      $ cleared while en is low, so the hold's pull-up is on in power-down
 Xspike vss vb clamp reset spike
 Xshaper vcc vss vb lc tap out iref shaper
 Xcoil lc tap inductor
@@ -32,4 +40,6 @@ Cw_enb enb vss 12f     $ as en
 Cw_sq sq_cmos vss 3f
 Cw_clamp clamp vss 2f
 Cw_reset reset vss 5f  $ 46 um from the Schmitt's hb to the spike mirror's reset
+Cw_hold hold vss 3f    $ 30 um to the release cells beside the Schmitt trigger
+Cw_rel rel vss 3f      $ as hold
 .ends pomspike

@@ -1,5 +1,5 @@
 * pomspike Schmitt trigger, CMOS restoring stage and steered spike current
-.subckt schmitt vcc vss trig en enb vref nbias pbias vb sq_cmos hb
+.subckt schmitt vcc vss trig en enb vref nbias pbias vb sq_cmos hb hold rel
 * input coupling
 XCin trig inp cap_cmim w=6.6u l=6.6u       $ 66 fF: a quarter of a trigger edge reaches the base, 50 fF at the pin
 XCsh inp vss cap_cmim w=11u l=11u          $ 180 fF, with the pair and wiring about 195 fF to ground
@@ -29,15 +29,17 @@ XMn2 o2 c1 cs vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.7p ps=5.4u pd=5.4u
 XMp1 o2 o2 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ short mirror load for speed
 XMp2 o o2 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matched to Mp1
 XMct cs nbias vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=1.2p ad=1.2p ps=8.7u pd=8.7u  $ three units, 60 uA: output edges near 100 ps
-XMpu o hold vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ holds o high in power-down and for about 13 ns after en; outpulls Mn1's 60 uA
+XMpu o rel vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ holds o high until the wake release lets go; outpulls Mn1's 60 uA
 
 * wake hold
 * The base networks take a few time constants to settle after en, and until
-* then the pair can show a trigger edge that is not there. The hold keeps the
-* output in its low state meanwhile, so the first pulse cannot leave before
-* the bias has settled.
+* then the pair can show a trigger edge that is not there. The hold node
+* ramps up from en; the macro's release flop reads it through a buffer at
+* each rising trigger edge and turns Mpu off at the first edge after it has
+* crossed, so the output leaves its low state on a trigger edge and only
+* once the bias has settled.
 XRh en hold vss rppd w=0.5u l=48u          $ 25 kohm
-XCh hold vss cap_cmim w=11.5u l=29.7u      $ 520 fF: about 13 ns with Rh, past the base networks' settling at ss, 70 C; tall to clear inp on m2
+XCh hold vss cap_cmim w=11.5u l=29.7u      $ 520 fF: 18 ns with Rh, so the buffer crosses about 13 ns after en, past the base networks' settling at ss, 70 C; tall to clear inp on m2
 
 * CMOS copies of the trigger state
 XMip1 h o vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 as=1.0p ad=1.0p ps=7.4u pd=7.4u  $ sharpens o and lifts h fast, so Ma turns on within the vb rise budget

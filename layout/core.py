@@ -325,7 +325,7 @@ def schmitt():
         "Mb": (8.0, 0.13, 2),
     }
     block = Block("schmitt", ["vcc", "vss", "trig", "en", "enb", "vref", "nbias", "pbias", "vb", "sq_cmos", "hb",
-                              "c1", "sq", "tail", "inp", "inq"])
+                              "hold", "rel", "c1", "sq", "tail", "inp", "inq"])
     axis = 30.0
     top = 5.5   # resistor tops, just under the band above
 
@@ -368,7 +368,7 @@ def schmitt():
     well = x - 1.2
     x = block.tap("ntap1", x, 2.5, "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mld"], "vload", "enb", "vcc") + 1.0
-    x = block.mos("pmos", x, 0, size["Mpu"], "o", "hold", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Mpu"], "o", "rel", "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mp"], "o", "o2", "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mp"], "o2", "o2", "vcc")
     x = block.join("o2", x) + 0.5
@@ -406,10 +406,10 @@ def schmitt():
 
     # The capacitor nets take the top levels, so the plate straps coming down cross no other strap.
     # The collectors each run beside nbias alone, so they see the same wiring.
-    # hold takes the lowest level, reached by Ch's strap through the gap.
+    # hold takes the lowest level, reached by Ch's strap through the gap, and shares it with rel.
     above = [("tail", "o2", "sq_cmos", "x"), ("vload", "en", "h", "vb"), ("vref", "o"), ("cs", "hb"), "vcc", "vss",
              ("inq", "inp"), "trig"]
-    below = [("sq", "o", "pbias"), ("nbias", "h"), "c1", ("enb", "o2", "hb"), "hold"]
+    below = [("sq", "o", "pbias"), ("nbias", "h"), "c1", ("enb", "o2", "hb"), ("rel", "hold")]
     block.tracks(above, below, 7.0, -1.6)
 
     # base capacitors over the pair, Cq mirrored against Csh and Cin

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .pulse import (mean_current, peak_vce, period_figures, rising_edges, settled_edges,
-                    spike_figures, supply_power, wake_figures)
+from .pulse import (clock_min_width, enabled_windows, mean_current, peak_vce, period_figures,
+                    rising_edges, settled_edges, spike_figures, supply_power, wake_figures)
 from .spectrum import (GPS_MASK, UWB_MASK, Shaper, line_spectrum, mask_margin, pulse_edges,
                        shaped_pulse, ten_db_edges)
 from .waves import WaveformError, read_wrdata, require_span, window_mean
@@ -81,6 +81,7 @@ def wake_bench(folder, split_ns):
     folder = Path(folder)
     wave = read_wrdata(folder / "wake.txt", 3)
     vce = read_wrdata(folder / "vce.txt", 1)
+    clock = read_wrdata(folder / "sq.txt", 1)
     split = split_ns * 1e-9
     if not wave.time[0] < split < wave.time[-1]:
         raise WaveformError(f"{wave.path}: split at {split_ns:g} ns is outside the run")
@@ -92,6 +93,11 @@ def wake_bench(folder, split_ns):
             cases[case] = wake_figures(wave.time[inside], wave.column(0)[inside],
                                        wave.column(1)[inside], wave.column(2)[inside])
 
+    with _about(wave.path):
+        windows = enabled_windows(wave.time, wave.column(1))
+    with _about(clock.path):
+        clock_min = clock_min_width(clock.time, clock.column(0), windows)
+
     wake_ns = {case: figures.wake_time * 1e9 for case, figures in cases.items()}
     error_pct = {case: figures.pulse_error_pct for case, figures in cases.items()}
     return {
@@ -102,6 +108,7 @@ def wake_bench(folder, split_ns):
         "pulse_error_c3_pct": error_pct["c3"],
         "pulse_error_c1_pct": error_pct["c1"],
         "vce_peak_v": peak_vce(vce.data),
+        "clock_min_ns": clock_min * 1e9,
     }
 
 
@@ -135,12 +142,14 @@ def wake_phase_bench(folder):
     with _about(clock.path):
         clock_edges = rising_edges(clock.time, clock.column(0))
         first_clock_edge = firing_edge(clock_edges, wake.enable, start, "sq_cmos")
+        clock_min = clock_min_width(clock.time, clock.column(0), [(wake.enable, clock.time[-1])])
 
     return {
         "wake_ns": wake.wake_time * 1e9,
         "pulse_error_pct": wake.pulse_error_pct,
         "first_edge": first_edge,
         "first_clock_edge": first_clock_edge,
+        "clock_min_ns": clock_min * 1e9,
     }
 
 

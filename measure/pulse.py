@@ -39,6 +39,46 @@ def rising_edges(time, value, level=None, hysteresis=None):
     return np.array(edges)
 
 
+def crossings(time, value, level):
+    """Interpolated times where value crosses level, either way."""
+    above = value >= level
+    index = np.flatnonzero(above[:-1] != above[1:])
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def enabled_windows(time, enable):
+    """[rise, fall] of each high stretch of enable; the last may run to the end of the data."""
+    low, high = float(np.min(enable)), float(np.max(enable))
+    if not high - low > FLAT_VOLTS:
+        raise WaveformError("enable: flat, no enabled stretch")
+    level = 0.5 * (low + high)
+    rises = rising_edges(time, enable, level)
+    falls = rising_edges(time, -enable, -level)
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        windows.append((float(rise), float(later[0]) if len(later) else float(time[-1])))
+    if not windows:
+        raise WaveformError("enable: never rises")
+    return windows
+
+
+def clock_min_width(time, clock, windows):
+    """Shortest high or low of a logic clock, between two mid-swing crossings
+    that both lie inside one of the windows (start, stop)."""
+    low, high = float(np.min(clock)), float(np.max(clock))
+    if not high - low > FLAT_VOLTS:
+        raise WaveformError("clock: flat, no high or low to measure")
+    found = crossings(time, clock, 0.5 * (low + high))
+    widths = []
+    for start, stop in windows:
+        widths += list(np.diff(found[(found > start) & (found < stop)]))
+    if not widths:
+        raise WaveformError("clock: no whole high or low inside an enabled stretch")
+    return float(min(widths))
+
+
 @dataclass
 class Burst:
     start: float

@@ -13,24 +13,22 @@ crossings:
 	$(PYTHON) scripts/crossings_table.py --config $(CROSSINGS_CONFIG) --run build/signoff/crossings -o doc/crossings.md
 
 # Single wakes at ss, 70 C and 1.2 V on the extracted core, at every 0.5 ns
-# phase of a running trigger, finer around the phase where a false high of
-# the pair once ended just before a real edge and around the phase where an
-# edge just after en stops counting, at tt at the phases that the wake bench's
-# two en edges are chosen from, and with the trigger held low or high until
-# it restarts (tt as well). A missed row shows in the table, so the run's
-# verdict is read from the table.
+# phase of a running trigger, finer around the phase where the wake release
+# just makes or just passes over the first edge after en, at tt around its
+# own such phase, and with the trigger held low or high until it restarts
+# (tt as well). A missed row shows in the table, so the run's verdict is
+# read from the table.
 WAKE_PHASE_CONFIG ?= crossings/wake_phase.toml
 WAKE_PHASE_JOBS ?= 8
 WAKE_PHASES := $(shell seq -s, 0.5 0.5 19.5)
-WAKE_LATE_PHASES := $(shell seq -s, 18.5625 0.0625 18.9375)
+WAKE_RELEASE_PHASES := $(shell seq -s, 6.0625 0.0625 6.4375)
 
 .PHONY: wake-phases
 
 wake-phases: layout sequencer
 	rm -rf build/wake_phase
 	-signoff sim $(WAKE_PHASE_CONFIG) wake_phase --corner ss_hot_low --samples 0 --at phase=$(WAKE_PHASES) --at code=1,3 -j $(WAKE_PHASE_JOBS) --out build/wake_phase/running
-	-signoff sim $(WAKE_PHASE_CONFIG) wake_phase --corner ss_hot_low --samples 0 --at phase=7.0625,7.125,7.1875,7.25,7.375 --at code=1,3 -j $(WAKE_PHASE_JOBS) --out build/wake_phase/running_fine
-	-signoff sim $(WAKE_PHASE_CONFIG) wake_phase --corner ss_hot_low --samples 0 --at phase=$(WAKE_LATE_PHASES) --at code=1,3 -j $(WAKE_PHASE_JOBS) --out build/wake_phase/running_late
-	-signoff sim $(WAKE_PHASE_CONFIG) wake_phase --corner tt --samples 0 --at phase=0.5,4,8,12,16,17,18,18.5,19,19.5 --at code=1,3 -j $(WAKE_PHASE_JOBS) --out build/wake_phase/running_tt
+	-signoff sim $(WAKE_PHASE_CONFIG) wake_phase --corner ss_hot_low --samples 0 --at phase=$(WAKE_RELEASE_PHASES) --at code=1,3 -j $(WAKE_PHASE_JOBS) --out build/wake_phase/running_fine
+	-signoff sim $(WAKE_PHASE_CONFIG) wake_phase --corner tt --samples 0 --at phase=0.5,4,8,9,9.5,10,10.5,11,12,16,19.5 --at code=1,3 -j $(WAKE_PHASE_JOBS) --out build/wake_phase/running_tt
 	-signoff sim $(WAKE_PHASE_CONFIG) wake_phase --corner ss_hot_low,tt --samples 0 --at stopped=1,2 --at restart=2,5,10,30 --at code=1,3 -j $(WAKE_PHASE_JOBS) --out build/wake_phase/stopped
-	$(PYTHON) scripts/wake_phase_table.py --config $(WAKE_PHASE_CONFIG) --run build/wake_phase/running --run build/wake_phase/running_fine --run build/wake_phase/running_late --run build/wake_phase/running_tt --run build/wake_phase/stopped -o doc/wake_phases.md
+	$(PYTHON) scripts/wake_phase_table.py --config $(WAKE_PHASE_CONFIG) --run build/wake_phase/running --run build/wake_phase/running_fine --run build/wake_phase/running_tt --run build/wake_phase/stopped -o doc/wake_phases.md

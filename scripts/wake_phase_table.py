@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = "wake_phase"
-FIGURES = ("wake_ns", "pulse_error_pct", "first_edge", "first_clock_edge")
+FIGURES = ("wake_ns", "pulse_error_pct", "first_edge", "first_clock_edge", "clock_min_ns")
 PARAMETERS = ("stopped", "restart", "phase", "code")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FOLDER = re.compile(r"^(?P<corner>.+?)(?P<at>(?:_(?:%s)_[-+0-9.e]+)+)$" % "|".join(PARAMETERS))
@@ -118,7 +118,7 @@ def limits(config):
         bench, figure = row["figure"].split(".", 1)
         if bench == BENCH:
             found[figure] = (row["name"], row.get("min"), row.get("max"), row.get("unit", ""))
-    for figure in ("wake_ns", "pulse_error_pct"):
+    for figure in ("wake_ns", "pulse_error_pct", "clock_min_ns"):
         if figure not in found:
             raise SystemExit(f"the configuration has no row on {BENCH}.{figure}")
     return found
@@ -160,9 +160,10 @@ def render(config_path, config, folders, runs, defaults, revision):
         "",
         "The blanking rule puts the first pulse on rising edge max(c, 1) + 1 of sq_cmos after en, counting "
         "the edge the sequencer synchronises on. We count these edges as first_clock_edge and the rising "
-        "trigger edges after en up to the one that fired as first_edge. first_edge is one more when a "
-        "trigger edge comes too soon after en for the Schmitt trigger to pass it on, and one less when "
-        "the trigger is high as the wake hold lets go, so that sq_cmos rises without a trigger edge.",
+        "trigger edges after en up to the one that fired as first_edge. sq_cmos first rises at the rising "
+        "trigger edge where the wake release lets go, the first after the hold has passed its threshold, "
+        "so first_edge is one more than first_clock_edge when the release passes over the first edge "
+        "after en. clock_min_ns is the shortest high or low of sq_cmos after en.",
     ]
 
     departures = [run for run in runs if not run.fault
@@ -175,18 +176,20 @@ def render(config_path, config, folders, runs, defaults, revision):
             continue
         chosen.sort(key=lambda run: (run.corner, run.value("code", defaults), run.value(swept, defaults)))
         lines += ["", f"## {title}", "",
-                  f"| {heading} | Corner | Code | wake_ns | pulse_error_pct | first_edge | first_clock_edge | Status |",
-                  "|---|---|---|---|---|---|---|---|"]
+                  f"| {heading} | Corner | Code | wake_ns | pulse_error_pct | first_edge | first_clock_edge "
+                  "| clock_min_ns | Status |",
+                  "|---|---|---|---|---|---|---|---|---|"]
         for run in chosen:
             head = f"| {run.value(swept, defaults):g} | {run.corner} | {run.value('code', defaults):g} |"
             if run.fault:
-                lines.append(f"{head} | | | | **failed** |")
+                lines.append(f"{head} | | | | | **failed** |")
                 continue
             figures = run.figures
             missed = misses(run, rows)
             status = f"**missed** ({', '.join(missed)})" if missed else "met"
             lines.append(f"{head} {figures['wake_ns']:.2f} | {figures['pulse_error_pct']:.2f} | "
-                         f"{figures['first_edge']:g} | {figures['first_clock_edge']:g} | {status} |")
+                         f"{figures['first_edge']:g} | {figures['first_clock_edge']:g} | "
+                         f"{figures['clock_min_ns']:.2f} | {status} |")
 
         for figure, (name, low, high, unit) in rows.items():
             measured = [run for run in chosen if not run.fault]

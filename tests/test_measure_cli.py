@@ -132,12 +132,20 @@ def wake_case(amplitudes, offset):
     return time + offset, out, enable, trigger
 
 
-def write_wake_run(folder, cases, vce_peaks):
-    """cases: {"c3": amplitudes, "c1": amplitudes}; c3 first, c1 from SPLIT on."""
+def write_wake_run(folder, cases, vce_peaks, runt=None):
+    """cases: {"c3": amplitudes, "c1": amplitudes}; c3 first, c1 from SPLIT on.
+
+    sq_cmos follows the trigger while enabled, and runt=(start, width) adds a high there.
+    """
     parts = [wake_case(cases["c3"], 0.0), wake_case(cases["c1"], SPLIT)]
     first = parts[0][0] < SPLIT
     columns = [np.concatenate([parts[0][k][first], parts[1][k]]) for k in range(4)]
     write_wrdata(folder / "wake.txt", *columns)
+    time, enable, trigger = columns[0], columns[2], columns[3]
+    clock = np.where(enable > 0.6, trigger, 0.0)
+    if runt:
+        clock = np.where((time > runt[0]) & (time < runt[0] + runt[1]), 1.2, clock)
+    write_wrdata(folder / "sq.txt", time, clock)
     coarse = np.linspace(0, 2 * SPLIT, 401)
     write_wrdata(folder / "vce.txt", coarse, np.where(coarse < SPLIT, vce_peaks[0], 0.9),
                  np.where(coarse < SPLIT, 0.9, vce_peaks[1]))
@@ -151,7 +159,7 @@ def test_wake_takes_worse_case(run, tmp_path, worse):
     write_wake_run(tmp_path, cases, peaks)
     found = figures(run("wake", tmp_path, "--split", "200"))
     assert list(found) == ["wake_ns", "pulse_error_pct", "wake_c3_ns", "wake_c1_ns",
-                           "pulse_error_c3_pct", "pulse_error_c1_pct", "vce_peak_v"]
+                           "pulse_error_c3_pct", "pulse_error_c1_pct", "vce_peak_v", "clock_min_ns"]
     assert found[f"wake_{worse}_ns"] == pytest.approx(first_over(127e-9, 0.04), abs=5e-3)
     assert found[f"wake_{better}_ns"] == pytest.approx(first_over(107e-9, 0.045), abs=5e-3)
     assert found[f"pulse_error_{worse}_pct"] == pytest.approx(20, abs=0.3)
@@ -159,6 +167,26 @@ def test_wake_takes_worse_case(run, tmp_path, worse):
     assert found["wake_ns"] == found[f"wake_{worse}_ns"]
     assert found["pulse_error_pct"] == found[f"pulse_error_{worse}_pct"]
     assert found["vce_peak_v"] == pytest.approx(1.2)
+    assert found["clock_min_ns"] == pytest.approx(10, abs=0.01)
+
+
+@pytest.mark.parametrize("runt, width_ns", [((220.5e-9, 0.12e-9), 0.12), ((262e-9, 0.4e-9), 0.4),
+                                            ((50e-9, 0.2e-9), 10.0)])
+def test_wake_short_clock_pulse(run, tmp_path, runt, width_ns):
+    """A high of sq_cmos just after en (c3 of the second case) or in the middle of a
+    low is caught; one while en is low (c3 sleep, 40 to 60 ns) is not a clock."""
+    write_wake_run(tmp_path, {"c3": [0.045], "c1": [0.045]}, (1.0, 1.0), runt)
+    found = figures(run("wake", tmp_path, "--split", "200"))
+    assert found["clock_min_ns"] == pytest.approx(width_ns, abs=0.01)
+
+
+def test_wake_needs_clock(run, tmp_path):
+    write_wake_run(tmp_path, {"c3": [0.045], "c1": [0.045]}, (1.0, 1.0))
+    (tmp_path / "sq.txt").unlink()
+    result = run("wake", tmp_path, "--split", "200")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "sq.txt" in result.stderr
 
 
 def test_wake_needs_split(run, tmp_path):

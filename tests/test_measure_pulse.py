@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.pulse import (bursts, mean_current, peak_vce, period_figures, rising_edges,
-                           spike_figures, supply_power, wake_figures)
+from measure.pulse import (bursts, clock_min_width, enabled_windows, mean_current, peak_vce,
+                           period_figures, rising_edges, spike_figures, supply_power, wake_figures)
 from measure.synthetic import burst, burst_train, gaussian_spike, square, time_grid
 from measure.waves import WaveformError
 
@@ -240,3 +240,24 @@ def test_flat_settled_periods_fail():
     time, out, edges = train([0.05, 0.05, 0.0, 0.0, 0.0, 0.0])
     with pytest.raises(WaveformError, match="flat"):
         period_figures(time, out, edges, 4)
+
+
+# clock widths while enabled
+
+def test_clock_width_needs_a_whole_high_or_low():
+    time = time_grid(100e-9, 5e-12)
+    clock = square(time, 5e-9, 20e-9)
+    assert clock_min_width(time, clock, [(0.0, 100e-9)]) == pytest.approx(10e-9, abs=1e-11)
+    with pytest.raises(WaveformError, match="no whole high or low"):
+        clock_min_width(time, clock, [(6e-9, 16e-9)])
+    with pytest.raises(WaveformError, match="flat"):
+        clock_min_width(time, np.zeros_like(time), [(0.0, 100e-9)])
+
+
+def test_enabled_windows_end_with_the_data():
+    time = time_grid(100e-9, 5e-12)
+    enable = np.where(((time > 20e-9) & (time < 40e-9)) | (time > 60e-9), 1.2, 0.0)
+    windows = enabled_windows(time, enable)
+    assert len(windows) == 2
+    assert windows[0] == pytest.approx((20e-9, 40e-9), abs=1e-11)
+    assert windows[1] == pytest.approx((60e-9, 100e-9), abs=1e-11)

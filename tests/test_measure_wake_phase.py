@@ -45,11 +45,13 @@ def figures(capsys, folder):
 def test_wake_phase_counts_edges(capsys, tmp_path, power_up_edge, clock_edge):
     write_wake(tmp_path, 62.2e-9, [0.045], power_up_edge)
     found = figures(capsys, tmp_path)
-    assert list(found) == ["wake_ns", "pulse_error_pct", "first_edge", "first_clock_edge"]
+    assert list(found) == ["wake_ns", "pulse_error_pct", "first_edge", "first_clock_edge", "clock_min_ns"]
     assert 51.5 < found["wake_ns"] < 52.1
     assert found["pulse_error_pct"] == pytest.approx(10, abs=0.3)
     assert found["first_edge"] == 3
     assert found["first_clock_edge"] == clock_edge
+    # the power-up pulse is 2 ns high, and the low after it lasts until the edge at 22 ns
+    assert found["clock_min_ns"] == pytest.approx(2.0 if power_up_edge else 10.0, abs=0.01)
 
 
 def test_wake_phase_without_pulse_fails(capsys, tmp_path):

@@ -28,8 +28,8 @@ The reader rejects a missing or empty file, a header without rows, a row of the 
 | Bench | Files (columns after time) | Options | Figures |
 |---|---|---|---|
 | `pulse` | `out.txt` (v(out)), `trig.txt` (v(trig)), `supply.txt` (v(vcc), i(vcc source)), `vce.txt` (one VCE per npn13G2) | `--settled 4`, `--amp-min-mv 70` | `amp_pp_mv`, `amp_ok`, `bw10_ghz`, `f10_low_ghz`, `f10_high_ghz`, `mask_margin_db`, `gps_margin_db`, `vce_peak_v`, `count_error`, `power_mw` |
-| `wake` | `wake.txt` (v(out), v(en), v(trig)), `vce.txt` | `--split NS` (required) | `wake_ns`, `pulse_error_pct`, `wake_c3_ns`, `wake_c1_ns`, `pulse_error_c3_pct`, `pulse_error_c1_pct`, `vce_peak_v` |
-| `wake-phase` | `wake.txt` as for `wake`, `sq.txt` (v(sq_cmos)) | | `wake_ns`, `pulse_error_pct`, `first_edge`, `first_clock_edge` |
+| `wake` | `wake.txt` (v(out), v(en), v(trig)), `vce.txt`, `sq.txt` (v(sq_cmos)) | `--split NS` (required) | `wake_ns`, `pulse_error_pct`, `wake_c3_ns`, `wake_c1_ns`, `pulse_error_c3_pct`, `pulse_error_c1_pct`, `vce_peak_v`, `clock_min_ns` |
+| `wake-phase` | `wake.txt` as for `wake`, `sq.txt` (v(sq_cmos)) | | `wake_ns`, `pulse_error_pct`, `first_edge`, `first_clock_edge`, `clock_min_ns` |
 | `sleep` | `sleep.txt` (i(macro vcc source), i(logic supply source)) | `--window 40` (ns) | `idd_ua`, `logic_leak_ua`, `macro_idd_ua` |
 | `sine` | `out.txt`, `trig.txt` as for `pulse` | `--settled 4` | `amp_pp_mv`, `count_error` |
 | `spike` | `spike.txt` (i(collector of the output device), v(drive)) | `--window-ns 3`, `--inductance`, `--capacitance`, `--r-load`, `--r-out` | `spike_fwhm_ps`, `spike_peak_ma`, `spike_hold_ma`, `f10_low_ghz`, `f10_high_ghz` |
@@ -47,9 +47,9 @@ The spectrum is taken over the last settled period. It is resampled on at least 
 | `mask_margin_db` | -41.3 dBm | 3.1 to 10.6 GHz |
 | `gps_margin_db` | -75.3 dBm | 0.96 to 1.61 GHz |
 
-Power is the mean of -v(vcc) i(source) over the settled periods. For `wake`, the run holds two cases, code 3 before the split time and code 1 after it. Each case takes the last rising edge of en, the peak-to-peak of the last whole trigger period as the settled amplitude, and every burst after the edge. A burst that runs into the end of the file is left out because it is cut short. The bench reports the worse case of c3 and c1 as `wake_ns` and `pulse_error_pct`.
+Power is the mean of -v(vcc) i(source) over the settled periods. For `wake`, the run holds two cases, code 3 before the split time and code 1 after it. Each case takes the last rising edge of en, the peak-to-peak of the last whole trigger period as the settled amplitude, and every burst after the edge. A burst that runs into the end of the file is left out because it is cut short. The bench reports the worse case of c3 and c1 as `wake_ns` and `pulse_error_pct`. `clock_min_ns` is the shortest high or low of sq_cmos between two crossings of its mid-swing that both lie within one stretch of en high (from a rising to the next falling crossing of en's mid-swing, or to the end of the file), so a clock pulse that the sequencer could count but that is far shorter than a period shows there.
 
-`wake-phase` takes its one wake in the same way. `first_edge` and `first_clock_edge` count the rising edges of trig and of sq_cmos after the en edge, up to the one nearest the start of the first burst, and the run fails when that edge lies more than 2 ns from it.
+`wake-phase` takes its one wake in the same way. `first_edge` and `first_clock_edge` count the rising edges of trig and of sq_cmos after the en edge, up to the one nearest the start of the first burst, and the run fails when that edge lies more than 2 ns from it. `clock_min_ns` is taken as for `wake`, from the en edge to the end of the file.
 
 The `spike` window starts 0.2 ns before the drive's first rise through its midpoint. The baseline is the current at the window start, the width is measured at half the height above it, and the hold is the current at the window end. The 10-dB edges of this bench come from the single pulse that the current makes through the shaper
 
