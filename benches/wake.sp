@@ -14,14 +14,15 @@ Rtrig trig_source trig 50
 
 * The wake release lets the Schmitt trigger's output go at the first rising
 * trigger edge after the hold has ramped past the release buffer's threshold,
-* and the sequencer counts from that edge. The hold passes the threshold
-* about 13.6 ns after en at ss, 70 C, 1.2 V on the extracted core (wake
-* phases table), sooner at tt and the fast corners.
-* code 3: en 7.575 ns after an edge, twice. The next edge comes 12.55 ns
+* and the sequencer counts from that edge. An edge 13.43 ns after en is the
+* first it takes at ss, 70 C, 1.2 V on the extracted core, and one 13.36 ns
+* after en is passed over; at tt the same falls between 10.4 and 10.9 ns
+* (wake phases table).
+* code 3: en 7.575 ns after an edge, twice. The next edge comes 12.425 ns
 * after en, before the slow corners' release, so the first pulse leaves on
 * the fifth edge after en there, the latest case; the second wake, after a
 * burst and an 80 ns sleep, is judged.
-* code 1: en 5.575 ns after an edge. The next edge comes 14.55 ns after en,
+* code 1: en 5.575 ns after an edge. The next edge comes 14.425 ns after en,
 * after the release at every corner, so the first pulse leaves on the second
 * edge after en, the earliest that the slow corners allow, with the least
 * time for the bias to settle.

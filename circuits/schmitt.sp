@@ -39,7 +39,7 @@ XMpu o rel vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * crossed, so the output leaves its low state on a trigger edge and only
 * once the bias has settled.
 XRh en hold vss rppd w=0.5u l=48u          $ 25 kohm
-XCh hold vss cap_cmim w=11.5u l=29.7u      $ 520 fF: 13 ns with Rh; the buffer crosses 13.5 to 13.75 ns after en at ss, 70 C, 1.2 V (extracted), past the base networks' settling there; tall to clear inp on m2
+XCh hold vss cap_cmim w=11.5u l=29.7u      $ 520 fF: 13 ns with Rh; the release lets go at the first trigger edge past 10.4 to 10.9 ns after en at tt and 13.4 ns at ss, 70 C, 1.2 V (extracted), past the base networks' settling; tall to clear inp on m2
 
 * CMOS copies of the trigger state
 XMip1 h o vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 as=1.0p ad=1.0p ps=7.4u pd=7.4u  $ sharpens o and lifts h fast, so Ma turns on within the vb rise budget

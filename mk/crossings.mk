@@ -21,7 +21,7 @@ crossings:
 WAKE_PHASE_CONFIG ?= crossings/wake_phase.toml
 WAKE_PHASE_JOBS ?= 8
 WAKE_PHASES := $(shell seq -s, 0.5 0.5 19.5)
-WAKE_RELEASE_PHASES := $(shell seq -s, 6.0625 0.0625 6.4375)
+WAKE_RELEASE_PHASES := $(shell seq -s, 6.5625 0.0625 6.9375)
 
 .PHONY: wake-phases
 

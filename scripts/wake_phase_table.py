@@ -163,7 +163,11 @@ def render(config_path, config, folders, runs, defaults, revision):
         "trigger edges after en up to the one that fired as first_edge. sq_cmos first rises at the rising "
         "trigger edge where the wake release lets go, the first after the hold has passed its threshold, "
         "so first_edge is one more than first_clock_edge when the release passes over the first edge "
-        "after en. clock_min_ns is the shortest high or low of sq_cmos after en.",
+        "after en. clock_min_ns is the shortest high or low of sq_cmos after en. With the trigger "
+        "stopped, its first rising edge comes restart ns after en when held low and restart + 10 ns "
+        "when held high, and the count starts there at the earliest, so wake_ns grows with restart. "
+        "The 100 ns row is the specification's for a running 50 MHz trigger; a stopped-trigger run "
+        "that misses it is listed as missed all the same.",
     ]
 
     departures = [run for run in runs if not run.fault
