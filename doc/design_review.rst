@@ -36,7 +36,7 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
      - Blank codes 2 and 3 push the first pulse to 100 and 120 ns after en at the latest phase.
      - high
      - Blanking counts trigger edges from en, the synchroniser's own included; the first pulse leaves on edge max(c, 1) + 1.
-     - wake bench (code 3 with en just after an edge, within 2 ns of the latest first pulse, and code 1 at the earliest), rows wake_time and wake_pulses; Icarus run of every code at both phases (tests/test_sequencer.py).
+     - wake bench (code 3 with en where the wake release passes over the first edge at the slow corners, within 1 ns of the latest first pulse found, and code 1 where it takes the first edge at every corner), rows wake_time and wake_pulses; Icarus run of every code at both phases (tests/test_sequencer.py). The release waits for a trigger edge after the hold, so the latest code-3 pulse is about 94 ns, past the plan's 90 ns (pending list).
    * - R6
      - A 1 mV square of trigger feedthrough makes a -54 dBm line at 50 MHz, as strong as the pulse's peak line, and drags the lower 10-dB edge to 0.05 GHz.
      - medium
@@ -95,8 +95,8 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
    * - P1
      - At ss, 70 C and 1.2 V, with en 8 ns before a trigger edge, the Schmitt trigger woke in its high state while its base networks settled, the sequencer took that as its synchronising edge, and code 1 fired 8.4 ns after en at 13.9 % under the settled amplitude.
      - high
-     - The comparator's output is held in its low state for about 13 ns after en (25 kohm and 520 fF on the pull-up's gate), so the pair's state before its bases settle never reaches the sequencer. The first hold, 200 fF and about 5 ns, released before the base networks settled at ss, 70 C and 1.2 V (design notes, 'The wake hold released before the base networks settled'). With 520 fF every single wake of the wake phase sweep on the extracted core fired on clock edge max(c, 1) + 1, at most 0.19 % off, and the earliest code-1 pulse left 21.3 ns after en at tt and 21.9 ns at ss, 70 C and 1.2 V. After the wake bench's sleep the hold can still let go just before the trigger falls, so one edge fewer is blanked (pending list).
-     - wake bench with code 3 en 0.5 ns after an edge (within 2 ns of the latest first pulse found) and code 1 en 2 ns before one (the earliest), rows wake_time and wake_pulses at every corner; table Wake phases: single wakes at ss, 70 C and 1.2 V at every 0.5 ns phase, finer around the old runt's phase and where an edge just after en stops counting, at tt, and with the trigger stopped low or high.
+     - The comparator's output is held in its low state after en by a pull-up that a kit flop, clocked by the trigger and cleared by en, lets go at the first rising trigger edge after a 25 kohm and 520 fF hold has passed a kit buffer's threshold (an edge 10.4 to 10.9 ns after en at tt, 13.4 ns at ss, 70 C, 1.2 V), so the pair's state before its bases settle never reaches the sequencer and its first clock high is a whole half period. Two earlier holds let go between edges: 200 fF passed a runt first pulse at ss, 70 C, 1.2 V, and 520 fF, after the wake bench's sleep, passed a clock pulse of 0.12 to 1.1 ns that the sequencer counted (design notes, 'The wake hold released before the base networks settled', 'The wake hold can let go just before the trigger falls' and 'The wake release at a trigger edge'). With the release at an edge every single wake of the wake phase sweep with the trigger running fired on clock edge max(c, 1) + 1, at most 0.15 % off, with no high or low of sq_cmos under 9.70 ns; the earliest code-1 pulse left 31.3 ns after en at tt and 33.9 ns at ss, 70 C and 1.2 V, the latest code-3 pulse 93.82 ns there.
+     - wake bench with code 3 where the release passes over the first edge at the slow corners and code 1 where it takes it at every corner, rows wake_time and wake_pulses at every corner and the project's row wake_clock on the shortest high or low of sq_cmos; table Wake phases: single wakes at ss, 70 C and 1.2 V at every 0.5 ns phase, finer where the release passes over the first edge, at tt, and with the trigger stopped low or high.
    * - P2
      - At ff, 0 C and 1.35 V, Q_out peaked at 1.467 V, 33 mV under the 1.5 V row, because the spike height and the tap both follow vcc.
      - medium

@@ -18,15 +18,15 @@ The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A qu
 |---|---|---|---|
 | vcc | supply | 1.2 to 1.35 V | analog core and logic |
 | vss | ground | 0 V | |
-| trig | input | 0 to vcc, 50 MHz | AC coupled inside through 66 fF, about 50 fF at the pin |
+| trig | input | 0 to vcc, 50 MHz | AC coupled into the Schmitt trigger through 66 fF, and the clock of the wake release's kit flop; about 50 fF at the pin |
 | en | input | CMOS | low is power-down; asynchronous to trig |
-| blank[1:0] | input | CMOS, static | code c: the first pulse leaves on trigger edge max(c, 1) + 1 after en, or one edge sooner at some enable phases after a short sleep (pending list) |
+| blank[1:0] | input | CMOS, static | code c: the first pulse leaves on trigger edge max(c, 1) + 1, counted from the edge where the wake release lets go |
 | iref | input | 20 uA into the pin | from the system's own reference supply |
 | out | output | AC coupled | into an external 50 ohm load |
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/pomspike.toml -j 7` at commit 49d14ff, which ended SIGNOFF PASS, on the four drawn blocks extracted with their wiring capacitance. The interface cells and the logic are the kit's own SPICE netlists, so signoff labels the macro's rows "on the schematic" although the analog blocks in them are extracted. Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs passives) and fast_hot (ff, 1.35 V, 70 C, bcs passives). The [datasheet](doc/datasheet.md) has every row at each corner, schematic beside extracted, the model's fit, the mismatch statistics, the long records and the plots.
+The figures below come from one run of `signoff run signoff/pomspike.toml -j 7` at commit e82fcbc, which ended SIGNOFF PASS, on the four drawn blocks extracted with their wiring capacitance. The interface cells and the logic are the kit's own SPICE netlists, so signoff labels the macro's rows "on the schematic" although the analog blocks in them are extracted. Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs passives) and fast_hot (ff, 1.35 V, 70 C, bcs passives). The [datasheet](doc/datasheet.md) has every row at each corner, schematic beside extracted, the model's fit, the mismatch statistics, the long records and the plots.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -36,16 +36,16 @@ The figures below come from one run of `signoff run signoff/pomspike.toml -j 7` 
 | Margin to -75.3 dBm/MHz, 0.96 to 1.61 GHz (stretch) | at least 0 dB | 5.0 | 3.1 | 7.5 |
 | Peak VCE of any npn13G2 while pulsing | at most 1.5 V | 1.26 | 1.09 | 1.42 |
 | Supply power at 50 MHz | at most 4 mW | 1.81 | - | - |
-| Power-down current, trigger running | at most 2 uA | - | - | 0.68 |
-| Enable to first pulse | at most 100 ns | 79.8 | 59.9 | 79.8 |
-| Largest pulse error after enable | at most 10 % | 0.15 | 0.15 | 0.15 |
-| Amplitude, mean less three sigma of 40 mismatch samples | at least 70 mV | - | 81.4 | - |
-| Model amplitude against the macro's | at most 10 % | 3.6 | 0.6 | 2.1 |
+| Power-down current, trigger running | at most 2 uA | - | - | 0.70 |
+| Enable to first pulse | at most 100 ns | 72.8 | 92.9 | 72.8 |
+| Largest pulse error after enable | at most 10 % | 0.15 | 0.17 | 0.16 |
+| Amplitude, mean less three sigma of 40 mismatch samples | at least 70 mV | - | 84.1 | - |
+| Model amplitude against the macro's | at most 10 % | 3.6 | 0.6 | 2.2 |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | - | - |
 | Sequencer flow: routing violations, setup and hold slack | 0, at least 0 ns | 0, 9.24 ns, 0.185 ns | - | - |
-| Amplitude with a -15 dBm sine trigger (stretch) | at least 70 mV | 0.0012 | 0.0013 | 0.0011 |
+| Amplitude with a -15 dBm sine trigger (stretch) | at least 70 mV | 0.0016 | 0.0018 | 0.0014 |
 
-Every row is met except the sine-trigger stretch row, which gates nothing. At slow_cold the wake bench's first pulse left one trigger edge early. After the bench's sleep the comparator overcame the wake hold about 8.5 ns after en, shortly before the trigger fell, and the 1.1 ns high it passed on was taken by the sequencer as its first edge (0.12 ns at tt on the schematic, where the same happened). The pulses were still within 0.16 % of the settled amplitude, and the finding is open on the pending list. Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS at the same commit. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
+Every row is met except the sine-trigger stretch row, which gates nothing. Enable to the first pulse is about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes it. The release lets the Schmitt trigger's output go only at a rising trigger edge, so the sequencer's first clock high is a whole half period (the shortest high or low of its clock after en was 9.70 ns); the latest first pulse, 80 ns plus the release time, misses the plan's 90 ns (93.8 ns at ss, 70 C, 1.2 V), which is on the pending list. Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS at the same commit. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
 
 ![Pulse and line spectrum at the three corners, extracted](doc/pulse_extracted.png)
 

@@ -8,9 +8,9 @@ A trigger edge reaches the base of a bipolar Schmitt trigger through a 66 fF cou
 
 The spike comes from a diode-connected npn13G2 (four units) with a 4.2 kohm resistor in its base. When the current arrives, the diode's base has not charged yet, so vb overshoots until the base catches up through the resistor. The output device Q_out, whose base is vb, conducts a current spike of about 2 mA and 75 ps at half height at tt, then holds about 0.1 mA. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector to a tap 0.22 V under vcc, and a 132 fF capacitor into the 50 ohm load, which together ring near 6 GHz with a Q near 3. While trig is low, vb is held at 0 V, so every spike starts from the same state. The falling trigger edge turns the held current off, which rings the shaper a few percent as much.
 
-A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the steered source, the tap's bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, keeps a clamp on vb shut for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. For about 13 ns after en the restoring stage is held low, so a state that the Schmitt pair shows before its base networks settle never reaches the sequencer.
+A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the steered source, the tap's bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, keeps a clamp on vb shut for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V. A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
 
-For example, with blank = 3 and en raised just after a trigger edge, the edges at 20, 40 and 60 ns after en are blanked and the first pulse leaves about 80 ns after en. A trigger edge that comes less than about 1.5 ns after en is not counted, so the first pulse leaves at most about 82 ns after en (table [Wake phases](wake_phases.md)).
+For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trigger edge, the next edge, 13.4 ns after en, is the release's; the sequencer counts it as its first, the edges 20, 40 and 60 ns after it fire none, and the first pulse leaves about 73.9 ns after en. With en raised 7 ns after an edge, the release passes over the next edge and takes the one after, and the first pulse leaves 93.4 ns after en. The latest first pulse is thus 80 ns plus the release time, 93.8 ns at ss, 70 C, 1.2 V and 90.8 ns at tt (table [Wake phases](wake_phases.md)). A stopped trigger adds its wait: held high until 30 ns after en, its first rising edge comes 40 ns after en, and code 3 fires 100.4 ns after en.
 
 ## Ports
 
@@ -18,9 +18,9 @@ For example, with blank = 3 and en raised just after a trigger edge, the edges a
 |---|---|---|---|
 | vcc | supply | 1.2 to 1.35 V | analog core and logic |
 | vss | ground | 0 V | |
-| trig | input | 0 to vcc square, 50 MHz | from a 50 ohm source with 200 ps edges; AC coupled inside, about 50 fF at the pin |
+| trig | input | 0 to vcc square, 50 MHz | from a 50 ohm source with 200 ps edges; AC coupled into the Schmitt trigger, and also clocks the wake release's kit gate and flop, so it must reach CMOS levels; about 50 fF at the pin |
 | en | input | CMOS | low is power-down; asynchronous to trig |
-| blank[1:0] | input | CMOS, static | code c: the first pulse leaves on trigger edge max(c, 1) + 1 after en, or one edge sooner at some enable phases after a short sleep (see Results); hold it while en is high, since the sequencer reads it on every falling edge of its clock |
+| blank[1:0] | input | CMOS, static | code c: the first pulse leaves on trigger edge max(c, 1) + 1, counted from the edge where the wake release lets go; hold it while en is high, since the sequencer reads it on every falling edge of its clock |
 | iref | input | 20 uA into the pin | from the system's own reference supply |
 | out | output | AC coupled | into an external 50 ohm load to vss, DC level 0 V |
 
@@ -42,7 +42,7 @@ The sign-off corners are tt (tt process, 1.275 V, 27 C), slow_cold (ss, 1.2 V, 0
 Every row of the specification and the macro's own rows, at the three corners, from two runs. The extracted columns come from `signoff run signoff/pomspike.toml`, where the four drawn blocks are extracted with their wiring capacitance and the interface cells and the logic are the kit's own netlists. The schematic columns come from `signoff sim signoff/pomspike.toml ... --schematic --samples 0`, so they have no mismatch rows. Both are run by `make datasheet-runs`.
 
 <!-- generated by scripts/datasheet.py: runs -->
-The tables below were written by scripts/datasheet.py from runs at commit 49d14ff.
+The tables below were written by scripts/datasheet.py from runs at commit e82fcbc.
 <!-- end of runs -->
 
 <!-- generated by scripts/datasheet.py: results -->
@@ -59,30 +59,31 @@ The tables below were written by scripts/datasheet.py from runs at commit 49d14f
 | Pulses missed or added over the settled train, typical corner | at most 0 | 0 | - | - | 0 | - | - | met |
 | Pulses missed or added over the settled train | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Supply power at 50 MHz repetition | at most 4 mW | 1.81 | - | - | 1.81 | - | - | met |
-| Supply current in power-down with the trigger running | at most 2 uA | - | - | 0.677 | - | - | 0.679 | met |
-| Enable to the first pulse | at most 100 ns | 59.69 | 59.74 | 79.67 | 79.82 | 59.89 | 79.79 | met |
-| Largest deviation of any pulse after enable from the settled amplitude | at most 10 % | 0.106 | 0.134 | 0.208 | 0.146 | 0.154 | 0.153 | met |
+| Supply current in power-down with the trigger running | at most 2 uA | - | - | 0.697 | - | - | 0.700 | met |
+| Enable to the first pulse | at most 100 ns | 72.69 | 92.74 | 72.67 | 72.82 | 92.89 | 72.79 | met |
+| Largest deviation of any pulse after enable from the settled amplitude | at most 10 % | 0.108 | 0.116 | 0.210 | 0.146 | 0.169 | 0.158 | met |
 | Share of 40 mismatch samples that meet the amplitude row | at least 0.975 | - | - | - | - | 1.00 | - | met |
-| Pulse amplitude when triggered by a -15 dBm sine at 50 MHz | at least 70 mV | - | - | - | 0.0012 | 0.0013 | 0.0011 | missed (stretch) |
-| Model amplitude against the transistors at the same corner | at most 10 % | 3.63 | 2.92 | 0.237 | 3.63 | 0.604 | 2.12 | met |
+| Pulse amplitude when triggered by a -15 dBm sine at 50 MHz | at least 70 mV | 0.0015 | 0.0013 | 0.0013 | 0.0016 | 0.0018 | 0.0014 | missed (stretch) |
+| Model amplitude against the transistors at the same corner | at most 10 % | 3.64 | 2.92 | 0.240 | 3.64 | 0.629 | 2.15 | met |
 | Failed checks of the self-checking sequencer testbench | at most 0 | 0 | - | - | 0 | - | - | met |
 | Unknown sequencer outputs after reset in Icarus | at most 0 | 0 | - | - | 0 | - | - | met |
 | Routing violations of the sequencer after the stock flow | at most 0 | 0 | - | - | 0 | - | - | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 9.24 | - | - | 9.24 | - | - | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.185 | - | - | 0.185 | - | - | met |
 | Highest collector-emitter voltage of any npn13G2 through sleep and wake | at most 1.5 V | 1.28 | 1.20 | 1.37 | 1.28 | 1.20 | 1.42 | met |
+| Shortest high or low of the sequencer's clock sq_cmos while en is high, through both wakes | at least 5 ns | 9.82 | 9.79 | 9.77 | 9.86 | 9.70 | 9.77 | met |
 | Q_out current held after the spike, which rings the shaper on the falling edge | at most 0.15 mA | 0.105 | 0.093 | 0.116 | 0.105 | 0.093 | 0.116 | met |
 | Current into vb while trig is low | at most 0.1 uA | 4e-05 | 4e-05 | 0.00011 | 0.01 | 0.011 | 0.0091 | met |
-| 20 to 80 % rise of vb at a trigger edge | at most 30 ps | 14.06 | 18.40 | 12.47 | 17.33 | 22.08 | 15.43 | met |
+| 20 to 80 % rise of vb at a trigger edge | at most 30 ps | 14.06 | 18.41 | 12.47 | 17.32 | 22.08 | 15.44 | met |
 | Lowest voltage across the Schmitt tail source | at least 0.2 V | 0.290 | 0.221 | 0.365 | 0.290 | 0.221 | 0.365 | met |
 | Lowest VCE of a Schmitt pair device while it conducts | at least 0.4 V | 0.477 | 0.483 | 0.464 | 0.482 | 0.488 | 0.470 | met |
-| Spike FWHM fitted for the model, inside the widths that keep its band in 3.1 to 10.6 GHz | 45 to 120 ps | 69.12 | 88.07 | 51.79 | 75.53 | 96.95 | 55.95 | met |
-| Mean less three sigma of the amplitude over 40 mismatch samples | at least 70 mV | - | - | - | - | 81.43 | - | met |
+| Spike FWHM fitted for the model, inside the widths that keep its band in 3.1 to 10.6 GHz | 45 to 120 ps | 69.12 | 88.07 | 51.79 | 75.53 | 96.94 | 55.94 | met |
+| Mean less three sigma of the amplitude over 40 mismatch samples | at least 70 mV | - | - | - | - | 84.05 | - | met |
 | Mean less three sigma of the lower 10-dB edge over 40 mismatch samples | at least 3.1 GHz | - | - | - | - | 3.30 | - | met |
 | Sequencer supply power at 50 MHz on the kit's transistor-level cells, the plan's 0.05 mA share | at most 0.064 mW | 0.0086 | 0.0075 | 0.01 | 0.0086 | 0.0075 | 0.01 | met |
 <!-- end of results -->
 
-Units are those of the limit column. Enable to the first pulse reads about 60 ns in three cells where about 80 ns was due. There, after the wake bench's sleep, the Schmitt trigger's wake hold let go shortly before the trigger fell, and the sequencer took the short high on sq_cmos as its first edge, so one trigger edge fewer was blanked. Every pulse was still within 0.16 % of the settled amplitude. The finding is open on the pending list, with the fix in view. A sampled row shows its judged value, the mean less (or plus) three sigma, or the yield. A row marked pending is on the project's pending list with its reason. The stretch rows gate nothing: the GPS-band margin is met, and a -15 dBm sine does not fire the trigger, because it leaves about 25 mV at the input base where the trigger needs about 70 mV. On the schematic at fast_hot the sine bench's output was flat, and its measurement refused it (no pulse to count), so that cell has no value.
+Units are those of the limit column. Enable to the first pulse reads about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes that edge; the latest phase at tt gives 90.8 ns (table [Wake phases](wake_phases.md)). The plan's 90 ns for the latest first pulse at code 3 is on the pending list. A sampled row shows its judged value, the mean less (or plus) three sigma, or the yield. A row marked pending is on the project's pending list with its reason. The stretch rows gate nothing: the GPS-band margin is met, and a -15 dBm sine does not fire the trigger, because it leaves about 25 mV at the input base where the trigger needs about 70 mV.
 
 Each drawn block also has its own row, simulated on the extracted block alone (`signoff run signoff/BLOCK.toml`):
 
@@ -101,7 +102,7 @@ The pulse at tt, slow_cold and fast_hot from the extracted sign-off run, and the
 
 ![Wake from power-down at tt, extracted](wake_tt.png)
 
-The wake bench at tt from the extracted sign-off run (plot by scripts/plot_wake.py). The first two wakes use code 3 with en 0.5 ns after a trigger edge, and the third, after a sleep, code 1 with en 2 ns before an edge, which gives the earliest first pulse.
+The wake bench at tt from the extracted sign-off run (plot by scripts/plot_wake.py). The first two wakes use code 3 with en 7.575 ns after a trigger edge, where the release passes over the next edge at the slow corners but takes it at tt, and the third, after a sleep, code 1 with en 5.575 ns after an edge, where the release takes the next edge at every corner, which gives the earliest first pulse that the slow corners allow.
 
 ## Mismatch
 
@@ -110,8 +111,8 @@ Forty fixed-seed mismatch samples of the pulse bench at slow_cold, on the extrac
 <!-- generated by scripts/datasheet.py: mismatch -->
 | Figure (slow_cold, extracted) | Limit | Mean | Sigma | Least | Mean less 3 sigma | Yield |
 |---|---|---|---|---|---|---|
-| Amplitude (mV pp) | at least 70 | 100.6 | 6.39 | 88.29 | 81.43 | 40 of 40 |
-| Lower 10-dB edge (GHz) | at least 3.1 | 3.60 | 0.099 | 3.40 | 3.30 | 40 of 40 |
+| Amplitude (mV pp) | at least 70 | 100.6 | 5.52 | 90.37 | 84.05 | 40 of 40 |
+| Lower 10-dB edge (GHz) | at least 3.1 | 3.58 | 0.096 | 3.40 | 3.30 | 40 of 40 |
 <!-- end of mismatch -->
 
 ## Model
@@ -125,8 +126,8 @@ The model bench (`scripts/model_bench.py`, the sign-off bench model) fits the mo
 |---|---|---|---|
 | Macro amplitude, pulse bench (mV pp) | 142.7 | 101.3 | 163.3 |
 | Model amplitude (mV pp) | 137.5 | 100.7 | 166.8 |
-| Amplitude error, at most 10 % (%) | 3.63 | 0.604 | 2.12 |
-| Spike FWHM, fitted (ps) | 75.53 | 96.95 | 55.95 |
+| Amplitude error, at most 10 % (%) | 3.64 | 0.629 | 2.15 |
+| Spike FWHM, fitted (ps) | 75.53 | 96.94 | 55.94 |
 | Spike peak current (mA) | 2.05 | 1.68 | 2.28 |
 | Held current (mA) | 0.105 | 0.093 | 0.116 |
 | Ring frequency, output stage (GHz) | 5.95 | 5.69 | 6.25 |
@@ -146,7 +147,7 @@ The model bench (`scripts/model_bench.py`, the sign-off bench model) fits the mo
 Records too long for the sign-off run use the model, fitted at every point from the extracted block benches at that point's supply and temperature (`make long-records`, configuration records/pomspike.toml). The on-off train is a 1023-period pseudo-random sequence (x^10 + x^7 + 1) at 50 MHz in which a trigger edge is sent only for a one, and its power is summed over every 1 MHz band of the whole record.
 
 <!-- generated by scripts/datasheet.py: records -->
-Model records of make long-records at commit 49d14ff, tabled by scripts/long_records.py.
+Model records of make long-records at commit e82fcbc with uncommitted changes, tabled by scripts/long_records.py.
 
 | Point | Amplitude (mV pp) | Lower edge (GHz) | Upper edge (GHz) | GPS-band margin (dB) | Spike FWHM (ps) | Spike peak (mA) | Ring (GHz) | Ring Q |
 |---|---|---|---|---|---|---|---|---|
@@ -154,9 +155,9 @@ Model records of make long-records at commit 49d14ff, tabled by scripts/long_rec
 | vdd 1.25 V | 130.4 | 3.95 | 8.75 | 5.3 | 76.6 | 1.96 | 5.95 | 3.17 |
 | vdd 1.3 V | 144.1 | 4.00 | 8.80 | 4.6 | 74.5 | 2.14 | 5.95 | 3.17 |
 | vdd 1.35 V | 156.8 | 4.00 | 8.80 | 4.0 | 72.6 | 2.30 | 5.95 | 3.17 |
-| temp 0 C | 139.5 | 3.95 | 8.70 | 4.4 | 78.2 | 2.11 | 5.95 | 3.18 |
+| temp 0 C | 139.4 | 3.95 | 8.70 | 4.4 | 78.2 | 2.11 | 5.95 | 3.18 |
 | temp 27 C | 137.5 | 3.95 | 8.75 | 4.9 | 75.5 | 2.05 | 5.95 | 3.18 |
-| temp 50 C | 135.5 | 4.00 | 8.80 | 5.3 | 73.2 | 2.00 | 5.95 | 3.17 |
+| temp 50 C | 135.5 | 4.00 | 8.80 | 5.3 | 73.3 | 2.00 | 5.95 | 3.17 |
 | temp 70 C | 133.9 | 4.00 | 8.85 | 5.8 | 71.3 | 1.95 | 5.95 | 3.18 |
 
 | On-off train at tt | Value |

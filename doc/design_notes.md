@@ -168,4 +168,19 @@ At ss, 1.2 V, 70 C with wcs passives, on the extracted core, code 1 with en 7.12
 
 The wake bench at commit 49d14ff wakes twice with code 3 and en 0.5 ns after a rising trigger edge, the second time after a 72 ns sleep. In that second wake the first pulse left on the third trigger edge after en, 59.9 ns after en, at slow_cold on the extracted core, and 59.7 ns at tt and slow_cold on the schematic, where the fourth edge (about 80 ns) was due. We reran the decks with the hold node, the comparator output o and sq_cmos written out. At slow_cold the comparator overcame the hold's pull-up about 8.5 ns after en, while the trigger was still high, and sq_cmos went high for 1.1 ns until the trigger fell. At tt on the schematic o only dipped to 0.68 V as the trigger fell, and sq_cmos gave a 0.12 ns pulse. The sequencer took either as its synchronising edge. In the first wake, from a cold start, o had not moved by the falling edge. Why the comparator pulls sooner after the sleep was not traced further.
 
-The pulses stayed within 0.16 % of the settled amplitude, so the wake rows are met. The cause is that the hold lets go slowly and asynchronously to the trigger, so some enable phase always puts the release just before a falling edge and the high it passes on can be as short as the time left. The fix in view is a release that takes effect only at a rising trigger edge. We tried it on the wake bench's deck at tt on the schematic, outside the project's circuits: the hold node brought out of the Schmitt trigger through a kit sg13g2_buf_1 into the D input of a kit sg13g2_dfrbpq_1 clocked by trig and cleared by en, whose output drives the hold's pull-up in place of the RC node. Both code-3 wakes then fired on the fourth clock edge, 79.7 ns after en, the first high of sq_cmos after the release lasted 9.9 ns, and the largest pulse error was 0.12 %. The earliest first pulse at code 1 moves from about 22 ns to 42 ns after en, because the first edge counted is now the first rising edge after the release. The buffer lets go about 9.8 ns after en at tt, short of the base networks' 12.8 ns at ss, 70 C, so the hold must grow with it, and we estimate the latest first pulse at code 3 near 94 ns, inside the 100 ns row but past the plan's 90 ns. The fix is not yet in the circuits, the layout or the runs, and the finding is on the pending list. The wake phase sweep did not show this, because each of its runs wakes once from a cold start.
+The pulses stayed within 0.16 % of the settled amplitude, so the wake rows are met. The cause is that the hold lets go slowly and asynchronously to the trigger, so some enable phase always puts the release just before a falling edge and the high it passes on can be as short as the time left. The fix in view is a release that takes effect only at a rising trigger edge. We tried it on the wake bench's deck at tt on the schematic, outside the project's circuits: the hold node brought out of the Schmitt trigger through a kit sg13g2_buf_1 into the D input of a kit sg13g2_dfrbpq_1 clocked by trig and cleared by en, whose output drives the hold's pull-up in place of the RC node. Both code-3 wakes then fired on the fourth clock edge, 79.7 ns after en, the first high of sq_cmos after the release lasted 9.9 ns, and the largest pulse error was 0.12 %. The earliest first pulse at code 1 moves from about 22 ns to 42 ns after en, because the first edge counted is now the first rising edge after the release. The buffer let go about 9.8 ns after en at tt, short of the base networks' 12.8 ns at ss, 70 C, so we expected the hold to have to grow with it, and estimated the latest first pulse at code 3 near 94 ns, inside the 100 ns row but past the plan's 90 ns. The wake phase sweep did not show this, because each of its runs wakes once from a cold start. The release as built is the next note.
+
+## The wake release at a trigger edge
+
+The release is now in the macro: the hold node leaves the Schmitt trigger as a port, a kit sg13g2_buf_1 squares it into the D input of a kit sg13g2_dfrbpq_1 that en clears, and the flop's output drives the comparator's pull-up. The flop samples at each rising trigger edge, so sq_cmos first rises at a trigger edge and its first high is a whole half period.
+
+A longer hold was not needed. With Rh at 35 kohm the buffer crossed its threshold 14.0 ns after en at tt, 17.3 ns at slow_cold and 11.2 ns at fast_hot (the wake phase deck on the schematic, code 1, phase 0.5 ns, rerun by hand with the hold, the buffer's output and the flop's output written out), which would have put the latest code-3 pulse near 98 ns at the slow corners. We kept 25 kohm and first ran single wakes at ss, 70 C, 1.2 V on the extracted core, code 1, phases 3 to 9 ns (signoff sim on the wake phase configuration, with the release in the circuits but before the clock gate below). Up to phase 6.25 ns the release took the first edge after en, from 6.5 ns on it passed it over. Every high and low of sq_cmos after en lasted 9.70 to 10.10 ns, and every pulse was within 0.124 % of the settled amplitude. The release waits for a whole trigger edge after the hold, so the pair's first transition the sequencer sees is a real edge, even where that edge comes only 13.4 ns after en at ss, 70 C.
+
+The flop's clock ran through power-down with the trigger, and the sleep bench at fast_hot read 1.78 uA (0.68 uA before, limit 2 uA); the flop's clock inverters toggling at 50 MHz drew the difference. A kit sg13g2_and2_1 now gates the flop's clock with en, and the same bench read 0.70 uA. A clock edge that the gate passes as en rises samples a hold that has not yet moved, so it does nothing.
+
+The sweep at commit b3a276d (`make wake-phases`, table Wake phases) met the wake rows in every run with the trigger running: at ss, 70 C, 1.2 V the release took an edge 13.43 ns after en and passed over one 13.36 ns after en, at tt the same fell between 10.4 and 10.9 ns, every first pulse left on clock edge max(c, 1) + 1, the shortest high or low of sq_cmos was 9.70 ns, and the largest pulse error 0.15 %. The latest first pulse is now 80 ns plus the release time: 93.82 ns at ss, 70 C, 1.2 V, code 3, phase 6.5625 ns, and 90.82 ns at tt. The earliest code-1 pulse left 31.3 ns after en at tt and 33.9 ns at ss, 70 C (it was about 22 ns with the hold that let go between edges). Two runs with the trigger stopped miss the 100 ns row: held high until 30 ns after en, the first rising edge comes 40 ns after en, and code 3 fires on the fourth edge from there, 100.38 ns after en at ss, 70 C and 100.32 ns at tt. The old hold gave 80.4 ns in those runs only because it let go while the trigger was high and the sequencer counted that as an edge, the fault of the note above. The specification's wake row is for a running 50 MHz trigger; the two runs stay in the table as misses. The release's gate and flop take trig at the pin as their clock, so they need a trigger that reaches CMOS levels; the -15 dBm sine of the stretch row, which does not fire the trigger either, would not clock them.
+
+The wake bench now raises en 7.575 ns after an edge for code 3, so that the release passes over the next edge at the slow corners, and 5.575 ns after one for code 1, so that it takes that edge at every corner; each wake runs two periods past its latest first pulse. In the sign-off run at e82fcbc it read 72.82, 92.89 and 72.79 ns at tt, slow_cold and fast_hot, every pulse within 0.17 % of the settled amplitude, and no high or low of sq_cmos under 9.70 ns through both code-3 wakes and the code-1 wake (project row wake_clock, at least 5 ns).
+
+The plan's 90 ns for the latest code-3 pulse is missed. Any release that waits for the base networks to settle and then for a rising edge puts the latest first pulse at 80 ns plus that wait, and the base networks, with their 7 ns time constant, settle in about 12.8 ns at ss, 70 C. Of the three holds tried, the 200 fF hold that let go between edges (latest 72.4 ns) passed a runt first pulse, the 520 fF hold that let go between edges (latest 81.8 ns in the sweep) passed a 0.12 to 1.1 ns clock pulse after a sleep, and the release at a trigger edge gives 93.82 ns at ss, 70 C and 92.89 ns at slow_cold (the runs above, and the wake bench of the sign-off run at e82fcbc). The specification's 100 ns row is met, and the plan budget is on the pending list.
+
