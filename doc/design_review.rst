@@ -35,7 +35,7 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
    * - R5
      - Blank codes 2 and 3 push the first pulse to 100 and 120 ns after en at the latest phase.
      - high
-     - Blanking counts trigger edges from en, the synchroniser's own included; the first pulse leaves on edge max(c, 1) + 1.
+     - Blanking counts trigger edges from the one where the wake release lets go, the synchroniser's own included; the first pulse leaves on edge max(c, 1) + 1.
      - wake bench (code 3 with en where the wake release passes over the first edge at the slow corners, within 1 ns of the latest first pulse found, and code 1 where it takes the first edge at every corner), rows wake_time and wake_pulses; Icarus run of every code at both phases (tests/test_sequencer.py). The release waits for a trigger edge after the hold, so the latest code-3 pulse is about 94 ns, past the plan's 90 ns (pending list).
    * - R6
      - A 1 mV square of trigger feedthrough makes a -54 dBm line at 50 MHz, as strong as the pulse's peak line, and drags the lower 10-dB edge to 0.05 GHz.

@@ -10,7 +10,7 @@ pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for
   iref ──> bias mirror (replica, pmos and nmos lines, power-down switches) <── en        tap: 820 ohm, 4 pF, 0.27 mA bleed
 ```
 
-The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A quarter of each trigger edge reaches the pair's input base, the pair swings its collectors by 0.18 V, and cross-coupled resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. Its CMOS restoring stage steers a bias-defined current into the spike node vb, where a diode-connected npn13G2 with a resistor in its base (the R times CBE time constant) lets vb overshoot for about 75 ps at tt. The output device Q_out, mirrored from that diode, conducts a current spike that rings the series RLC shaper (Q about 2.8 at 6.25 GHz) into the 50 ohm load. The coil hangs from a tap about 0.22 V under vcc to keep the output device's VCE low. While trig is low, vb is held at 0 V, so every spike starts from the same state. For about 13 ns after en the restoring stage is held in its low state, so the trigger's base networks settle before the sequencer sees an edge.
+The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A quarter of each trigger edge reaches the pair's input base, the pair swings its collectors by 0.18 V, and cross-coupled resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. Its CMOS restoring stage steers a bias-defined current into the spike node vb, where a diode-connected npn13G2 with a resistor in its base (the R times CBE time constant) lets vb overshoot for about 75 ps at tt. The output device Q_out, mirrored from that diode, conducts a current spike that rings the series RLC shaper (Q about 2.8 at 6.25 GHz) into the 50 ohm load. The coil hangs from a tap about 0.22 V under vcc to keep the output device's VCE low. While trig is low, vb is held at 0 V, so every spike starts from the same state. After en the restoring stage is held in its low state until a kit flop clocked by the trigger lets it go at the first rising edge after a 13 ns RC hold, so the trigger's base networks settle before the sequencer sees an edge and its first clock high is a whole half period.
 
 ## Ports
 
