@@ -45,7 +45,7 @@ The figures below come from one run of `signoff run signoff/pomspike.toml -j 7` 
 | Sequencer flow: routing violations, setup and hold slack | 0, at least 0 ns | 0, 9.24 ns, 0.185 ns | - | - |
 | Amplitude with a -15 dBm sine trigger (stretch) | at least 70 mV | 0.0016 | 0.0018 | 0.0014 |
 
-Every row is met except the sine-trigger stretch row, which gates nothing. Enable to the first pulse is about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes it. The release lets the Schmitt trigger's output go only at a rising trigger edge, so the sequencer's first clock high is a whole half period (the shortest high or low of its clock after en was 9.70 ns); the latest first pulse, 80 ns plus the release time, misses the plan's 90 ns (93.8 ns at ss, 70 C, 1.2 V), which is on the pending list. Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS at the same commit. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
+Every row is met except the sine-trigger stretch row, which gates nothing. Enable to the first pulse is about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes it. The release lets the Schmitt trigger's output go only at a rising trigger edge, so the sequencer's first clock high is a whole half period (the shortest high or low of its clock after en was 9.70 ns); the latest first pulse, 80 ns plus the release time, misses the plan's 90 ns (93.8 ns at ss, 70 C, 1.2 V on the extracted core, wake phase sweep at b3a276d), which is on the pending list. Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS at the same commit. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
 
 ![Pulse and line spectrum at the three corners, extracted](doc/pulse_extracted.png)
 
