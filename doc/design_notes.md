@@ -180,7 +180,7 @@ The flop's clock ran through power-down with the trigger, and the sleep bench at
 
 The sweep at commit b3a276d (`make wake-phases`, table Wake phases) met the wake rows in every run with the trigger running: at ss, 70 C, 1.2 V the release took an edge 13.43 ns after en and passed over one 13.36 ns after en, at tt the same fell between 10.4 and 10.9 ns, every first pulse left on clock edge max(c, 1) + 1, the shortest high or low of sq_cmos was 9.70 ns, and the largest pulse error 0.15 %. The latest first pulse is now 80 ns plus the release time: 93.82 ns at ss, 70 C, 1.2 V, code 3, phase 6.5625 ns, and 90.82 ns at tt. The earliest code-1 pulse left 31.3 ns after en at tt and 33.9 ns at ss, 70 C (it was about 22 ns with the hold that let go between edges). Two runs with the trigger stopped miss the 100 ns row: held high until 30 ns after en, the first rising edge comes 40 ns after en, and code 3 fires on the fourth edge from there, 100.38 ns after en at ss, 70 C and 100.32 ns at tt. The old hold gave 80.4 ns in those runs only because it let go while the trigger was high and the sequencer counted that as an edge, the fault of the note above. The specification's wake row is for a running 50 MHz trigger; the two runs stay in the table as misses. The release's gate and flop take trig at the pin as their clock, so they need a trigger that reaches CMOS levels; the -15 dBm sine of the stretch row, which does not fire the trigger either, would not clock them.
 
-The wake bench now raises en 7.575 ns after an edge for code 3, so that the release passes over the next edge at the slow corners, and 5.575 ns after one for code 1, so that it takes that edge at every corner; each wake runs two periods past its latest first pulse. In the sign-off run at e82fcbc it read 72.82, 92.89 and 72.79 ns at tt, slow_cold and fast_hot, every pulse within 0.17 % of the settled amplitude, and no high or low of sq_cmos under 9.70 ns through both code-3 wakes and the code-1 wake (project row wake_clock, at least 5 ns).
+The wake bench now raises en 7.575 ns after an edge for code 3, so that the release passes over the next edge at the slow corners, and 5.575 ns after one for code 1, so that it takes that edge at every corner; each wake runs two periods past its latest first pulse. The first retimed deck split its run at 430 ns for the post, which left a whole trigger period after en fell in the code-3 part; the post took that flat period as the settled amplitude and printed a pulse error of 2.6e5 to 1.5e6 % (single-corner runs before commit fd875b6). The split is now at 395 ns, after the second wake's last whole period. In the sign-off run at e82fcbc it read 72.82, 92.89 and 72.79 ns at tt, slow_cold and fast_hot, every pulse within 0.17 % of the settled amplitude, and no high or low of sq_cmos under 9.70 ns through both code-3 wakes and the code-1 wake (project row wake_clock, at least 5 ns).
 
 The plan's 90 ns for the latest code-3 pulse is missed. Any release that waits for the base networks to settle and then for a rising edge puts the latest first pulse at 80 ns plus that wait, and the base networks, with their 7 ns time constant, settle in about 12.8 ns at ss, 70 C. Of the three holds tried, the 200 fF hold that let go between edges (latest 72.4 ns) passed a runt first pulse, the 520 fF hold that let go between edges (latest 81.8 ns in the sweep) passed a 0.12 to 1.1 ns clock pulse after a sleep, and the release at a trigger edge gives 93.82 ns at ss, 70 C and 92.89 ns at slow_cold (the runs above, and the wake bench of the sign-off run at e82fcbc). The specification's 100 ns row is met, and the plan budget is on the pending list.
 
