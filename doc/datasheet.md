@@ -8,7 +8,7 @@ A trigger edge reaches the base of a bipolar Schmitt trigger through a 66 fF cou
 
 The spike comes from a diode-connected npn13G2 (four units) with a 4.2 kohm resistor in its base. When the current arrives, the diode's base has not charged yet, so vb overshoots until the base catches up through the resistor. The output device Q_out, whose base is vb, conducts a current spike of about 2 mA and 75 ps at half height at tt, then holds about 0.1 mA. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector to a tap 0.22 V under vcc, and a 132 fF capacitor into the 50 ohm load, which together ring near 6 GHz with a Q near 3. While trig is low, vb is held at 0 V, so every spike starts from the same state. The falling trigger edge turns the held current off, which rings the shaper a few percent as much.
 
-A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the steered source, the tap's bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, keeps a clamp on vb shut for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V. A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
+A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the steered source, the tap's bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, keeps a clamp on vb shut for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V (extracted core, wake phase sweep at commit b3a276d). A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
 
 For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trigger edge, the next edge, 13.4 ns after en, is the release's; the sequencer counts it as its first, the edges 20, 40 and 60 ns after it fire none, and the first pulse leaves about 73.9 ns after en. With en raised 7 ns after an edge, the release passes over the next edge and takes the one after, and the first pulse leaves 93.4 ns after en. The latest first pulse is thus 80 ns plus the release time, 93.8 ns at ss, 70 C, 1.2 V and 90.8 ns at tt (table [Wake phases](wake_phases.md)). A stopped trigger adds its wait: held high until 30 ns after en, its first rising edge comes 40 ns after en, and code 3 fires 100.4 ns after en.
 
