@@ -2,18 +2,18 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/pomspike.toml
 
-.PHONY: all sim test signoff clean
+.PHONY: all sim test signoff clean python-packages
 
 all: sequencer sequencer-cells model
 
 # Macro at tt on the extracted blocks: pulse, wake and sine benches, then power-down at fast_hot
-sim: all layout
+sim: all layout python-packages
 	signoff sim $(CONFIG) pulse --corner tt --samples 0
 	signoff sim $(CONFIG) wake --corner tt --samples 0
 	signoff sim $(CONFIG) sine --corner tt --samples 0
 	signoff sim $(CONFIG) sleep --corner fast_hot --samples 0
 
-test: all
+test: all python-packages
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, as CI runs them
@@ -25,6 +25,13 @@ signoff: all layout-lvs
 
 $(BUILD):
 	mkdir -p $@
+
+# Python packages of requirements.txt
+python-packages: $(BUILD)/python-packages.stamp
+
+$(BUILD)/python-packages.stamp: requirements.txt | $(BUILD)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r $<
+	touch $@
 
 # Sequencer logic
 
@@ -59,3 +66,4 @@ clean:
 
 include mk/layout.mk
 include mk/crossings.mk
+include mk/steps.mk

@@ -15,8 +15,9 @@ XMr nbias nbias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XT3 vb b3 0 0 npn13G2 Nx=4
 XRs vb b3 0 rppd w=0.5u l=8.1u
 
-* The steered 0.5 mA is a current step with 20 ps edges, high from 2 ns to 12 ns
-* as for a 50 MHz trigger.
+* A 0.5 mA current step with 20 ps edges, high from 2 ns to 12 ns, spikes
+* the diode much as the kick capacitor does, and the ring is all this bench
+* reads.
 Ispike 0 vb PWL(0 0 2n 0 2.02n 0.5m 12n 0.5m 12.02n 0)
 
 Xdut vcc 0 vb lc tap out nbias shaper

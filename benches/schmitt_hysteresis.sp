@@ -9,11 +9,13 @@ Vcc vcc 0 {vdd}
 Ven en 0 {vdd}
 Venb enb 0 0
 
-* bias lines as in the bias mirror: nmos unit, pmos line, VBE replica
+* bias lines as in the bias mirror: nmos unit, VBE replica, drive rail
 Iref vcc nbias 20u
 XMr nbias nbias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ipb pbias 0 40u
-XMp0 pbias pbias vcc vcc sg13_lv_pmos w=12u l=0.25u ng=2 as=2.2p ad=2.2p ps=15.4u pd=15.4u
+Idrv vcc vdrv 60u
+XQdrv vdrv db 0 0 npn13G2 Nx=1
+XRdrv1 vdrv db 0 rppd w=0.5u l=61.6u
+XRdrv2 db 0 0 rppd w=0.5u l=154u
 Ivref vcc vref 240u
 XRr vref rb 0 rppd w=4u l=17.7u
 XQr1 rb rb 0 0 npn13G2 Nx=6
@@ -26,9 +28,10 @@ Rtrig trig 0 50
 * spike node loaded by a diode, the logic input by an inverter's gate
 XQd vb vb 0 0 npn13G2 Nx=4
 Csq sq_cmos 0 3f
+Vclamp clamp 0 0
 
 * enabled from the start, with the hold's pull-up off as after the macro's wake release
-Xschmitt vcc 0 trig en enb vref nbias pbias vb sq_cmos hb hold en schmitt
+Xschmitt vcc 0 trig en enb vref nbias vdrv vb sq_cmos hb hold en clamp schmitt
 
 * 6 uA ramps over 800 ns: up, down past zero, and up again
 Iinj 0 xschmitt.inp PWL(0 0 30n 0 830n 6u 1630n 0 1660n 0 2460n -6u 3260n 0 3290n 0 4090n 6u 4890n 0)

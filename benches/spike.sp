@@ -19,9 +19,9 @@ Vmark mark 0 PWL(0 0 21.1n 0 21.15n 1)
 * blanking clamp open, as after wake
 Vclamp clamp 0 0
 
-Xbias vcc 0 iref en enb pbias vref bias
+Xbias vcc 0 iref en enb en pbias vref vdrv bias
 * enabled from the start, with the hold's pull-up off as after the macro's wake release
-Xschmitt vcc 0 trig en enb vref iref pbias vb sq_cmos reset hold en schmitt
+Xschmitt vcc 0 trig en enb vref iref vdrv vb sq_cmos reset hold en clamp schmitt
 Xspike 0 vb clamp reset spike
 Xshaper vcc 0 vb lc tap out iref shaper
 Xcoil lc tap inductor
@@ -34,7 +34,7 @@ Cw_lc lc 0 8f
 Cw_out out 0 15f
 Cw_tap tap 0 20f
 Cw_vref vref 0 10f
-Cw_pbias pbias 0 18f
+Cw_vdrv vdrv 0 18f
 Cw_iref iref 0 27f
 Cw_en en 0 12f
 Cw_enb enb 0 12f

@@ -1,4 +1,4 @@
-* pomspike spike mirror bench: the steered 0.5 mA into vb, spike through a copy of the output device
+* pomspike spike mirror bench: the kick capacitor into vb, spike through a copy of the output device
 
 Vcc vcc 0 {vdd}
 
@@ -9,19 +9,28 @@ Vcc vcc 0 {vdd}
 Ipbias pbias 0 40u
 XMp0 pbias pbias vcc vcc sg13_lv_pmos w=12u l=0.25u ng=2 as=2.2p ad=2.2p ps=15.4u pd=15.4u
 
-* steered source and its switches, circuits/schmitt.sp
-XMs x pbias vcc vcc sg13_lv_pmos w=150u l=0.25u ng=30 as=26p ad=26p ps=180u pd=180u
-XMa vb hb x vcc sg13_lv_pmos w=8u l=0.13u ng=2 as=1.4p ad=1.4p ps=10u pd=10u
-XMb 0 h x vcc sg13_lv_pmos w=8u l=0.13u ng=2 as=1.4p ad=1.4p ps=10u pd=10u
+* drive rail after the wake release, circuits/bias.sp
+XMd vdrv pbias vcc vcc sg13_lv_pmos w=18u l=0.25u ng=3 as=3.1p ad=3.1p ps=23.1u pd=23.1u
+XQd vdrv db 0 0 npn13G2 Nx=1
+XRd1 vdrv db 0 rppd w=0.5u l=61.6u
+XRd2 db 0 0 rppd w=0.5u l=154u
+
+* kick capacitor and its switches, circuits/schmitt.sp
+XMpre x hr vdrv vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMa vb hs x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCk x 0 cap_cmim w=22u l=22u
 
 * output device and emitter resistor, circuits/shaper.sp
 XQo lc vb eo 0 npn13G2 Nx=1
-XRe eo 0 0 rsil w=0.5u l=4.29u
+XRe eo 0 0 rsil w=0.5u l=2.15u
 Vlc lc 0 {vdd-0.3}
 
-* trigger state: h rises at 2 ns and hb falls 10 ps later, 20 ps edges
-Vh h 0 PWL(0 0 2n 0 2.02n {vdd})
+* trigger state: h rises at 2 ns, hb and the steering gate hs fall 10 ps later,
+* and the window closes 0.8 ns after that, 20 ps edges
 Vhb hb 0 PWL(0 {vdd} 2.01n {vdd} 2.03n 0)
+Vhs hs 0 PWL(0 {vdd} 2.01n {vdd} 2.03n 0 2.83n 0 2.85n {vdd})
+Vhr hr 0 PWL(0 0 2n 0 2.02n {vdd} 2.85n {vdd} 2.87n 0)
+Vh h 0 PWL(0 0 2n 0 2.02n {vdd})
 
 * clamp open as after wake, reset from hb as in the macro
 Vclamp clamp 0 0
@@ -29,6 +38,7 @@ Xdut 0 vb clamp hb spike
 
 * estimated wire load of the macro top
 Cw_vb vb 0 6f
+Cw_vdrv vdrv 0 18f
 
 .control
 set wr_singlescale

@@ -46,10 +46,11 @@ Xdut vcc 0 trig en blank1 blank0 iref out pomspike
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
-save v(out) v(en) v(trig) v(xdut.sq_cmos) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc) v(xdut.xshaper.eo)
-tran 1p 550n 0 2p
+save v(out) v(en) v(trig) v(xdut.sq_cmos) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc) v(xdut.xshaper.eo) v(xdut.vdrv)
+* step from the wake table of Time steps of the testbenches
+tran 1p 550n 0 40p
 wrdata wake.txt v(out) v(en) v(trig)
 wrdata sq.txt v(xdut.sq_cmos)
-wrdata vce.txt v(xdut.xschmitt.c1)-v(xdut.xschmitt.tail) v(xdut.xschmitt.sq)-v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc)-v(xdut.xshaper.eo)
+wrdata vce.txt v(xdut.xschmitt.c1)-v(xdut.xschmitt.tail) v(xdut.xschmitt.sq)-v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc)-v(xdut.xshaper.eo) v(xdut.vdrv)
 .endc
 .end

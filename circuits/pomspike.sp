@@ -6,8 +6,8 @@ Xenbuf en_buf en vcc vss sg13g2_buf_1
 Xen en_i enb vcc vss sg13g2_inv_1
 
 * analog core
-Xbias vcc vss iref en_i enb pbias vref bias
-Xschmitt vcc vss trig en_i enb vref iref pbias vb sq_cmos reset hold rel schmitt
+Xbias vcc vss iref en_i enb rel pbias vref vdrv bias
+Xschmitt vcc vss trig en_i enb vref iref vdrv vb sq_cmos reset hold rel clamp schmitt
 
 * wake release
 * The comparator's hold lets go only at a rising trigger edge. A release
@@ -33,13 +33,13 @@ Cw_lc lc vss 8f
 Cw_out out vss 15f
 Cw_tap tap vss 20f
 Cw_vref vref vss 10f   $ 100 um from the replica to the Schmitt's bases
-Cw_pbias pbias vss 18f $ 180 um from the pmos diode to the steered source
+Cw_vdrv vdrv vss 18f   $ 180 um from the drive rail to the kick capacitor's switch
 Cw_iref iref vss 27f   $ 270 um from the nmos diode to the Schmitt's tails and the tap bleed
 Cw_en en_i vss 12f     $ 120 um to the power-down switches of the bias and the Schmitt
 Cw_enb enb vss 12f     $ as en
 Cw_sq sq_cmos vss 3f
-Cw_clamp clamp vss 2f
+Cw_clamp clamp vss 5f  $ 46 um to the Schmitt's steering enable, beside reset
 Cw_reset reset vss 5f  $ 46 um from the Schmitt's hb to the spike mirror's reset
 Cw_hold hold vss 3f    $ 30 um to the release cells beside the Schmitt trigger
-Cw_rel rel vss 3f      $ as hold
+Cw_rel rel vss 13f     $ beside the Schmitt trigger, and 100 um on to the drive rail's wake feed
 .ends pomspike

@@ -1,5 +1,5 @@
-* pomspike Schmitt trigger, CMOS restoring stage and steered spike current
-.subckt schmitt vcc vss trig en enb vref nbias pbias vb sq_cmos hb hold rel
+* pomspike Schmitt trigger, CMOS restoring stage and kick drive
+.subckt schmitt vcc vss trig en enb vref nbias vdrv vb sq_cmos hb hold rel clamp
 * input coupling
 XCin trig inp cap_cmim w=6.6u l=6.6u       $ 66 fF: a quarter of a trigger edge reaches the base, 50 fF at the pin
 XCsh inp vss cap_cmim w=11u l=11u          $ 180 fF, with the pair and wiring about 195 fF to ground
@@ -44,13 +44,38 @@ XCh hold vss cap_cmim w=11.5u l=29.7u      $ 520 fF: 13 ns with Rh; the release 
 * CMOS copies of the trigger state
 XMip1 h o vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 as=1.0p ad=1.0p ps=7.4u pd=7.4u  $ sharpens o and lifts h fast, so Ma turns on within the vb rise budget
 XMin1 h o vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half the pmos width for equal edges
-XMip2 hb h vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives Ma, the reset nmos and the last inverter
-XMin2 hb h vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.55p ad=0.55p ps=4.4u pd=4.4u  $ pulls hb down fast on the rising edge, which turns Ma on
+XMip2 hb h vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the reset nmos and the last inverter
+XMin2 hb h vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.55p ad=0.55p ps=4.4u pd=4.4u  $ pulls hb down fast, which starts the sequencer's clock edge
 XMip3 sq_cmos hb vcc vcc sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u  $ kit inv_1 sizes, one logic input to drive
 XMin3 sq_cmos hb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u  $ kit inv_1 sizes
 
-* steered spike current
-XMs x pbias vcc vcc sg13_lv_pmos w=150u l=0.25u ng=30 as=26p ad=26p ps=180u pd=180u  $ 25 units, 0.5 mA: sets the spike's height
-XMa vb hb x vcc sg13_lv_pmos w=8u l=0.13u ng=2 as=1.4p ad=1.4p ps=10u pd=10u  $ into vb while trig is high; about 30 mV drop at the spike's peak
-XMb vss h x vcc sg13_lv_pmos w=8u l=0.13u ng=2 as=1.4p ad=1.4p ps=10u pd=10u  $ as Ma, to ground while trig is low, so the source keeps its current
+* steering window
+* Ma opens with h and arm and closes again as the delayed copy of h crosses,
+* about 0.8 ns later. A blanked edge moves no charge into vb, which the clamp
+* alone could not hold under a VBE against the kick, and Ck refills while
+* trig is still high, so x stands still beside vb while trig is low.
+XMie arm clamp vcc vcc sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u  $ kit inv_1 sizes; static while pulsing
+XMne arm clamp vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u  $ kit inv_1 sizes
+XRw h hd vss rppd w=0.5u l=21u             $ 11 kohm
+XCw hd vss cap_cmim w=8u l=8u              $ 95 fF: 1.1 ns with Rw, the window closes about 0.8 ns after the edge, well past the spike; a smaller cmim breaks TopMetal1 width
+XMwr hd hb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ empties the delay as trig falls, so the window logic settles with the edge and not inside the low phase
+XMwp hw hd vcc vcc sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u  $ kit inv_1 sizes
+XMwn hw hd vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u  $ kit inv_1 sizes
+XMsp1 hs h vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ closes Ma as the window ends
+XMsp2 hs arm vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as Msp1
+XMsp3 hs hw vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as Msp1
+XMsn1 hs h sn vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ stack of three as strong as Min2, so Ma opens within the vb rise budget
+XMsn2 sn arm sw vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ as Msn1
+XMsn3 sw hw vss vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ as Msn1
+XMrp hr hs vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ opens Mpre as soon as Ma closes
+XMrn hr hs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half the pmos width
+
+* kick drive
+* Ck charges to the drive rail, 1.4 VBE from the bias, whenever Ma is shut,
+* and Ma dumps it into vb at the rising edge. The spike's charge is Ck times
+* the rail less vb's level, both set by a VBE, so it holds over supply and
+* draws from vcc only the charge it moves.
+XMpre x hr vdrv vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ refills Ck within 5 ns of the window's end, long before the next edge
+XMa vb hs x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ about 3 mA at the kick's peak; wider adds its drain to vb
+XCk x vss cap_cmim w=22u l=22u            $ 750 fF: 116 mV at tt, 104 mV at slow_cold with the 30 ohm emitter resistor (schematic)
 .ends schmitt

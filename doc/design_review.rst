@@ -1,7 +1,7 @@
 Design review of the pomspike plan
 ==================================
 
-The plan was reviewed before any design work, by reviewers who saw only the specification and the plan and worked concrete cases through it. A second review of the plan added three cases (S1 to S3). A review of the first cut on transistors, from its netlists, waveforms and mismatch samples, added F1 to F5. The repairs for F1 to F5 changed the Schmitt trigger's input and levels, the bias replica and the shaper, so the changed plan was reviewed again by a reviewer who saw only the specification, the plan, the changes and the subcircuits, and who ran decks of their own. That review added P1 to P4. Each finding below is kept with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Benches and rows are named as in the project's sign-off configuration.
+The plan was reviewed before any design work, by reviewers who saw only the specification and the plan and worked concrete cases through it. A second review of the plan added three cases (S1 to S3). A review of the first cut on transistors, from its netlists, waveforms and mismatch samples, added F1 to F5. The repairs for F1 to F5 changed the Schmitt trigger's input and levels, the bias replica and the shaper, so the changed plan was reviewed again by a reviewer who saw only the specification, the plan, the changes and the subcircuits, and who ran decks of their own. That review added P1 to P4. The plan beyond the specification was reviewed in the same way; its finding on energy and wake is B5 below, and B1 to B4 belong to the biphase step, which is not built yet. A review of the signed-off macro, which reran its sign-off on a clean clone and read its netlists, layouts, curves and waveforms, added G1 to G4. Each finding below is kept with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Benches and rows are named as in the project's sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -112,4 +112,29 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
      - low
      - The rise is taken from 0 V to vb's level 8 ns after the edge, as the Schmitt bench states, and the stages that turn Ma on were made stronger after extraction had added 7 ps.
      - Schmitt bench, row vb_rise at every corner on the extracted core; crossings table (slow, hot, low supply).
+   * - G1
+     - The clean-clone sign-off took 31 min 11 s on 8 cores, four fifths of it the 43 runs of the pulse bench at 184 ns and a 2 ps maximum step.
+     - high
+     - The pulse bench's first trigger edge now comes 16 ns after en, which the wake release takes at every corner, so the first pulse leaves at 36 ns and the bench stops at 77 ns with two settled periods. Each bench's step and length were compared with a 2 ps run of the same deck at each corner (design notes, 'Bench steps and lengths').
+     - make step-check (table Time steps of the testbenches); .ci/run on a clean clone, timed in the closing record of each landing.
+   * - G2
+     - The crossings ran only the block benches, so the macro's lowest amplitude and highest VCE had never been measured there.
+     - medium
+     - The crossings configuration runs the macro's pulse bench and holds amplitude, both edges, the mask margin and the peak VCE (1.40 V) at every crossing.
+     - make crossings (table Block benches at the crossings).
+   * - G3
+     - The amplitude followed vcc, 115 to 157 mV from 1.2 to 1.35 V at tt, and Q_out's peak VCE reached 1.42 V at fast_hot, because most of the spike was the charge that the steered source's own drain had gathered from vcc before the steering switch closed.
+     - medium
+     - The spike is a kick from a 750 fF capacitor charged to a drive rail at 1.4 VBE, so its charge follows the bipolars and not the supply; the tap sits about 0.43 V under vcc.
+     - supply bench, project row supply_pushing (at most 10 % at every corner); project rows vce_margin and wake_vce_margin (at most 1.40 V); crossings table.
+   * - G4
+     - The macro spent 36 pJ a pulse, nearly all of it standing current: the steered 0.5 mA, the replica, the tap bleed and the Schmitt trigger.
+     - medium
+     - The steered source is gone: the kick capacitor draws from vcc only the charge that it moves, through a 60 uA rail feed. The tap bleed went from 0.27 to 0.1 mA through a 3.2 kohm tap resistor. The replica keeps its 0.24 mA, since the power row is met without it (design notes).
+     - pulse bench, project row energy (at most 1.0 mW at tt) and the figure energy_pj; sleep bench, project row sleep_budget (at most 0.5 uA at fast_hot); the datasheet's power by block.
+   * - B5
+     - The plan's 90 ns wake budget is out of reach, and 1.0 mW removes its only lever: a smaller replica or bleed slows the wake or lifts the VCE.
+     - medium
+     - Power and wake are budgeted together. The drive draws only the charge it moves, ten extra feed units charge the rail from en until the wake release and then turn off, the bleed shrinks through a larger tap resistor, and the replica keeps its current. The 90 ns stays on the pending list.
+     - pulse bench row energy at tt; bias bench row settling (at most 15 ns, the rail included); wake bench rows wake_time, wake_pulses and wake_vce_margin; table Wake phases; crossings table for the VCE.
 

@@ -100,11 +100,30 @@ class Block:
                 self.strap(net, x + w / 2, height, side)
         return x + w
 
-    def link(self, x1, x2, y, size):
-        # series resistors meet at their bottom contacts on Metal1
+    def link(self, x1, x2, y, size, top=False):
+        # series resistors meet at their bottom contacts on Metal1, or at their top ones
         w, l = size
         left, right = sorted((x1, x2))
-        self.box("m1", left + 0.02, y - 0.43, right + w - 0.02, y - 0.13)
+        low = y + l + 0.13 if top else y - 0.43
+        self.box("m1", left + 0.02, low, right + w - 0.02, low + 0.3)
+
+    def pieces(self, kind, x, top, size, count, first, second, sides=("above", "above")):
+        # One resistor as equal straight pieces in series, hanging from top and joined at alternate
+        # ends; sides are those of its first and second node. Both LVS checks merge series pieces
+        # of one width back into the one device.
+        w, l = size
+        piece = (w, l / count)
+        y = top - piece[1]
+        for index in range(count):
+            last = second if index == count - 1 else None
+            if index % 2 == 0:
+                self.resistor(kind, x, y, piece, first if index == 0 else None, last, sides=sides)
+            else:
+                self.resistor(kind, x, y, piece, None, last, turn=False, sides=sides[::-1])
+            if index:
+                self.link(x - w - 1.0, x, y, piece, top=index % 2 == 0)
+            x += w + 1.0
+        return x - 1.0
 
     def join(self, net, x):
         self.joins[net] = snap(x + 0.6)
@@ -213,14 +232,18 @@ class Block:
 def bias():
     size = {
         "mirror_n": (2.0, 0.5, 1),   # Mr is one unit, Mn1 two
-        "mirror_p": (6.0, 0.25, 1),  # Mp0 is two units, Mp1 twelve
+        "mirror_p": (6.0, 0.25, 1),  # Mp0 is two units, Mp1 twelve, Md three, Mdw ten
         "Ms": (1.0, 0.13, 1),
         "Mps": (1.0, 0.13, 1),
+        "Mdr": (10.0, 0.13, 2),
         "Rr": (4.0, 17.7),
         "Cr": (8.0, 8.0),
         "Qr": 6,                     # two devices
+        "Qd": 1,
+        "Rd1": (0.5, 61.6),          # two pieces of 30.8 um
+        "Rd2": (0.5, 154.0),         # five pieces of 30.8 um
     }
-    block = Block("bias", ["vcc", "vss", "iref", "en", "enb", "pbias", "vref", "rb"])
+    block = Block("bias", ["vcc", "vss", "iref", "en", "enb", "rel", "pbias", "vref", "vdrv", "rb", "db"])
 
     # nmos mirror, dummies at the ends
     x = 0.0
@@ -229,13 +252,24 @@ def bias():
     x = block.mos("nmos", x + 0.6, 0, size["Ms"], "iref", "enb", "vss") + 1.0
     x = block.tap("ptap1", x, 0.5, "vss") + 3.0
 
-    # pmos mirror in one well, common centroid: dummy B B B A B B B B B B A B B B dummy (A is Mp0, B is Mp1)
+    # pmos mirror in one well, common centroid about a middle tie that keeps every unit within the
+    # latch-up distance, with dummies at both ends of each half (A is Mp0, B Mp1, D Md, W Mdw):
+    # dummy B W D W B A B W B D W B W B dummy, tie, then the same half mirrored with a dummy for
+    # its inner D, since Md has three units
     well = x - 1.2
     x = block.tap("ntap1", x, 2.5, "vcc") + 1.0
-    units = {"dummy": ("vcc", "vcc"), "A": ("pbias", "pbias"), "B": ("vref", "pbias")}
-    for unit in ["dummy"] + ["B"] * 3 + ["A"] + ["B"] * 6 + ["A"] + ["B"] * 3 + ["dummy"]:
+    units = {"dummy": ("vcc", "vcc"), "A": ("pbias", "pbias"), "B": ("vref", "pbias"), "D": ("vdrv", "pbias"),
+             "W": ("dw", "pbias")}
+    half = ["dummy", "B", "W", "D", "W", "B", "A", "B", "W", "B", "D", "W", "B", "W", "B", "dummy"]
+    for unit in half:
+        x = block.mos("pmos", x, 0, size["mirror_p"], *units[unit], "vcc") + 1.0
+    x = block.tap("ntap1", x, 2.5, "vcc") + 1.0
+    second = half[::-1]
+    second[len(half) - 1 - 10] = "dummy"
+    for unit in second:
         x = block.mos("pmos", x, 0, size["mirror_p"], *units[unit], "vcc") + 1.0
     x = block.mos("pmos", x + 0.6, 0, size["Mps"], "pbias", "en", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Mdr"], "vdrv", "rel", "dw") + 1.0
     x = block.tap("ntap1", x, 2.5, "vcc") + 0.5
     block.box("nwell", well, -0.8, x, 6.8)
 
@@ -246,8 +280,13 @@ def bias():
     x = block.resistor("rppd", x, -12.0, size["Rr"], "vref", "rb") + 3.0
     block.mim(x, 16.0, size["Cr"], "vref", "vss")
 
-    above = ["vss", "vcc", "iref", "pbias", "vref", "rb"]
-    below = ["iref", "enb", "en", "pbias", "vss", "vcc", "rb"]
+    # drive rail: the multiplier's transistor, then its divider in matched pieces hanging from the row
+    x = block.npn(x + 4.0, 3.0, size["Qd"], "vdrv", "db", "vss") + 2.0
+    x = block.pieces("rppd", x, 5.5, size["Rd1"], 2, "vdrv", "db", sides=("above", "below")) + 1.0
+    block.pieces("rppd", x, 5.5, size["Rd2"], 5, "db", "vss", sides=("below", "above"))
+
+    above = ["vss", "vcc", ("iref", "dw"), "pbias", "vref", "rb", "vdrv"]
+    below = [("iref", "db"), ("enb", "rel"), "en", "pbias", "vss", "vcc", "rb"]
     block.tracks(above, below, 8.0, -1.6)
     return block
 
@@ -255,11 +294,11 @@ def bias():
 def shaper():
     size = {
         "Qo": 1,
-        "Re": (0.5, 4.29),
+        "Re": (0.5, 2.15),
         "Cs": (9.3, 9.3),
-        "Rt": (2.0, 5.9),
+        "Rt": (2.0, 23.0),
         "Ct": (52.0, 52.0),
-        "Mb": (27.0, 0.5, 6),
+        "Mb": (10.0, 0.5, 2),
     }
     block = Block("shaper", ["vcc", "vss", "vb", "lc", "tap", "out", "nbias", "eo"])
 
@@ -320,12 +359,23 @@ def schmitt():
         "Min2": (3.0, 0.13, 2),
         "Mip3": (1.12, 0.13, 1),
         "Min3": (0.74, 0.13, 1),
-        "Ms": (150.0, 0.25, 30),
-        "Ma": (8.0, 0.13, 2),
-        "Mb": (8.0, 0.13, 2),
+        "Mie": (1.12, 0.13, 1),
+        "Mne": (0.74, 0.13, 1),
+        "Msp": (2.0, 0.13, 1),   # Msp1, Msp2, Msp3
+        "Msn": (9.0, 0.13, 3),   # Msn1, Msn2, Msn3
+        "Mwp": (1.12, 0.13, 1),
+        "Mwn": (0.74, 0.13, 1),
+        "Mrp": (2.0, 0.13, 1),
+        "Mrn": (1.0, 0.13, 1),
+        "Mwr": (1.0, 0.13, 1),
+        "Rw": (0.5, 21.0),
+        "Cw": (8.0, 8.0),
+        "Mpre": (4.0, 0.13, 1),
+        "Ma": (8.0, 0.13, 1),
+        "Ck": (22.0, 22.0),
     }
-    block = Block("schmitt", ["vcc", "vss", "trig", "en", "enb", "vref", "nbias", "pbias", "vb", "sq_cmos", "hb",
-                              "hold", "rel", "c1", "sq", "tail", "inp", "inq"])
+    block = Block("schmitt", ["vcc", "vss", "trig", "en", "enb", "vref", "nbias", "vdrv", "vb", "sq_cmos", "hb",
+                              "hold", "rel", "clamp", "c1", "sq", "tail", "inp", "inq"])
     axis = 30.0
     top = 5.5   # resistor tops, just under the band above
 
@@ -379,37 +429,55 @@ def schmitt():
     w, l = size["Rh"]
     block.resistor("rppd", gap + 1.25, top - l, size["Rh"], "en", "hold")
 
-    # comparator pair and its tail, then the nmos half of the inverters
+    # comparator pair and its tail, then the nmos half of the steering enable and of the inverters
     x = block.tap("ptap1", x + 3.0, 0.5, "vss") + 0.6
     x = block.mos("nmos", x, 0, size["Mn"], "o", "sq", "cs") + 0.6
     x = block.mos("nmos", x, 0, size["Mn"], "o2", "c1", "cs") + 0.6
     x = block.mos("nmos", x, 0, size["Mct"], "cs", "nbias", "vss") + 0.6
     x = block.tap("ptap1", x, 0.5, "vss") + 0.6
+    x = block.mos("nmos", x, 0, size["Mne"], "arm", "clamp", "vss") + 0.6
+    x = block.mos("nmos", x, 0, size["Msn"], "sw", "hw", "vss") + 0.6
+    x = block.mos("nmos", x, 0, size["Msn"], "sn", "arm", "sw") + 0.6
+    x = block.mos("nmos", x, 0, size["Msn"], "hs", "h", "sn") + 0.6
+    x = block.mos("nmos", x, 0, size["Mwn"], "hw", "hd", "vss") + 0.6
+    x = block.mos("nmos", x, 0, size["Mwr"], "hd", "hb", "vss") + 0.6
+    x = block.mos("nmos", x, 0, size["Mrn"], "hr", "hs", "vss") + 0.6
     x = block.mos("nmos", x, 0, size["Min3"], "sq_cmos", "hb", "vss") + 0.6
     x = block.mos("nmos", x, 0, size["Min2"], "hb", "h", "vss") + 0.6
     x = block.mos("nmos", x, 0, size["Min1"], "h", "o", "vss")
-    for net in ["o", "h", "hb"]:
+    for net in ["o", "h", "hb", "hs", "arm", "hw", "hr", "hd"]:
         x = block.join(net, x)
     x += 0.6
 
-    # pmos half of the inverters next to the steering pair and the current source
+    # pmos half of the inverters and of the steering enable, then the kick capacitor's switches
     well = x - 1.2
     x = block.tap("ntap1", x, 2.5, "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mip1"], "h", "o", "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mip2"], "hb", "h", "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mip3"], "sq_cmos", "hb", "vcc") + 1.0
-    x = block.mos("pmos", x, 0, size["Mb"], "vss", "h", "x") + 1.0
-    x = block.mos("pmos", x, 0, size["Ma"], "vb", "hb", "x") + 1.0
-    x = block.mos("pmos", x, 0, size["Ms"], "x", "pbias", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Msp"], "hs", "h", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Msp"], "hs", "arm", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Msp"], "hs", "hw", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Mie"], "arm", "clamp", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Mwp"], "hw", "hd", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Mrp"], "hr", "hs", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Mpre"], "x", "hr", "vdrv") + 1.0
+    x = block.mos("pmos", x, 0, size["Ma"], "vb", "hs", "x") + 1.0
     x = block.tap("ntap1", x, 2.5, "vcc") + 0.5
     block.box("nwell", well, -0.8, x, 6.8)
+    right = x
+
+    # window delay resistor hanging beside the well
+    w, l = size["Rw"]
+    block.resistor("rppd", x + 1.5, top - l, size["Rw"], "h", "hd")
 
     # The capacitor nets take the top levels, so the plate straps coming down cross no other strap.
     # The collectors each run beside nbias alone, so they see the same wiring.
-    # hold takes the lowest level, reached by Ch's strap through the gap, and shares it with rel.
-    above = [("tail", "o2", "sq_cmos", "x"), ("vload", "en", "h", "vb"), ("vref", "o"), ("cs", "hb"), "vcc", "vss",
-             ("inq", "inp"), "trig"]
-    below = [("sq", "o", "pbias"), ("nbias", "h"), "c1", ("enb", "o2", "hb"), ("rel", "hold")]
+    # hold takes the lowest level, reached by Ch's strap through the gap, and shares it with rel and hs.
+    above = [("tail", "o2", "sn", "sq_cmos", "vb"), ("vload", "en", "h"), ("vref", "o", "vdrv"), ("cs", "sw", "hb"),
+             "arm", "hs", "hw", "hr", "vcc", "vss", ("inq", "inp", "hd"), ("trig", "x")]
+    below = [("sq", "o"), ("nbias", "h"), ("c1", "clamp"), ("enb", "o2", "hb"), "arm", ("rel", "hold", "hs"),
+             "hw", "hd", "hr"]
     block.tracks(above, below, 7.0, -1.6)
 
     # base capacitors over the pair, Cq mirrored against Csh and Cin
@@ -422,6 +490,10 @@ def schmitt():
 
     # hold capacitor right of Cin, its top plate strap in the gap
     block.mim(gap + 1.7 - size["Ch"][0], y, size["Ch"], "hold", "vss")
+
+    # kick capacitor above its switches at the end of the row, the window's capacitor beside it
+    block.mim(right - size["Ck"][0], y, size["Ck"], "x", "vss")
+    block.mim(right + 4.0, y, size["Cw"], "hd", "vss")
     return block
 
 

@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from .benches import (pulse_bench, sine_bench, sleep_bench, spike_bench, wake_bench,
+from .benches import (pulse_bench, sine_bench, sleep_bench, spike_bench, supply_bench, wake_bench,
                       wake_phase_bench)
 from .spectrum import Shaper
 from .waves import WaveformError
@@ -28,6 +28,8 @@ def _parser():
     sleep = benches.add_parser("sleep")
     sleep.add_argument("--window", type=float, default=40.0, metavar="NS")
 
+    supply = benches.add_parser("supply")
+
     sine = benches.add_parser("sine")
     sine.add_argument("--settled", type=int, default=4)
 
@@ -39,7 +41,7 @@ def _parser():
     spike.add_argument("--r-out", type=float, default=Shaper.r_out)
 
     # --dir is accepted after the bench name too
-    for bench in (pulse, wake, wake_phase, sleep, sine, spike):
+    for bench in (pulse, wake, wake_phase, sleep, supply, sine, spike):
         bench.add_argument("--dir", dest="bench_dir", help=argparse.SUPPRESS)
     return parser
 
@@ -53,6 +55,8 @@ def _figures(args, folder):
         return wake_phase_bench(folder)
     if args.bench == "sleep":
         return sleep_bench(folder, args.window)
+    if args.bench == "supply":
+        return supply_bench(folder)
     if args.bench == "sine":
         return sine_bench(folder, args.settled)
     shaper = Shaper(args.inductance, args.capacitance, args.r_load, args.r_out)

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .pulse import (clock_min_width, enabled_windows, mean_current, peak_vce, period_figures,
-                    rising_edges, settled_edges, spike_figures, supply_power, wake_figures)
+from .pulse import (FLAT_VOLTS, clock_min_width, enabled_windows, mean_current, peak_to_peak,
+                    peak_vce, period_figures, rising_edges, settled_edges, spike_figures,
+                    supply_plateaus, supply_power, wake_figures)
 from .spectrum import (GPS_MASK, UWB_MASK, Shaper, line_spectrum, mask_margin, pulse_edges,
                        shaped_pulse, ten_db_edges)
 from .waves import WaveformError, read_wrdata, require_span, window_mean
@@ -68,7 +69,45 @@ def pulse_bench(folder, settled=4, amp_min_mv=70.0):
         "vce_peak_v": peak_vce(vce.data),
         "count_error": figures["count_error"],
         "power_mw": power * 1e3,
+        "energy_pj": power / repetition_rate(periods.edges) * 1e12,
     }
+
+
+def repetition_rate(edges):
+    """Mean trigger rate over the given rising edges."""
+    edges = np.asarray(edges)
+    if len(edges) < 2:
+        raise WaveformError("repetition rate: fewer than two trigger edges")
+    return (len(edges) - 1) / float(edges[-1] - edges[0])
+
+
+def supply_bench(folder, levels=(1.2, 1.275, 1.35), reference=1.275):
+    """Amplitude of the last whole period on each vcc plateau, and its spread about the reference."""
+    folder = Path(folder)
+    out = read_wrdata(folder / "out.txt", 1)
+    trig = read_wrdata(folder / "trig.txt", 1)
+    supply = read_wrdata(folder / "supply.txt", 1)
+    with _about(trig.path):
+        edges = rising_edges(trig.time, trig.column(0))
+    with _about(supply.path):
+        spans = supply_plateaus(supply.time, supply.column(0), levels)
+
+    amplitude = {}
+    for level, (start, stop) in spans.items():
+        inside = edges[(edges >= start) & (edges <= stop)]
+        with _about(f"{out.path} (vcc {level:g} V)"):
+            if len(inside) < 2:
+                raise WaveformError(f"no whole trigger period on the {level:g} V plateau")
+            amplitude[level] = peak_to_peak(out.time, out.column(0), inside[-2], inside[-1])
+            if not amplitude[level] > FLAT_VOLTS:
+                raise WaveformError(f"flat period on the {level:g} V plateau")
+
+    middle = amplitude[reference]
+    spread = max(abs(value - middle) / middle * 100 for level, value in amplitude.items()
+                 if level != reference)
+    figures = {f"amp_{str(level).replace('.', 'v')}_mv": value * 1e3 for level, value in amplitude.items()}
+    figures["amp_spread_pct"] = spread
+    return figures
 
 
 def model_pulse_bench(folder, settled=4):

@@ -267,5 +267,21 @@ def supply_power(time, voltage, current, start, stop):
     return window_mean(time, -voltage * current, start, stop, "supply power")
 
 
+def supply_plateaus(time, voltage, levels, tolerance=2e-3):
+    """[start, stop] of the longest stretch at each supply level, within tolerance volts."""
+    spans = {}
+    for level in levels:
+        near = np.abs(voltage - level) <= tolerance
+        if not np.any(near):
+            raise WaveformError(f"supply never sits at {level:g} V")
+        index = np.flatnonzero(near)
+        breaks = np.flatnonzero(np.diff(index) > 1)
+        firsts = np.concatenate(([0], breaks + 1))
+        lasts = np.concatenate((breaks, [len(index) - 1]))
+        longest = int(np.argmax(time[index[lasts]] - time[index[firsts]]))
+        spans[level] = (float(time[index[firsts[longest]]]), float(time[index[lasts[longest]]]))
+    return spans
+
+
 def mean_current(time, current, start, stop):
     return window_mean(time, current, start, stop, "mean current")

@@ -1,4 +1,4 @@
-# Block benches at the crossings of the specification's ranges, outside CI
+# Block benches and the macro's pulse bench at the crossings of the specification's ranges, outside CI
 
 CROSSINGS_CONFIG ?= crossings/pomspike.toml
 CROSSINGS_JOBS ?= 8
@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 # signoff ends OPEN or FAIL when a crossing misses a limit, and the table
 # must still be written, so the run's verdict is read from the table.
-crossings:
+crossings: layout sequencer python-packages
 	-signoff run $(CROSSINGS_CONFIG) --only spec -j $(CROSSINGS_JOBS)
 	$(PYTHON) scripts/crossings_table.py --config $(CROSSINGS_CONFIG) --run build/signoff/crossings -o doc/crossings.md
 

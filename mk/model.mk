@@ -6,7 +6,7 @@ RECORDS_JOBS ?= 6
 DATASHEET_JOBS ?= 6
 RECORDS_CONFIG := records/pomspike.toml
 
-.PHONY: model long-records jitter datasheet datasheet-runs datasheet-doc
+.PHONY: model long-records jitter power-items datasheet datasheet-runs datasheet-doc
 
 model: $(BUILD)/model/pomspike.osdi
 
@@ -38,7 +38,12 @@ datasheet-runs: all layout
 	for block in schmitt spike shaper bias; do signoff run signoff/$$block.toml -j 3 || exit 1; done
 	-signoff sim signoff/pomspike.toml pulse wake sleep schmitt spike logic model sequencer sequencer_flow --schematic --samples 0 -j $(DATASHEET_JOBS) --out build/signoff/pomspike_schematic
 	-signoff sim signoff/pomspike.toml sine --schematic --samples 0 -j 3 --out build/signoff/pomspike_schematic_sine
-	$(MAKE) long-records jitter
+	$(MAKE) long-records jitter power-items
+
+# Supply current by block, pulsing at tt and in power-down at fast_hot
+power-items: all layout
+	signoff sim $(RECORDS_CONFIG) power_items --corner tt --at enable=1 -j 1 --out build/records/power_pulsing
+	signoff sim $(RECORDS_CONFIG) power_items --corner fast_hot --at enable=0 -j 1 --out build/records/power_sleep
 
 datasheet-doc:
 	$(PYTHON) scripts/datasheet.py

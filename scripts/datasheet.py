@@ -4,7 +4,7 @@
 Usage: python3 scripts/datasheet.py [--build build] [--datasheet doc/datasheet.md]
 Reads build/signoff/pomspike (signoff run, extracted core), build/signoff/pomspike_schematic
 and pomspike_schematic_sine (signoff sim --schematic), build/signoff/BLOCK for each drawn block, build/records (long
-records and jitter) and build/datasheet_runs.txt (the commit the runs were made at).
+records, jitter and the power by block) and build/datasheet_runs.txt (the commit the runs were made at).
 A missing run, figure or marker is an error.
 """
 
@@ -209,6 +209,52 @@ def jitter_table(run):
     return "\n".join(lines)
 
 
+ITEMS = [("Bias mirror, replica and drive rail", "bias_ua"), ("Schmitt trigger and kick drive", "schmitt_ua"),
+         ("Output stage, tap feed and bleed", "shaper_ua"), ("Interface cells on en", "io_ua"),
+         ("Wake release cells", "release_ua"), ("Clamp inverter", "sequencer_ua")]
+
+
+def power_items(run, corner):
+    """Supply current of each block from the power_items bench at one corner."""
+    folders = sorted((run / "spec" / "power_items").glob(f"{corner}*"))
+    if len(folders) != 1:
+        raise DatasheetError(f"{run}: expected one power_items run at {corner}, found {len(folders)}")
+    names = [name for _, name in ITEMS] + ["logic_ua", "total_ua"]
+    return figures_of(folders[0] / "run.log", names)
+
+
+def power_table(pulsing_run, sleep_run, extracted_run):
+    pulsing = power_items(pulsing_run, "tt")
+    asleep = power_items(sleep_run, "fast_hot")
+    logic = figures_of(extracted_run / "spec" / "logic" / "tt" / "run.log", ["logic_power_mw"])
+    lines = ["| Item | Pulsing at tt (uA) | Power-down at fast_hot (uA) |", "|---|---|---|"]
+    for label, name in ITEMS:
+        lines.append(f"| {label} | {number(pulsing[name])} | {number(asleep[name])} |")
+    lines.append(f"| Sequencer logic on the kit's cells | {number(logic['logic_power_mw'] / 1.275 * 1e3)} "
+                 f"(logic bench) | {number(asleep['logic_ua'])} |")
+    total_pulsing = pulsing["total_ua"] + logic["logic_power_mw"] / 1.275 * 1e3
+    lines.append(f"| Total | {number(total_pulsing)} | {number(asleep['total_ua'] + asleep['logic_ua'])} |")
+
+    lines += ["", "| Corner | Supply power at 50 MHz (mW) | Energy a pulse (pJ) |", "|---|---|---|"]
+    for corner in CORNERS:
+        found = figures_of(extracted_run / "spec" / "pulse" / corner / "post.log", ["power_mw", "energy_pj"])
+        lines.append(f"| {corner} | {number(found['power_mw'])} | {number(found['energy_pj'])} |")
+    return "\n".join(lines)
+
+
+SUPPLY_FIGURES = ["amp_1v2_mv", "amp_1v275_mv", "amp_1v35_mv", "amp_spread_pct"]
+
+
+def supply_table(run):
+    lines = ["| Corner (process and temperature) | 1.2 V (mV pp) | 1.275 V (mV pp) | 1.35 V (mV pp) | "
+             "Largest deviation from 1.275 V (%) |",
+             "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = figures_of(run / "spec" / "supply" / corner / "post.log", SUPPLY_FIGURES)
+        lines.append(f"| {corner} | " + " | ".join(number(found[name]) for name in SUPPLY_FIGURES) + " |")
+    return "\n".join(lines)
+
+
 def fill(text, name, body):
     start, end = MARKER.format(name), END.format(name)
     if start not in text or end not in text:
@@ -247,6 +293,9 @@ def main(argv=None):
     text = fill(text, "mismatch", mismatch_table(extracted_run))
     text = fill(text, "records", records.read_text().strip())
     text = fill(text, "jitter", jitter_table(build / "records" / "jitter"))
+    text = fill(text, "power", power_table(build / "records" / "power_pulsing", build / "records" / "power_sleep",
+                                           extracted_run))
+    text = fill(text, "supply", supply_table(extracted_run))
     path.write_text(text)
 
 

@@ -29,8 +29,11 @@ NGSPICE_MINUTES = 30
 # with the lc wire, and the tap's feed and decoupling as drawn
 L_COIL = 4.9e-9
 C_NODE = 10e-15
-R_TAP = 820.0
+R_TAP = 3200.0
 C_TAP = 4e-12
+
+# whole periods that the macro's pulse bench runs past its first pulse
+PULSE_SETTLED = 2
 
 # on-off train
 PERIOD = 20e-9
@@ -258,7 +261,7 @@ def model_figures(args, work, header, netlist, macro_run):
         figures.update(train_figures(folder, bits))
 
     if macro_run:
-        macro = pulse_bench(macro_run.wait())
+        macro = pulse_bench(macro_run.wait(), settled=PULSE_SETTLED)
         for name in ("amp_pp_mv", "f10_low_ghz", "f10_high_ghz", "gps_margin_db"):
             figures[f"macro_{name}"] = macro[name]
         figures["amp_error_pct"] = abs(model["amp_pp_mv"] / macro["amp_pp_mv"] - 1) * 100

@@ -63,3 +63,36 @@ def test_unreadable_figure_is_an_error(datasheet, tmp_path):
     log.write_text("spike_fwhm_ps = 75\n")
     with pytest.raises(datasheet.DatasheetError, match="no amp_error_pct"):
         datasheet.figures_of(log, ["amp_error_pct"])
+
+
+def write_supply_run(root, corners):
+    for corner, (low, middle, high) in corners.items():
+        folder = root / "spec" / "supply" / corner
+        folder.mkdir(parents=True)
+        spread = max(abs(low - middle), abs(high - middle)) / middle * 100
+        (folder / "post.log").write_text(f"amp_1v2_mv = {low}\namp_1v275_mv = {middle}\n"
+                                         f"amp_1v35_mv = {high}\namp_spread_pct = {spread}\n")
+
+
+def test_supply_table_rows(datasheet, tmp_path):
+    write_supply_run(tmp_path, {"tt": (100.0, 110.0, 112.0), "slow_cold": (90.0, 98.0, 101.0),
+                                "fast_hot": (97.0, 99.0, 100.0)})
+    lines = datasheet.supply_table(tmp_path).splitlines()
+    assert lines[2] == "| tt | 100.0 | 110.0 | 112.0 | 9.09 |"
+    assert lines[3].startswith("| slow_cold | 90.00 | 98.00 | 101.0 | 8.16 |")
+
+
+def test_supply_table_needs_every_corner(datasheet, tmp_path):
+    write_supply_run(tmp_path, {"tt": (100.0, 110.0, 112.0), "slow_cold": (90.0, 98.0, 101.0)})
+    with pytest.raises(datasheet.DatasheetError, match="fast_hot"):
+        datasheet.supply_table(tmp_path)
+
+
+def test_power_items_needs_one_run(datasheet, tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="found 0"):
+        datasheet.power_items(tmp_path, "tt")
+    folder = tmp_path / "spec" / "power_items" / "tt_enable_1.0"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("bias_ua = 120\nschmitt_ua = 250\n")
+    with pytest.raises(datasheet.DatasheetError, match="no shaper_ua"):
+        datasheet.power_items(tmp_path, "tt")

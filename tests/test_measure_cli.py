@@ -88,7 +88,7 @@ def test_pulse_figures(run, pulse_run):
     found = figures(run("pulse", pulse_run))
     assert list(found) == ["amp_pp_mv", "amp_ok", "bw10_ghz", "f10_low_ghz", "f10_high_ghz",
                            "mask_margin_db", "gps_margin_db", "vce_peak_v", "count_error",
-                           "power_mw"]
+                           "power_mw", "energy_pj"]
     freq = np.arange(1, 8000) / PERIOD
     lines = burst_line_dbm(freq, 0.06, PERIOD)
     assert found["amp_pp_mv"] == pytest.approx(dense_pp(0.04) * 1e3, rel=2e-3)
@@ -103,6 +103,7 @@ def test_pulse_figures(run, pulse_run):
     assert found["vce_peak_v"] == pytest.approx(1.29, abs=2e-3)
     assert found["count_error"] == 0
     assert found["power_mw"] == pytest.approx(1.25 * 3.0, rel=1e-3)
+    assert found["energy_pj"] == pytest.approx(1.25 * 3.0e-3 * PERIOD * 1e12, rel=1e-3)
 
 
 def test_pulse_options(run, pulse_run):

@@ -1,0 +1,100 @@
+* pomspike supply current by block: the macro's top with each block on its own supply pin
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/circuits/inductor.sp
+.include $ROOT/circuits/sequencer.sp
+.include $ROOT/build/cells/sequencer_cells.sp
+
+* the macro's top, split by supply
+* Every line is the top's own, with vcc renamed at each block, and
+* tests/test_power_items.py checks it against circuits/pomspike.sp.
+.subckt pomspike_items vcc_io vcc_bias vcc_schmitt vcc_release vcc_shaper vcc_sequencer vss trig en blank1 blank0 iref out
+Xenb enb en_buf vcc_io vss sg13g2_inv_1
+Xenbuf en_buf en vcc_io vss sg13g2_buf_1
+Xen en_i enb vcc_io vss sg13g2_inv_1
+Xbias vcc_bias vss iref en_i enb rel pbias vref vdrv bias
+Xschmitt vcc_schmitt vss trig en_i enb vref iref vdrv vb sq_cmos reset hold rel clamp schmitt
+Xholdbuf hold_d hold vcc_release vss sg13g2_buf_1
+Xrelclk rel_clk trig en_i vcc_release vss sg13g2_and2_1
+Xrel rel rel_clk hold_d en_i vcc_release vss sg13g2_dfrbpq_1
+Xspike vss vb clamp reset spike
+Xshaper vcc_shaper vss vb lc tap out iref shaper
+Xcoil lc tap inductor
+Xseq vcc_sequencer vss en_i blank1 blank0 sq_cmos clamp sequencer
+Cw_trig trig vss 10f
+Cw_vb vb vss 6f
+Cw_lc lc vss 8f
+Cw_out out vss 15f
+Cw_tap tap vss 20f
+Cw_vref vref vss 10f
+Cw_vdrv vdrv vss 18f
+Cw_iref iref vss 27f
+Cw_en en_i vss 12f
+Cw_enb enb vss 12f
+Cw_sq sq_cmos vss 3f
+Cw_clamp clamp vss 5f
+Cw_reset reset vss 5f
+Cw_hold hold vss 3f
+Cw_rel rel vss 13f
+.ends pomspike_items
+
+.param enable=1
+Vcc vcc 0 {vdd}
+Vref_supply ref_supply 0 {vdd}
+Iref ref_supply iref 20u
+
+* 0 to vdd clock, 200 ps 10-90 % edges, 50 ohm source
+Vtrig trig_source 0 PULSE(0 {vdd} 2n 250p 250p 9.75n 20n)
+Rtrig trig_source trig 50
+
+* enable = 1 runs the pulse bench's train at code 0, enable = 0 the sleep bench's power-down
+Ven en 0 {enable*vdd}
+Vblank1 blank1 0 {(1-enable)*vdd}
+Vblank0 blank0 0 {(1-enable)*vdd}
+
+Rload out 0 50
+
+* a block's supply current flows into the positive end of its source
+Vio vcc vcc_io 0
+Vbias vcc vcc_bias 0
+Vschmitt vcc vcc_schmitt 0
+Vrelease vcc vcc_release 0
+Vshaper vcc vcc_shaper 0
+Vsequencer vcc vcc_sequencer 0
+Xdut vcc_io vcc_bias vcc_schmitt vcc_release vcc_shaper vcc_sequencer 0 trig en blank1 blank0 iref out pomspike_items
+
+* The logic runs in d_cosim, which draws no supply current, so its
+* synthesised netlist sits beside the macro in power-down, as in the sleep
+* bench; its share while pulsing is the logic bench's.
+Vlogic logic_vcc 0 {vdd}
+Xlogic logic_vcc 0 0 logic_vcc logic_vcc 0 logic_arm sequencer_cells
+
+.control
+option reltol=1e-4 method=gear
+save i(Vio) i(Vbias) i(Vschmitt) i(Vrelease) i(Vshaper) i(Vsequencer) i(Vlogic) i(Vcc)
+tran 1p 164.3n 0 2p
+meas tran io avg i(Vio) from=124.3n to=164.3n
+meas tran bias avg i(Vbias) from=124.3n to=164.3n
+meas tran schmitt avg i(Vschmitt) from=124.3n to=164.3n
+meas tran release avg i(Vrelease) from=124.3n to=164.3n
+meas tran shaper avg i(Vshaper) from=124.3n to=164.3n
+meas tran sequencer avg i(Vsequencer) from=124.3n to=164.3n
+meas tran logic avg i(Vlogic) from=124.3n to=164.3n
+meas tran total avg i(Vcc) from=124.3n to=164.3n
+let io_ua = io*1e6
+let bias_ua = bias*1e6
+let schmitt_ua = schmitt*1e6
+let release_ua = release*1e6
+let shaper_ua = shaper*1e6
+let sequencer_ua = sequencer*1e6
+let logic_ua = -logic*1e6
+let total_ua = -total*1e6
+echo "io_ua = $&io_ua"
+echo "bias_ua = $&bias_ua"
+echo "schmitt_ua = $&schmitt_ua"
+echo "release_ua = $&release_ua"
+echo "shaper_ua = $&shaper_ua"
+echo "sequencer_ua = $&sequencer_ua"
+echo "logic_ua = $&logic_ua"
+echo "total_ua = $&total_ua"
+.endc
+.end

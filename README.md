@@ -4,13 +4,14 @@ pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for
 
 ```
   blank[1:0] ──> sequencer (SystemVerilog) <── sq_cmos ──┐
-                    │ arm ─> clamp                        │
-  trig ──C──> Schmitt trigger ──> CMOS copies ──> steered 0.5 mA ──> vb ──> Q_out ── lc ──┬── C_s 132 fF ── out (50 ohm)
-                 ^                                         ^         spike diode (R CBE)  L 4.9 nH to tap
-  iref ──> bias mirror (replica, pmos and nmos lines, power-down switches) <── en        tap: 820 ohm, 4 pF, 0.27 mA bleed
+                    │ arm ─> clamp, steering enable       │
+  trig ──C──> Schmitt trigger ──> CMOS copies ──> 0.8 ns window ──> Ma ──> vb ──> Q_out ── lc ──┬── C_s 132 fF ── out (50 ohm)
+                 ^                                                 ^        spike diode (R CBE)  L 4.9 nH to tap
+                 │                                    Ck 750 fF, charged to vdrv                 tap: 3.2 kohm, 4 pF, 0.1 mA bleed
+  iref ──> bias mirror (replica, drive rail at 1.4 VBE, pmos and nmos lines, power-down switches) <── en
 ```
 
-The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A quarter of each trigger edge reaches the pair's input base, the pair swings its collectors by 0.18 V, and cross-coupled resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. Its CMOS restoring stage steers a bias-defined current into the spike node vb, where a diode-connected npn13G2 with a resistor in its base (the R times CBE time constant) lets vb overshoot for about 75 ps at tt. The output device Q_out, mirrored from that diode, conducts a current spike that rings the series RLC shaper (Q about 2.8 at 6.25 GHz) into the 50 ohm load. The coil hangs from a tap about 0.22 V under vcc to keep the output device's VCE low. While trig is low, vb is held at 0 V, so every spike starts from the same state. After en the restoring stage is held in its low state until a kit flop clocked by the trigger lets it go at the first rising edge after a 13 ns RC hold, so the trigger's base networks settle before the sequencer sees an edge and its first clock high is a whole half period.
+The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A quarter of each trigger edge reaches the pair's input base, the pair swings its collectors by 0.18 V, and cross-coupled resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. The spike is driven by charge. A kick capacitor Ck, charged to a drive rail at 1.4 VBE from the bias mirror, is dumped into the spike node vb through a switch that the trigger's CMOS copies open for about 0.8 ns at each rising edge, and only while the sequencer has armed the macro. vb is the collector of a diode-connected npn13G2 with a resistor in its base, so it overshoots until the diode's base catches up (the R times CBE time constant), and the output device Q_out, mirrored from that diode, conducts a current spike of about 90 ps at tt. The spike rings the series RLC shaper (Q about 2.8 at 6.25 GHz) into the 50 ohm load. The spike's charge is Ck times the rail less vb's level, both set by a VBE, so the amplitude holds within a few percent over the supply, and the drive draws from vcc only the charge that it moves, for about 18 pJ a pulse at tt. The coil hangs from a tap about 0.43 V under vcc to keep the output device's VCE low. While trig is low, vb is held at 0 V, so every spike starts from the same state. After en the restoring stage is held in its low state until a kit flop clocked by the trigger lets it go at the first rising edge after a 13 ns RC hold, so the trigger's base networks settle before the sequencer sees an edge and its first clock high is a whole half period.
 
 ## Ports
 
@@ -64,7 +65,7 @@ The pictures are made by `make layout-png` (scripts/layout_png.py).
 
 ## Set-up
 
-The project needs the machine's ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Yosys, OpenVAF, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout with its Python module in `$PYTHON_EXE`, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and matplotlib, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, with every open item on the pending list.
+The project needs the machine's ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Yosys, OpenVAF, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout with its Python module in `$PYTHON_EXE`, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 or later, and `signoff`, the project's sign-off tool. The Python packages that the measurements, scripts and tests import (numpy, scipy, matplotlib and pytest) are declared in requirements.txt, and `make sim`, `make test` and CI install them from it. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, with every open item on the pending list.
 
 Simulate the macro at tt on the extracted blocks (pulse, wake and sine benches) and its power-down at fast_hot, and print their figures:
 

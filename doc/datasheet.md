@@ -1,14 +1,16 @@
 # pomspike datasheet
 
-pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for the transmitter of a duty-cycled medical implant. Each rising edge of a 50 MHz trigger clock gives one burst of a few cycles near 6 GHz into a 50 ohm load, about 140 mV peak to peak at typical conditions, with its 10-dB band between about 4 and 8.6 GHz. The macro sleeps at under a microampere, and after enable it blanks a pin-set number of trigger edges so that no pulse leaves before its bias has settled.
+pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for the transmitter of a duty-cycled medical implant. Each rising edge of a 50 MHz trigger clock gives one burst of a few cycles near 6 GHz into a 50 ohm load, about 110 mV peak to peak at typical conditions, with its 10-dB band between about 4 and 8.4 GHz, for about 18 pJ a pulse. The macro sleeps at under half a microampere, and after enable it blanks a pin-set number of trigger edges so that no pulse leaves before its bias has settled.
 
 ## How it works
 
-A trigger edge reaches the base of a bipolar Schmitt trigger through a 66 fF coupling capacitor, so a quarter of the edge appears at the base. The npn13G2 pair swings its collectors by 0.18 V, and cross-coupled 50 kohm resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. A CMOS restoring stage turns the pair's state into full-swing copies, which steer a 0.5 mA PMOS source into the spike node vb while trig is high and to ground while it is low.
+A trigger edge reaches the base of a bipolar Schmitt trigger through a 66 fF coupling capacitor, so a quarter of the edge appears at the base. The npn13G2 pair swings its collectors by 0.18 V, and cross-coupled 50 kohm resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. A CMOS restoring stage turns the pair's state into full-swing copies.
 
-The spike comes from a diode-connected npn13G2 (four units) with a 4.2 kohm resistor in its base. When the current arrives, the diode's base has not charged yet, so vb overshoots until the base catches up through the resistor. The output device Q_out, whose base is vb, conducts a current spike of about 2 mA and 75 ps at half height at tt, then holds about 0.1 mA. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector to a tap 0.22 V under vcc, and a 132 fF capacitor into the 50 ohm load, which together ring near 6 GHz with a Q near 3. While trig is low, vb is held at 0 V, so every spike starts from the same state. The falling trigger edge turns the held current off, which rings the shaper a few percent as much.
+The spike is driven by charge, not by a standing current. A 750 fF kick capacitor Ck is charged to a drive rail vdrv while its switch Ma is shut, and a NAND of the trigger's state, the sequencer's arm and a delayed copy of the state opens Ma for about 0.8 ns at each rising edge, which dumps Ck into the spike node vb. vb is the collector of a diode-connected npn13G2 (four units) with a 4.2 kohm resistor in its base. The diode's base has not charged when the kick arrives, so vb overshoots until the base catches up through the resistor, and the output device Q_out, whose base is vb, conducts a current spike of about 1.5 mA and 90 ps at half height at tt. When Ma shuts again, Ck refills from the rail while trig is still high, and vb decays through the diode. While trig is low, vb is held at 0 V, so every spike starts from the same state.
 
-A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the steered source, the tap's bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, keeps a clamp on vb shut for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V (extracted core, wake phase sweep at commit b3a276d). A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
+The drive rail is a VBE multiplier at 1.4 VBE, about 1.09 V at tt, fed by three units of the bias mirror. The spike's charge is Ck times the rail less vb's level, and both follow a VBE, so the amplitude follows the bipolars rather than the supply: it moves by a few percent from 1.2 to 1.35 V. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector to a tap about 0.43 V under vcc, and a 132 fF capacitor into the 50 ohm load, which together ring near 6 GHz with a Q near 3.
+
+A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the drive rail, the tap's 0.1 mA bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, holds arm low, which keeps Ma shut and a clamp on vb closed, for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V (extracted core, wake phase sweep at commit b3a276d). Ten more mirror units feed the drive rail until that release, so that Ck is charged within the bias settling budget, and add nothing afterwards. A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
 
 For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trigger edge, the next edge, 13.4 ns after en, is the release's; the sequencer counts it as its first, the edges 20, 40 and 60 ns after it fire none, and the first pulse leaves about 73.9 ns after en. With en raised 7 ns after an edge, the release passes over the next edge and takes the one after, and the first pulse leaves 93.4 ns after en. The latest first pulse is thus 80 ns plus the release time, 93.8 ns at ss, 70 C, 1.2 V and 90.8 ns at tt (table [Wake phases](wake_phases.md)). A stopped trigger adds its wait: held high until 30 ns after en, its first rising edge comes 40 ns after en, and code 3 fires 100.4 ns after en.
 

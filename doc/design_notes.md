@@ -184,3 +184,29 @@ The wake bench now raises en 7.575 ns after an edge for code 3, so that the rele
 
 The plan's 90 ns for the latest code-3 pulse is missed. Any release that waits for the base networks to settle and then for a rising edge puts the latest first pulse at 80 ns plus that wait, and the base networks, with their 7 ns time constant, settle in about 12.8 ns at ss, 70 C. Of the three holds tried, the 200 fF hold that let go between edges (latest 72.4 ns) passed a runt first pulse, the 520 fF hold that let go between edges (latest 81.8 ns in the sweep) passed a 0.12 to 1.1 ns clock pulse after a sleep, and the release at a trigger edge gives 93.82 ns at ss, 70 C and 92.89 ns at slow_cold (the runs above, and the wake bench of the sign-off run at e82fcbc). The specification's 100 ns row is met, and the plan budget is on the pending list.
 
+
+## The steered source's own drain made the spike follow vcc
+
+The signed-off macro spent 1.81 mW at tt, and its amplitude rose from 116 to 150 mV between 1.2 and 1.35 V (pulse deck at tt on the schematic, 84 ns, run by hand). We first moved only the steered source, its switches and the PMOS diode that biases it onto a fixed 1.275 V rail while the rest of the macro saw vcc step: the amplitude then read 133.4, 134.7 and 136.4 mV at 1.2, 1.275 and 1.35 V, so the whole supply dependence sat in the drive. The waveforms showed why. Between Mb opening and Ma closing, the source's own drain x (the drain of a 150 um PMOS) charged to within 40 to 100 mV of vcc, and Ma then dumped that charge into vb before the source's current mattered. Most of the spike was this kick, which is the drain's capacitance times vcc less vb's level, and the amplitude fell on a line through zero near 0.83 V of rail, the diode's settled level. A smaller emitter resistor (30 or 20 ohm in place of 60) raised the amplitude but left the same spread of -14 to +12 %, because the drive, not the output device, set it.
+
+## The kick drive
+
+Since the kick carried the spike, we kept it and took the current source away. A cap_cmim Ck on x is charged while trig is low through Mpre from a drive rail vdrv, and Ma dumps it into vb at the rising edge. With an ideal rail at 1.15 V, Ck at 100, 200 and 400 fF gave 19, 73 and 113 mV at tt, and 7, 45 and 82 mV at slow_cold (same hand runs). A fixed rail left slow_cold short, where the VBE is highest, so the rail is now a VBE multiplier in the bias mirror at 1.4 VBE (1.09 V at tt, 1.12 V at slow_cold, 1.02 V at fast_hot), and both the rail and vb's level move with the VBE. With Ck at 600 fF and a 30 ohm emitter resistor the train read 115, 100 and 101 mV at tt, slow_cold and fast_hot, and 111.5 to 118.4 mV at tt from 1.2 to 1.35 V.
+
+The source's dump current, the held Q_out current and the source itself are gone, so the drive draws from vcc only the charge that it moves. A rail fed by two mirror units (40 uA) could not refill Ck within the low half of the trigger, and the amplitude fell to 65 mV at tt. Four units (80 uA) refill it in about 5 ns. With the tap bleed cut from 0.27 to 0.1 mA, the pulse deck read 0.90 mW at tt, about 18 pJ a pulse. A decoupling capacitor on the rail made no difference once Ck itself is refilled from it, so the rail has none.
+
+Ma must not open on a blanked edge any more. The old clamp sank a steady 0.5 mA, but Ck's charge arrives as a 3 mA kick that a 2 um clamp cannot hold under a VBE. The steering gate is now a NAND of h and arm, where arm is the sequencer's clamp inverted inside the Schmitt trigger, so a blanked edge moves no charge at all.
+
+## The drive rail settled late after en
+
+The bias bench read the rail within 2 % of its final value 17.4 ns after en at slow_cold, over the 15 ns budget, because the four feed units must charge Ck from 0 V and run out of headroom in the last 80 mV under vcc. Six more units now feed the rail from en until the wake release, through a PMOS switch that rel opens, and the divider of the multiplier runs at 10 uA instead of 20 uA. The rail's level drops by about 30 mV when the release opens the switch, a whole trigger period before the first pulse can leave, and settles in about 1 ns. The bias bench reads 14.1 ns at slow_cold on the schematic with the release 9 ns after en (the earliest at a trigger edge), and the extra units cost nothing after the wake.
+
+## Peak VCE at fast and cold
+
+With the kick drive, the macro's pulse bench at ff, 0 C, 1.35 V with bcs passives read 168 mV and a peak VCE of 1.433 V on Q_out (schematic, crossings configuration and the same hand runs), over the 1.40 V budget. The amplitude spread over process is larger than over supply, because the fast process both steepens the kick and narrows the spike. The tap's resistor went from 2.2 to 3.2 kohm, which puts the tap about 0.43 V under vcc and gives 1.324 V there, with 106 mV and a peak VCE of 1.04 V at slow_cold. The tap now settles with a 12.8 ns time constant and sits about 40 mV high at the earliest first pulse, which the wake bench's peak VCE row covers.
+
+## x coupled into vb while Ck refilled
+
+The first extracted Schmitt bench read 0.25 to 0.30 uA into vb while trig was low, over the 0.1 uA row, against 0.0004 uA on the schematic. It was no leakage. After the falling edge the feed recharged Ck at about 0.1 V/ns, and the extraction put 2.1 fF between x and vb, most of it where the strap of Ma's vb strip ran up between its two x strips to a track far above. With Ma on one finger and vb on the lowest track the coupling fell to 0.9 fF, and the bench read 0.108 uA at tt. Two ways of slowing x down were tried on that extracted netlist at tt: a 1 pF decoupling capacitor on vdrv at the switch, which hands Ck most of its charge at once as trig falls, read 0.051 uA, and three feed units in place of four read 0.082 uA. The capacitor could not stay, because the rail then settled 22 ns after en at slow_cold (bias bench), and three units left fast_hot at 0.098 uA.
+
+Ma now opens only for a window of about 0.8 ns after the rising edge (h delayed through 11 kohm and 95 fF into a kit-sized inverter, a third input of the steering NAND), and Mpre refills Ck as soon as Ma closes, while trig is still high. x then stands still through the whole low phase. The first cut of the window had its delay charged and emptied through the same resistor, so its output flipped about 1.6 ns after the falling edge, inside the low phase, and the extracted bench read 0.80 uA at tt from that edge coupling through the NAND into Ma's gate. An NMOS from hb now empties the delay as trig falls. The extracted Schmitt bench reads 0.0009, 0.0037 and 0.0007 uA at tt, slow_cold and fast_hot, with a vb rise of 19.1, 22.9 and 17.4 ps (signoff sim of the Schmitt bench on the extracted block). The window also closes the drive after the spike, so vb decays through T3 alone and the held Q_out current is gone. With three feed units and Ck at 750 fF the pulse deck read 116.4, 104.5 and 100.0 mV at tt, slow_cold and fast_hot and 0.88 mW at tt (hand runs on the schematic).
