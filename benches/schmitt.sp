@@ -18,7 +18,7 @@ Xschmitt vcc 0 trig en enb vref iref vdrv vb_drive sq_cmos reset hold en clamp s
 Vvb vb_drive vb 0
 Xspike 0 vb clamp reset spike
 XQout lc vb eo 0 npn13G2 Nx=1
-Rout eo 0 30
+Rout eo 0 20
 Vlc lc 0 {vdd-0.2}
 Csq sq_cmos 0 3f
 

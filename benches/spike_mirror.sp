@@ -18,11 +18,11 @@ XRd2 db 0 0 rppd w=0.5u l=154u
 * kick capacitor and its switches, circuits/schmitt.sp
 XMpre x hr vdrv vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMa vb hs x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XCk x 0 cap_cmim w=22u l=22u
+XCk x 0 cap_cmim w=24u l=24u
 
 * output device and emitter resistor, circuits/shaper.sp
 XQo lc vb eo 0 npn13G2 Nx=1
-XRe eo 0 0 rsil w=0.5u l=2.15u
+XRe eo 0 0 rsil w=0.5u l=1.43u
 Vlc lc 0 {vdd-0.3}
 
 * trigger state: h rises at 2 ns, hb and the steering gate hs fall 10 ps later,

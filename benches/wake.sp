@@ -48,7 +48,7 @@ set wr_vecnames
 option reltol=1e-4 method=gear
 save v(out) v(en) v(trig) v(xdut.sq_cmos) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc) v(xdut.xshaper.eo) v(xdut.vdrv)
 * step from the wake table of Time steps of the testbenches
-tran 1p 550n 0 40p
+tran 1p 550n 0 5p
 wrdata wake.txt v(out) v(en) v(trig)
 wrdata sq.txt v(xdut.sq_cmos)
 wrdata vce.txt v(xdut.xschmitt.c1)-v(xdut.xschmitt.tail) v(xdut.xschmitt.sq)-v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc)-v(xdut.xshaper.eo) v(xdut.vdrv)

@@ -77,5 +77,5 @@ XMrn hr hs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * draws from vcc only the charge it moves.
 XMpre x hr vdrv vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ refills Ck within 5 ns of the window's end, long before the next edge
 XMa vb hs x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ about 3 mA at the kick's peak; wider adds its drain to vb
-XCk x vss cap_cmim w=22u l=22u            $ 750 fF: 116 mV at tt, 104 mV at slow_cold with the 30 ohm emitter resistor (schematic)
+XCk x vss cap_cmim w=24u l=24u            $ 890 fF: about 80 mV at ss, 70 C, 1.2 V extracted, the weakest crossing, and under 1.35 V of VCE at ff, 0 C, 1.35 V
 .ends schmitt

@@ -294,9 +294,9 @@ def bias():
 def shaper():
     size = {
         "Qo": 1,
-        "Re": (0.5, 2.15),
+        "Re": (0.5, 1.43),
         "Cs": (9.3, 9.3),
-        "Rt": (2.0, 23.0),
+        "Rt": (2.0, 26.0),
         "Ct": (52.0, 52.0),
         "Mb": (10.0, 0.5, 2),
     }
@@ -372,7 +372,7 @@ def schmitt():
         "Cw": (8.0, 8.0),
         "Mpre": (4.0, 0.13, 1),
         "Ma": (8.0, 0.13, 1),
-        "Ck": (22.0, 22.0),
+        "Ck": (24.0, 24.0),
     }
     block = Block("schmitt", ["vcc", "vss", "trig", "en", "enb", "vref", "nbias", "vdrv", "vb", "sq_cmos", "hb",
                               "hold", "rel", "clamp", "c1", "sq", "tail", "inp", "inq"])

@@ -24,7 +24,7 @@ module pomspike(vcc, vss, trig, en, clamp, out);
     parameter real r_coil = 18.5;
     parameter real c_series = 132f;
     parameter real c_node = 10f;           // output-device collector and wiring
-    parameter real r_tap = 3.2k;           // tap feed from the supply
+    parameter real r_tap = 3.6k;           // tap feed from the supply
     parameter real c_tap = 4p;             // tap decoupling
 
     // Regeneration of 2 gives two stable states at +-0.71. The input gain puts

@@ -29,7 +29,7 @@ NGSPICE_MINUTES = 30
 # with the lc wire, and the tap's feed and decoupling as drawn
 L_COIL = 4.9e-9
 C_NODE = 10e-15
-R_TAP = 3200.0
+R_TAP = 3600.0
 C_TAP = 4e-12
 
 # whole periods that the macro's pulse bench runs past its first pulse
