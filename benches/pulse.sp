@@ -10,10 +10,10 @@ Vref_supply ref_supply 0 {vdd}
 Iref ref_supply iref 20u
 
 * 0 to vdd clock, 200 ps 10-90 % edges, 50 ohm source
-* The first edge comes 16 ns after en, past the wake release's hold at every
-* corner, so the release takes it and the first pulse leaves on the next edge,
-* 36 ns in; the post reads the two whole periods after that.
-Vtrig trig_source 0 PULSE(0 {vdd} 16n 250p 250p 9.75n 20n)
+* The second edge, 22 ns after en, is the first that the wake release takes
+* at every corner and mismatch sample, so the first pulse leaves at 42 ns; the
+* post reads the two whole periods from there.
+Vtrig trig_source 0 PULSE(0 {vdd} 2n 250p 250p 9.75n 20n)
 Rtrig trig_source trig 50
 
 * enabled from the start, code 0
@@ -30,7 +30,7 @@ set wr_vecnames
 option reltol=1e-4 method=gear
 save v(out) v(trig) v(vcc) i(Vcc) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc) v(xdut.xshaper.eo) v(xdut.vdrv)
 * step and length from the pulse table of Time steps of the testbenches
-tran 1p 77n 0 2p
+tran 1p 84n 0 2p
 wrdata out.txt v(out)
 wrdata trig.txt v(trig)
 wrdata supply.txt v(vcc) i(Vcc)

@@ -5,22 +5,22 @@
 .include $ROOT/circuits/sequencer.sp
 
 * vcc steps
-* The first pulse leaves 36 ns in, as in the pulse bench. Each step comes 3 ns
+* The first pulse leaves 42 ns in, as in the pulse bench. Each step comes 3 ns
 * after a trigger edge, when the pulse has rung out, and each plateau runs two
 * periods, about three time constants of the coil's tap, before the period
 * that is measured. The corner's own vdd sets only the logic bridges'
 * thresholds here.
-Vcc vcc 0 PWL(0 1.275 79n 1.275 80n 1.2 139n 1.2 140n 1.35)
+Vcc vcc 0 PWL(0 1.275 85n 1.275 86n 1.2 145n 1.2 146n 1.35)
 Vref_supply ref_supply 0 {vdd}
 Iref ref_supply iref 20u
 
 * 0 to vcc clock, 200 ps 10-90 % edges, 50 ohm source
 Btrig trig_source 0 V = v(vcc) * v(phase)
-Vphase phase 0 PULSE(0 1 16n 250p 250p 9.75n 20n)
+Vphase phase 0 PULSE(0 1 2n 250p 250p 9.75n 20n)
 Rtrig trig_source trig 50
 
 * enabled from the start, code 0
-Ven en 0 PWL(0 1.275 79n 1.275 80n 1.2 139n 1.2 140n 1.35)
+Ven en 0 PWL(0 1.275 85n 1.275 86n 1.2 145n 1.2 146n 1.35)
 Vblank1 blank1 0 0
 Vblank0 blank0 0 0
 
@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
 save v(out) v(trig) v(vcc)
-tran 1p 197n 0 2p
+tran 1p 203n 0 2p
 wrdata out.txt v(out)
 wrdata trig.txt v(trig)
 wrdata supply.txt v(vcc)

@@ -6,9 +6,9 @@ pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for
 
 A trigger edge reaches the base of a bipolar Schmitt trigger through a 66 fF coupling capacitor, so a quarter of the edge appears at the base. The npn13G2 pair swings its collectors by 0.18 V, and cross-coupled 50 kohm resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. A CMOS restoring stage turns the pair's state into full-swing copies.
 
-The spike is driven by charge, not by a standing current. A 750 fF kick capacitor Ck is charged to a drive rail vdrv while its switch Ma is shut, and a NAND of the trigger's state, the sequencer's arm and a delayed copy of the state opens Ma for about 0.8 ns at each rising edge, which dumps Ck into the spike node vb. vb is the collector of a diode-connected npn13G2 (four units) with a 4.2 kohm resistor in its base. The diode's base has not charged when the kick arrives, so vb overshoots until the base catches up through the resistor, and the output device Q_out, whose base is vb, conducts a current spike of about 1.5 mA and 90 ps at half height at tt. When Ma shuts again, Ck refills from the rail while trig is still high, and vb decays through the diode. While trig is low, vb is held at 0 V, so every spike starts from the same state.
+The spike is driven by charge, not by a standing current. An 890 fF kick capacitor Ck is charged to a drive rail vdrv while its switch Ma is shut, and a NAND of the trigger's state, the sequencer's arm and a delayed copy of the state opens Ma for about 0.8 ns at each rising edge, which dumps Ck into the spike node vb. vb is the collector of a diode-connected npn13G2 (four units) with a 4.2 kohm resistor in its base. The diode's base has not charged when the kick arrives, so vb overshoots until the base catches up through the resistor, and the output device Q_out, whose base is vb, conducts a current spike of about 1.5 mA and 90 ps at half height at tt. When Ma shuts again, Ck refills from the rail while trig is still high, and vb decays through the diode. While trig is low, vb is held at 0 V, so every spike starts from the same state.
 
-The drive rail is a VBE multiplier at 1.4 VBE, about 1.09 V at tt, fed by three units of the bias mirror. The spike's charge is Ck times the rail less vb's level, and both follow a VBE, so the amplitude follows the bipolars rather than the supply: it moves by a few percent from 1.2 to 1.35 V. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector to a tap about 0.43 V under vcc, and a 132 fF capacitor into the 50 ohm load, which together ring near 6 GHz with a Q near 3.
+The drive rail is a VBE multiplier at 1.4 VBE, about 1.09 V at tt, fed by three units of the bias mirror. The spike's charge is Ck times the rail less vb's level, and both follow a VBE, so the amplitude follows the bipolars rather than the supply: it moves by a few percent from 1.2 to 1.35 V. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector to a tap about 0.48 V under vcc, and a 132 fF capacitor into the 50 ohm load, which together ring near 6 GHz with a Q near 3.
 
 A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the drive rail, the tap's 0.1 mA bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, holds arm low, which keeps Ma shut and a clamp on vb closed, for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V (extracted core, wake phase sweep at commit b3a276d). Ten more mirror units feed the drive rail until that release, so that Ck is charged within the bias settling budget, and add nothing afterwards. A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
 
@@ -106,6 +106,20 @@ The pulse at tt, slow_cold and fast_hot from the extracted sign-off run, and the
 
 The wake bench at tt from the extracted sign-off run (plot by scripts/plot_wake.py). The first two wakes use code 3 with en 7.575 ns after a trigger edge, where the release passes over the next edge at the slow corners but takes it at tt, and the third, after a sleep, code 1 with en 5.575 ns after an edge, where the release takes the next edge at every corner, which gives the earliest first pulse that the slow corners allow.
 
+## Power
+
+The drive draws from vcc only the charge that it moves: the kick capacitor's refill through the drive rail's three feed units and the spike's own collector current. What stands is the bias mirror's replica (0.24 mA, which settles the Schmitt trigger's bases within the bias budget after en), the Schmitt tail and comparator, the drive rail's feed and the tap's 0.1 mA bleed. The table gives each block's supply current, pulsing at tt and in power-down at fast_hot with the trigger running, from the supply-split copy of the macro's top in benches/power_items.sp (`make power-items`, configuration records/pomspike.toml, extracted core). The logic runs in d_cosim, which draws no current, so its share while pulsing is the logic bench's and its power-down current comes from its synthesised netlist on the kit's cells. The second table is the pulse bench's supply power and energy a pulse at each corner from the sign-off run.
+
+<!-- generated by scripts/datasheet.py: power -->
+<!-- end of power -->
+
+## Amplitude against supply
+
+The spike's charge is the kick capacitor times the drive rail less vb's level, and both follow a VBE, so the amplitude moves little with vcc. The supply bench (benches/supply.sp) steps vcc from 1.275 to 1.2 and then to 1.35 V in one train at each corner's process and temperature, on the extracted core, and reads the last whole period on each plateau. The project's row supply_pushing holds the largest deviation from the 1.275 V value to 10 %. At slow_cold the rail's feed has only about 80 mV left at 1.2 V, which is where the deviation is largest.
+
+<!-- generated by scripts/datasheet.py: supply -->
+<!-- end of supply -->
+
 ## Mismatch
 
 Forty fixed-seed mismatch samples of the pulse bench at slow_cold, on the extracted core, from the sign-off run above:
@@ -121,7 +135,7 @@ Forty fixed-seed mismatch samples of the pulse bench at slow_cold, on the extrac
 
 model/pomspike.va is a Verilog-A model without events, compiled by OpenVAF (`make model`). The trigger is a smooth bistable state with regeneration 2 whose input gain puts its thresholds at v_high and v_low, behind a lag line of four poles that gives the trigger's delay (t_trigger, 0.4 ns). Once the state crosses zero the steered current switches, and three equal poles with a differentiator turn that edge into a spike u^2 exp(-u) / 2 (u = t / tau), whose width at half height is tau_spike. The output device carries i_peak at the spike's top and i_hold after it, and the clamp and en take the steered current away smoothly. The shaper is the coil (l_coil with its loss r_coil) from the collector node to the tap, the node's own capacitance c_node, and c_series into the load. The tap is fed from the supply through r_tap and decoupled by c_tap, as drawn, because its 4 pF is about 30 ohm in the GPS band.
 
-The model bench (`scripts/model_bench.py`, the sign-off bench model) fits the model at each corner from the macro's own block benches: the spike's width, peak and held current from the Schmitt-driven spike bench, and the ring's frequency and decay from the output-stage bench, which give c_series and r_coil with the coil, c_node and the tap held at 4.9 nH, 10 fF, 820 ohm and 4 pF. It then runs the fitted model and the macro's pulse bench at the same corner and compares their amplitudes, and prints both band edges and GPS-band margins beside them. The row model_agreement allows 10 %, and model_spike_width holds the fitted spike between 45 and 120 ps, the widths at which the model's spike through the drawn shaper keeps its 10-dB band inside 3.1 to 10.6 GHz. From the extracted sign-off run:
+The model bench (`scripts/model_bench.py`, the sign-off bench model) fits the model at each corner from the macro's own block benches: the spike's width, peak and held current from the Schmitt-driven spike bench, and the ring's frequency and decay from the output-stage bench, which give c_series and r_coil with the coil, c_node and the tap held at 4.9 nH, 10 fF, 3.6 kohm and 4 pF. It then runs the fitted model and the macro's pulse bench at the same corner and compares their amplitudes, and prints both band edges and GPS-band margins beside them. The row model_agreement allows 10 %, and model_spike_width holds the fitted spike between 45 and 120 ps, the widths at which the model's spike through the drawn shaper keeps its 10-dB band inside 3.1 to 10.6 GHz. From the extracted sign-off run:
 
 <!-- generated by scripts/datasheet.py: model -->
 | Figure | tt | slow_cold | fast_hot |
@@ -214,6 +228,6 @@ The pictures are made by `make layout-png` (scripts/layout_png.py).
 
 ## How it was verified
 
-Every row above is judged by `signoff`, the project's sign-off tool, on the extracted core at the three corners, with a 40-sample fixed-seed mismatch run at slow_cold. The benches drive trig through 50 ohm with real edges, load out with 50 ohm, and run the sequencer's RTL in Icarus through ngspice's d_cosim with the kit's inverter on the clamp, so no ideal element sits between the blocks. The same benches were run on the schematic. Each drawn block has its own configuration and row, and the block benches were also run at seven crossings of the supply, temperature and process ranges (table [Block benches at the crossings](crossings.md)). Single wakes at many enable phases, with the trigger running and stopped, are tabled in [Wake phases](wake_phases.md). Four planted faults, each a patch applied to a copy of the project, must be caught: the bias mirror's power-down switches on the wrong polarity of en (row sleep_current), a mirror unit strapped to the wrong net in the layout (LVS), the spike resistor drawn at a tenth of its length in the schematic and the layout alike (row model_spike_width), and a blank count one edge too long (row sequencer_bench). What is still open is on the project's pending list with its reason.
+Every row above is judged by `signoff`, the project's sign-off tool, on the extracted core at the three corners, with a 40-sample fixed-seed mismatch run at slow_cold. The benches drive trig through 50 ohm with real edges, load out with 50 ohm, and run the sequencer's RTL in Icarus through ngspice's d_cosim with the kit's inverter on the clamp, so no ideal element sits between the blocks. The same benches were run on the schematic. Each drawn block has its own configuration and row, and the block benches and the macro's pulse bench were also run at seven crossings of the supply, temperature and process ranges (table [Benches at the crossings](crossings.md)). Single wakes at many enable phases, with the trigger running and stopped, are tabled in [Wake phases](wake_phases.md). Five planted faults, each a patch applied to a copy of the project, must be caught: the bias mirror's power-down switches on the wrong polarity of en (row sleep_current), the drive rail's wake feed switched by enb so that it never turns off (row energy), a mirror unit strapped to the wrong net in the layout (LVS), the spike resistor drawn at a tenth of its length in the schematic and the layout alike (row model_spike_width), and a blank count one edge too long (row sequencer_bench). What is still open is on the project's pending list with its reason.
 
 `make datasheet` remakes every run, table and plot here on a fresh machine: `make datasheet-runs`, then `make layout-png` and `make datasheet-doc`. The tables between the generated markers are written by scripts/datasheet.py and should not be edited by hand.
