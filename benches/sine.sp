@@ -22,7 +22,9 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
 save v(out) v(trig)
-tran 1p 184n 0 2p
+* step from the sine table of Time steps of the testbenches
+* two periods past the first pulse that a clock would fire, as in the pulse bench
+tran 1p 84n 0 10p
 wrdata out.txt v(out)
 wrdata trig.txt v(trig)
 .endc

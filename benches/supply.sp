@@ -32,7 +32,8 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
 save v(out) v(trig) v(vcc)
-tran 1p 203n 0 2p
+* 4 ps holds every amplitude within 0.4 % of a 2 ps run (design notes, 'Bench steps and lengths')
+tran 1p 203n 0 4p
 wrdata out.txt v(out)
 wrdata trig.txt v(trig)
 wrdata supply.txt v(vcc)

@@ -55,7 +55,8 @@ Xdut vcc 0 trig en blank1 blank0 iref out pomspike
 .param first_rise_ns = {stopped == 0 ? 20 - phase : restart + (stopped == 2 ? 10 : 0)}
 .param release_ns = {first_rise_ns < 16 ? first_rise_ns + 20 : first_rise_ns}
 .param stop_ns = {en_ns + release_ns + 20 * max(code, 1) + 65}
-.tran 1p {stop_ns * 1n} 0 2p
+* the wake bench's maximum step, table Time steps of the testbenches
+.tran 1p {stop_ns * 1n} 0 40p
 
 .control
 set wr_singlescale

@@ -223,6 +223,12 @@ def sine_bench(folder, settled=4):
         edges = rising_edges(trig.time, sine, level)
         settled_edges(edges, settled)
     with _about(out.path):
+        bounds = settled_edges(edges, settled)
+        pp = [peak_to_peak(out.time, out.column(0), a, b) for a, b in zip(bounds[:-1], bounds[1:])]
+        # A sine too small to fire the trigger leaves out flat, which is a
+        # result here: every settled period then counts as missing its pulse.
+        if max(pp) <= FLAT_VOLTS:
+            return {"amp_pp_mv": min(pp) * 1e3, "count_error": settled}
         periods = period_figures(out.time, out.column(0), edges, settled)
     return {
         "amp_pp_mv": periods.amplitude * 1e3,

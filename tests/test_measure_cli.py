@@ -236,6 +236,13 @@ def test_sine_trigger(run, tmp_path):
     assert found["count_error"] == 1
 
 
+def test_sine_that_never_fires(run, tmp_path):
+    write_sine_run(tmp_path, [0.0] * 6)
+    found = figures(run("sine", tmp_path, "--settled", "2"))
+    assert found["amp_pp_mv"] < 1e-3
+    assert found["count_error"] == 2
+
+
 def test_spike_figures(run, tmp_path):
     time = time_grid(6e-9, 0.5e-12)
     drive = np.clip((time - 1e-9) / 50e-12, 0, 1) * 1.2

@@ -27,39 +27,41 @@ The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A qu
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/pomspike.toml -j 7` at commit e82fcbc, which ended SIGNOFF PASS, on the four drawn blocks extracted with their wiring capacitance. The interface cells and the logic are the kit's own SPICE netlists, so signoff labels the macro's rows "on the schematic" although the analog blocks in them are extracted. Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs passives) and fast_hot (ff, 1.35 V, 70 C, bcs passives). The [datasheet](doc/datasheet.md) has every row at each corner, schematic beside extracted, the model's fit, the mismatch statistics, the long records and the plots.
+The figures below come from one run of `signoff run signoff/pomspike.toml -j 8` at commit c6b9a78 (started by `make datasheet-runs`, with only test and documentation files uncommitted), which ended SIGNOFF PASS, on the four drawn blocks extracted with their wiring capacitance. The interface cells and the logic are the kit's own SPICE netlists, so signoff labels the macro's rows "on the schematic" although the analog blocks in them are extracted. Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs passives) and fast_hot (ff, 1.35 V, 70 C, bcs passives). The [datasheet](doc/datasheet.md) has every row at each corner, schematic beside extracted, the power by block, the amplitude against supply, the model's fit, the mismatch statistics, the long records and the plots.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Pulse amplitude, peak to peak | at least 70 mV | 142.7 | 101.3 | 163.3 |
-| Lower and upper 10-dB edges | 3.1 to 10.6 GHz | 4.05, 8.60 | 3.60, 7.75 | 4.50, 9.55 |
-| Margin to -41.3 dBm/MHz, 3.1 to 10.6 GHz | at least 0 dB | 7.7 | 10.0 | 6.9 |
-| Margin to -75.3 dBm/MHz, 0.96 to 1.61 GHz (stretch) | at least 0 dB | 5.0 | 3.1 | 7.5 |
-| Peak VCE of any npn13G2 while pulsing | at most 1.5 V | 1.26 | 1.09 | 1.42 |
-| Supply power at 50 MHz | at most 4 mW | 1.81 | - | - |
-| Power-down current, trigger running | at most 2 uA | - | - | 0.70 |
-| Enable to first pulse | at most 100 ns | 72.8 | 92.9 | 72.8 |
-| Largest pulse error after enable | at most 10 % | 0.15 | 0.17 | 0.16 |
-| Amplitude, mean less three sigma of 40 mismatch samples | at least 70 mV | - | 84.1 | - |
-| Model amplitude against the macro's | at most 10 % | 3.6 | 0.6 | 2.2 |
+| Pulse amplitude, peak to peak | at least 70 mV | 128.6 | 110.4 | 114.7 |
+| Lower and upper 10-dB edges | 3.1 to 10.6 GHz | 3.95, 8.40 | 3.50, 7.65 | 4.40, 9.20 |
+| Margin to -41.3 dBm/MHz, 3.1 to 10.6 GHz | at least 0 dB | 8.3 | 9.1 | 9.8 |
+| Margin to -75.3 dBm/MHz, 0.96 to 1.61 GHz (stretch) | at least 0 dB | 4.5 | 1.7 | 9.5 |
+| Peak VCE of any npn13G2 while pulsing (project row at 1.40 V) | at most 1.5 V | 1.15 | 1.16 | 1.18 |
+| Supply power at 50 MHz (project row at 1.0 mW) | at most 4 mW | 0.89 | - | - |
+| Energy a pulse | - | 17.8 pJ | 15.0 pJ | 21.3 pJ |
+| Amplitude at 1.2 and 1.35 V against 1.275 V (project row) | within 10 % | -3.5 %, +1.8 % | -6.4 %, +2.7 % | -2.0 %, +1.1 % |
+| Power-down current, trigger running (project row at 0.5 uA) | at most 2 uA | - | - | 0.45 |
+| Enable to first pulse | at most 100 ns | 72.9 | 93.0 | 72.9 |
+| Largest pulse error after enable | at most 10 % | 0.19 | 0.31 | 0.26 |
+| Amplitude, mean less three sigma of 40 mismatch samples | at least 70 mV | - | 83.5 | - |
+| Model amplitude against the macro's | at most 10 % | 6.6 | 2.9 | 2.6 |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | - | - |
 | Sequencer flow: routing violations, setup and hold slack | 0, at least 0 ns | 0, 9.24 ns, 0.185 ns | - | - |
-| Amplitude with a -15 dBm sine trigger (stretch) | at least 70 mV | 0.0016 | 0.0018 | 0.0014 |
+| Amplitude with a -15 dBm sine trigger (stretch) | at least 70 mV | under 0.001 | under 0.001 | under 0.001 |
 
-Every row is met except the sine-trigger stretch row, which gates nothing. Enable to the first pulse is about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes it. The release lets the Schmitt trigger's output go only at a rising trigger edge, so the sequencer's first clock high is a whole half period (the shortest high or low of its clock after en was 9.70 ns); the latest first pulse, 80 ns plus the release time, misses the plan's 90 ns (93.8 ns at ss, 70 C, 1.2 V on the extracted core, wake phase sweep at b3a276d), which is on the pending list. Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS at the same commit. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
+Every row is met except the sine-trigger stretch row, which gates nothing. The spike is driven by a kick capacitor charged to a VBE-referenced rail, so the pulse costs about 18 pJ at tt (36 pJ before) and its amplitude moves by at most 6.4 % over the supply range at any corner (about 30 % before). Enable to the first pulse is about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes it; the latest first pulse, 80 ns plus the release time, misses the plan's 90 ns, which is on the pending list (table [Wake phases](doc/wake_phases.md)). Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS at the same commit. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches and the macro's pulse bench at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the bench steps and lengths against 2 ps runs in [doc/bench_steps.md](doc/bench_steps.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
 
 ![Pulse and line spectrum at the three corners, extracted](doc/pulse_extracted.png)
 
 ## Drawn core
 
-`make layout` draws the four leaf blocks with one KLayout script (layout/core.py) from the kit's PCells and writes build/layout/BLOCK.gds. Each block is its own cell with every port labelled on Metal3, and the wires are drawn block by block. The Schmitt pair, its loads, its base and feedback resistors and its base capacitors are mirrored about one axis, the bias mirror's PMOS and NMOS units are interdigitated with dummies at both ends, and every mirror device, T3 and Q_out among them, is drawn in one orientation. The coil stays outside the core as its lumped model. `make layout-lvs` runs the kit's KLayout LVS deck on every block and fails on any mismatch, and `signoff` adds the kit's DRC, its own LVS and the extraction that every row above simulates.
+`make layout` draws the four leaf blocks with one KLayout script (layout/core.py) from the kit's PCells and writes build/layout/BLOCK.gds. Each block is its own cell with every port labelled on Metal3, and the wires are drawn block by block. The Schmitt pair, its loads, its base and feedback resistors and its base capacitors are mirrored about one axis, the bias mirror's PMOS units (replica, drive rail and its wake feed) are placed about a middle tie with dummies at the ends of each half, the drive rail's divider is drawn in matched pieces, and every mirror device, T3 and Q_out among them, is drawn in one orientation. The coil stays outside the core as its lumped model. `make layout-lvs` runs the kit's KLayout LVS deck on every block and fails on any mismatch, and `signoff` adds the kit's DRC, its own LVS and the extraction that every row above simulates.
 
 | Block | Area | Picture |
 |---|---|---|
-| Schmitt trigger | 11719 um2 | ![Schmitt trigger](doc/layout_schmitt.png) |
+| Schmitt trigger | 14302 um2 | ![Schmitt trigger](doc/layout_schmitt.png) |
 | spike mirror | 217 um2 | ![spike mirror](doc/layout_spike.png) |
-| output stage | 7132 um2 | ![output stage](doc/layout_shaper.png) |
-| bias mirror | 4326 um2 | ![bias mirror](doc/layout_bias.png) |
+| output stage | 6871 um2 | ![output stage](doc/layout_shaper.png) |
+| bias mirror | 8195 um2 | ![bias mirror](doc/layout_bias.png) |
 
 The pictures are made by `make layout-png` (scripts/layout_png.py).
 

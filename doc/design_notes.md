@@ -210,3 +210,11 @@ With the kick drive, the macro's pulse bench at ff, 0 C, 1.35 V with bcs passive
 The first extracted Schmitt bench read 0.25 to 0.30 uA into vb while trig was low, over the 0.1 uA row, against 0.0004 uA on the schematic. It was no leakage. After the falling edge the feed recharged Ck at about 0.1 V/ns, and the extraction put 2.1 fF between x and vb, most of it where the strap of Ma's vb strip ran up between its two x strips to a track far above. With Ma on one finger and vb on the lowest track the coupling fell to 0.9 fF, and the bench read 0.108 uA at tt. Two ways of slowing x down were tried on that extracted netlist at tt: a 1 pF decoupling capacitor on vdrv at the switch, which hands Ck most of its charge at once as trig falls, read 0.051 uA, and three feed units in place of four read 0.082 uA. The capacitor could not stay, because the rail then settled 22 ns after en at slow_cold (bias bench), and three units left fast_hot at 0.098 uA.
 
 Ma now opens only for a window of about 0.8 ns after the rising edge (h delayed through 11 kohm and 95 fF into a kit-sized inverter, a third input of the steering NAND), and Mpre refills Ck as soon as Ma closes, while trig is still high. x then stands still through the whole low phase. The first cut of the window had its delay charged and emptied through the same resistor, so its output flipped about 1.6 ns after the falling edge, inside the low phase, and the extracted bench read 0.80 uA at tt from that edge coupling through the NAND into Ma's gate. An NMOS from hb now empties the delay as trig falls. The extracted Schmitt bench reads 0.0009, 0.0037 and 0.0007 uA at tt, slow_cold and fast_hot, with a vb rise of 19.1, 22.9 and 17.4 ps (signoff sim of the Schmitt bench on the extracted block). The window also closes the drive after the spike, so vb decays through T3 alone and the held Q_out current is gone. With three feed units and Ck at 750 fF the pulse deck read 116.4, 104.5 and 100.0 mV at tt, slow_cold and fast_hot and 0.88 mW at tt (hand runs on the schematic).
+
+## The drive rail's temperature slope at the crossings
+
+The first crossings run with the kick drive read 65.8 mV at ss, 1.2 V, 70 C with wcs passives (make crossings, extracted core), under the specification's 70 mV, while ss at 0 C read 118 mV and ff at 0 C and 1.35 V 160 mV. The rail at 1.4 VBE falls by about 2.8 mV/K, faster than vb's settled level, and the spike is also wider when hot, so the hot corners lose drive on both counts. Two rails with a gentler slope were tried on the schematic: a diode with a series resistor (VBE plus a fixed drop) and a multiplier at 1.2 VBE with a series resistor. Both lifted ss, 70 C to 84 to 93 mV, but they put the rail close enough to 1.2 V that the feed ran out of headroom at slow_cold, where the amplitude then moved by -16 % from 1.275 to 1.2 V. The rail stays at 1.4 VBE, and the drive's gain went up instead: the emitter resistor from 30 to 20 ohm and Ck from 750 to 890 fF. The largest pulse, at ff, 0 C and 1.35 V, then needed more tap drop to keep Q_out's VCE under 1.40 V, so the tap resistor went from 3.2 to 3.6 kohm.
+
+## The pulse bench's first edge came too early for some samples
+
+The pulse bench was first shortened to 77 ns by moving its first trigger edge to 16 ns after en, so that the release would take it and the first pulse leave at 36 ns. Every corner passed, but 7 of the 40 mismatch samples at slow_cold had no pulse in the first of the two periods read (the sign-off run at b5b0e31): the release at slow_cold comes late enough that mismatch in the hold, its buffer and the flop put it past 16 ns. The bench keeps the trigger's original phase, whose edge 22 ns after en the release takes in every sample, so the first pulse leaves at 42 ns and the run stops at 84 ns.
