@@ -30,7 +30,7 @@ set wr_vecnames
 option reltol=1e-4 method=gear
 save v(out) v(trig) v(vcc) i(Vcc) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vb) v(xdut.lc) v(xdut.xshaper.eo) v(xdut.vdrv)
 * step and length from the pulse table of Time steps of the testbenches
-tran 1p 84n 0 2p
+tran 1p 84n 0 3p
 wrdata out.txt v(out)
 wrdata trig.txt v(trig)
 wrdata supply.txt v(vcc) i(Vcc)

@@ -55,7 +55,9 @@ Xdut vcc 0 trig en blank1 blank0 iref out pomspike
 .param first_rise_ns = {stopped == 0 ? 20 - phase : restart + (stopped == 2 ? 10 : 0)}
 .param release_ns = {first_rise_ns < 16 ? first_rise_ns + 20 : first_rise_ns}
 .param stop_ns = {en_ns + release_ns + 20 * max(code, 1) + 65}
-* the wake bench's maximum step, table Time steps of the testbenches
+* 40 ps: on the wake bench's deck this step kept every wake time within 0.001 ns
+* and every pulse error within 0.23 points of a 2 ps run (table Time steps of the
+* testbenches), which this sweep's rows, 100 ns and 10 %, do not feel.
 .tran 1p {stop_ns * 1n} 0 40p
 
 .control

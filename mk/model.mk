@@ -4,6 +4,8 @@ OPENVAF ?= openvaf
 PYTHON ?= python3
 RECORDS_JOBS ?= 6
 DATASHEET_JOBS ?= 6
+# later single-bench runs whose rows join the extracted columns, as --extra-run FOLDER
+DATASHEET_EXTRA ?=
 RECORDS_CONFIG := records/pomspike.toml
 
 .PHONY: model long-records jitter power-items datasheet datasheet-runs datasheet-doc
@@ -46,7 +48,7 @@ power-items: all layout
 	signoff sim $(RECORDS_CONFIG) power_items --corner fast_hot --at enable=0 -j 1 --out build/records/power_sleep
 
 datasheet-doc:
-	$(PYTHON) scripts/datasheet.py
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_EXTRA)
 	$(PYTHON) scripts/plot_pulse.py doc/pulse_extracted.png extracted $(foreach corner,tt slow_cold fast_hot,build/signoff/pomspike/spec/pulse/$(corner))
 	$(PYTHON) scripts/plot_wake.py doc/wake_tt.png extracted build/signoff/pomspike/spec/wake/tt
 

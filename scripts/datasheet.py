@@ -268,6 +268,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/datasheet.py")
     parser.add_argument("--build", default="build")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--extra-run", action="append", default=[], metavar="FOLDER",
+                        help="a later signoff sim of single benches whose rows join the extracted columns")
     args = parser.parse_args(argv)
     build = Path(args.build)
 
@@ -276,7 +278,7 @@ def main(argv=None):
         raise DatasheetError(f"{stamp}: missing, run make datasheet-runs")
     commit = stamp.read_text().strip()
     extracted_run = build / "signoff" / "pomspike"
-    extracted = read_values(extracted_run)
+    extracted = read_values(extracted_run, *[Path(folder) for folder in args.extra_run])
     # The sine bench runs apart on the schematic, since a refused run ends a sim with an error.
     schematic = read_values(build / "signoff" / "pomspike_schematic",
                             build / "signoff" / "pomspike_schematic_sine")

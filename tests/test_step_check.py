@@ -255,3 +255,20 @@ def test_own_setting_inside_is_accepted():
 def test_own_setting_outside_or_not_run_fails():
     assert "outside" in bench_result("5p/184n", 100.6).own_problem()
     assert "not among the runs" in bench_result("4p/184n", 100.0).own_problem()
+
+
+def test_own_setting_above_a_failing_smaller_step_fails():
+    reference = step_check.Setting.parse("2p/184n")
+    finer, own = step_check.Setting.parse("5p/184n"), step_check.Setting.parse("10p/184n")
+    shorter = step_check.Setting.parse("5p/77n")
+    figures, seconds = {}, {}
+    for corner in step_check.CORNERS:
+        figures[reference, corner] = figures[own, corner] = PULSE
+        figures[finer, corner] = figures[shorter, corner] = PULSE | {"amp_pp_mv": 99.0}
+        for setting in (reference, finer, own, shorter):
+            seconds[setting, corner] = 1.0
+    result = step_check.BenchResult("pulse", "benches/pulse.sp", "", own, reference,
+                                    [finer, own, shorter], figures, seconds, {})
+    assert "smaller step of 5 ps to 184 ns" in result.own_problem()
+    result.candidates = [own, shorter]
+    assert result.own_problem() is None

@@ -1,0 +1,17 @@
+# Maximum step and length of the pulse, wake and sine testbenches, each
+# against a 2 ps run of its own deck at every corner
+
+STEP_CHECK_JOBS ?= 3
+PYTHON ?= python3
+
+# The comparison runs on the schematics while the drawn blocks are
+# redrawn. Clear this to run it on the extracted blocks.
+STEP_CHECK_NETLIST ?= --schematic
+
+.PHONY: step-check
+
+step-check: sequencer
+	$(PYTHON) scripts/step_check.py $(STEP_CHECK_NETLIST) -j $(STEP_CHECK_JOBS) -o doc/bench_steps.md \
+		--bench pulse 2p/184n 2.5p/184n 3p/184n 4p/184n 5p/184n 8p/184n 2p/84n 2.5p/84n 3p/84n \
+		--bench wake 2p/550n 5p/550n 10p/550n 20p/550n 40p/550n 80p/550n \
+		--bench sine 2p/184n 2p/84n 5p/84n 10p/84n

@@ -79,7 +79,7 @@ Run the tests (the measurement package, the model and its fit, the sequencer's t
 
 `make all` builds the sequencer for d_cosim, its netlist on the kit's cells and the model (`make model`, build/model/pomspike.osdi). `make signoff` draws the blocks, runs the kit's KLayout LVS and then every configuration in signoff/, as CI does in `.ci/run`. `make sequencer-flow` runs the sequencer through the stock OpenROAD flow alone.
 
-Outside CI, `make crossings` runs the block benches at the crossings of the supply, temperature and process ranges and writes [doc/crossings.md](doc/crossings.md), `make wake-phases` runs single wakes at many enable phases and writes [doc/wake_phases.md](doc/wake_phases.md), `make long-records` runs the model's on-off train and its supply and temperature sweeps, and `make datasheet` remakes every run, table and plot of the datasheet.
+Outside CI, `make crossings` runs the block benches and the macro's pulse bench at the crossings of the supply, temperature and process ranges and writes [doc/crossings.md](doc/crossings.md), `make wake-phases` runs single wakes at many enable phases and writes [doc/wake_phases.md](doc/wake_phases.md), `make long-records` runs the model's on-off train and its supply and temperature sweeps, `make power-items` the supply current by block, `make step-check` the comparison of the benches' steps and lengths with 2 ps runs ([doc/bench_steps.md](doc/bench_steps.md)), and `make datasheet` remakes every run, table and plot of the datasheet.
 
 ## Layout of the repository
 
@@ -89,9 +89,9 @@ Outside CI, `make crossings` runs the block benches at the crossings of the supp
 | layout/ | the KLayout script that draws the four leaf blocks |
 | rtl/ | the sequencer in SystemVerilog |
 | model/ | the Verilog-A model of the macro, and the event model around the sequencer for its testbench |
-| benches/ | ngspice decks: pulse, wake, wake_phase, sleep, sine, the macro's block benches spike and schmitt, logic (the sequencer's power on kit cells), jitter, the model's pulse and train decks, and the drawn blocks' own benches (schmitt_hysteresis, spike_mirror, output_stage, bias); benches/sequencer/ holds the sequencer's testbench and reset test |
+| benches/ | ngspice decks: pulse, supply (vcc stepped in one train), wake, wake_phase, sleep, sine, power_items (supply current by block), the macro's block benches spike and schmitt, logic (the sequencer's power on kit cells), jitter, the model's pulse and train decks, and the drawn blocks' own benches (schmitt_hysteresis, spike_mirror, output_stage, bias); benches/sequencer/ holds the sequencer's testbench and reset test |
 | measure/ | the Python measurements that the benches call as post scripts, and the model's fit |
-| scripts/ | the model bench, the sequencer's bench and flow scripts, synthesis of the sequencer to kit cells and its SPICE netlist generator, the CDL writer and KLayout LVS wrapper, the plot scripts, and the datasheet's, crossings' and wake phases' table scripts |
+| scripts/ | the model bench, the sequencer's bench and flow scripts, synthesis of the sequencer to kit cells and its SPICE netlist generator, the CDL writer and KLayout LVS wrapper, the plot scripts, the bench step comparison, and the datasheet's, crossings' and wake phases' table scripts |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | signoff/ | the locked limits, the macro's and each drawn block's configuration, and the pending list |
 | crossings/, records/ | the configurations of the crossings, wake-phase, long-record and jitter runs, outside CI |
