@@ -115,7 +115,7 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
    * - G1
      - The clean-clone sign-off took 31 min 11 s on 8 cores, four fifths of it the 43 runs of the pulse bench at 184 ns and a 2 ps maximum step.
      - high
-     - The pulse bench's first trigger edge now comes 16 ns after en, which the wake release takes at every corner, so the first pulse leaves at 36 ns and the bench stops at 77 ns with two settled periods. Each bench's step and length were compared with a 2 ps run of the same deck at each corner (design notes, 'Bench steps and lengths').
+     - The pulse bench reads the two periods after its first pulse, at 42 ns, and stops at 84 ns at a 3 ps step; the wake bench runs at 5 ps, the supply bench at 4 ps and the sine bench to 84 ns. Each bench's step and length were compared with a 2 ps run of the same deck at each corner (design notes, 'Bench steps and lengths').
      - make step-check (table Time steps of the testbenches); .ci/run on a clean clone, timed in the closing record of each landing.
    * - G2
      - The crossings ran only the block benches, so the macro's lowest amplitude and highest VCE had never been measured there.
@@ -136,5 +136,5 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
      - The plan's 90 ns wake budget is out of reach, and 1.0 mW removes its only lever: a smaller replica or bleed slows the wake or lifts the VCE.
      - medium
      - Power and wake are budgeted together. The drive draws only the charge it moves, ten extra feed units charge the rail from en until the wake release and then turn off, the bleed shrinks through a larger tap resistor, and the replica keeps its current. The 90 ns stays on the pending list.
-     - pulse bench row energy at tt; bias bench row settling (at most 15 ns, the rail included); wake bench rows wake_time, wake_pulses and wake_vce_margin; table Wake phases; crossings table for the VCE.
+     - pulse bench row energy at tt; bias bench row settling (at most 15 ns, the rail included); wake bench rows wake_time, wake_pulses and wake_vce_margin; crossings table for the VCE. The table Wake phases is not yet rerun with the kick drive (pending list).
 
