@@ -12,7 +12,7 @@ The drive rail is a VBE multiplier at 1.4 VBE, about 1.09 V at tt, fed by three 
 
 A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the drive rail, the tap's 0.1 mA bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, holds arm low, which keeps Ma shut and a clamp on vb closed, for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V (extracted core, wake phase sweep at commit b3a276d). Ten more mirror units feed the drive rail until that release, so that Ck is charged within the bias settling budget, and add nothing afterwards. A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
 
-For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trigger edge, the next edge, 13.4 ns after en, is the release's; the sequencer counts it as its first, the edges 20, 40 and 60 ns after it fire none, and the first pulse leaves about 73.9 ns after en. With en raised 7 ns after an edge, the release passes over the next edge and takes the one after, and the first pulse leaves 93.4 ns after en. The latest first pulse is thus 80 ns plus the release time, 93.8 ns at ss, 70 C, 1.2 V and 90.8 ns at tt (table [Wake phases](wake_phases.md)). A stopped trigger adds its wait: held high until 30 ns after en, its first rising edge comes 40 ns after en, and code 3 fires 100.4 ns after en.
+For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trigger edge, the next edge, 13.4 ns after en, is the release's; the sequencer counts it as its first, the edges 20, 40 and 60 ns after it fire none, and the first pulse leaves about 73.9 ns after en. With en raised 7 ns after an edge, the release passes over the next edge and takes the one after, and the first pulse leaves 93.4 ns after en. The latest first pulse is thus 80 ns plus the release time, 94.0 ns at ss, 70 C, 1.2 V and 90.9 ns at tt (table [Wake phases](wake_phases.md), runs at ed4fe9c). A stopped trigger adds its wait: held high until 30 ns after en, its first rising edge comes 40 ns after en, and code 3 fires 100.4 ns after en.
 
 ## Ports
 
@@ -90,7 +90,7 @@ The tables below were written by scripts/datasheet.py from runs at commit c6b9a7
 | Sequencer supply power at 50 MHz on the kit's transistor-level cells, the plan's 0.05 mA share | at most 0.064 mW | 0.0086 | 0.0075 | 0.01 | 0.0086 | 0.0075 | 0.01 | met |
 <!-- end of results -->
 
-The sine row's figures come from `signoff sim` of the sine bench alone at the same commit (`make datasheet-doc DATASHEET_EXTRA="--extra-run build/signoff/pomspike_sine"`), because the sign-off run's post rejected the sine's flat output as a period without a pulse; the post now reads a flat output as the result it is. Units are those of the limit column. Enable to the first pulse reads about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes that edge; the latest phase at tt gives 90.8 ns (table [Wake phases](wake_phases.md)). The plan's 90 ns for the latest first pulse at code 3 is on the pending list. A sampled row shows its judged value, the mean less (or plus) three sigma, or the yield. A row marked pending is on the project's pending list with its reason. The stretch rows gate nothing: the GPS-band margin is met, and a -15 dBm sine does not fire the trigger, because it leaves about 25 mV at the input base where the trigger needs about 70 mV.
+The sine row's figures come from `signoff sim` of the sine bench alone at the same commit (`make datasheet-doc DATASHEET_EXTRA="--extra-run build/signoff/pomspike_sine"`), because the sign-off run's post rejected the sine's flat output as a period without a pulse; the post now reads a flat output as the result it is. Units are those of the limit column. Enable to the first pulse reads about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes that edge; the latest phase at tt gives 90.9 ns (table [Wake phases](wake_phases.md)). The plan's 90 ns for the latest first pulse at code 3 is on the pending list. A sampled row shows its judged value, the mean less (or plus) three sigma, or the yield. A row marked pending is on the project's pending list with its reason. The stretch rows gate nothing: the GPS-band margin is met, and a -15 dBm sine does not fire the trigger, because it leaves about 25 mV at the input base where the trigger needs about 70 mV.
 
 Each drawn block also has its own row, simulated on the extracted block alone (`signoff run signoff/BLOCK.toml`):
 

@@ -224,3 +224,5 @@ The pulse bench was first shortened to 77 ns by moving its first trigger edge to
 The clean-clone sign-off took 31 minutes before this work, most of it the pulse bench at 184 ns and a 2 ps maximum step, 43 times. Each bench's maximum step and length were chosen against a 2 ps run of the same deck at tt, slow_cold and fast_hot, with the amplitude within 0.5 %, the 10-dB edges within 0.05 GHz and the mask margins within 0.2 dB; for the wake bench the wake time within 0.05 ns, the pulse error within 0.2 points and the peak VCE within 5 mV. `make step-check` (scripts/step_check.py) runs the pulse, wake and sine comparisons and writes the table Time steps of the testbenches (doc/bench_steps.md), which names the commit and netlists of its runs.
 
 The 10-dB edges move in 50 MHz steps, one line of the spectrum, so a coarser step that shifts an edge by one line is at the tolerance and by two lines is outside it. Length cost less than step: the pulse bench reads two settled periods after its first pulse, at 42 ns, and stops at 84 ns. The sine bench stops at 84 ns as well; its output stays under a microvolt because the sine never fires the trigger, so its comparison has no figure to hold. The supply bench was compared by hand on the extracted core (step_check.py holds no tolerance for its figures): at 4 ps the three amplitudes at each corner were within 0.24 % (tt), 0.06 % (slow_cold) and 0.32 % (fast_hot) of a 2 ps run and the spread within 0.13 points, at a third of the run time (runs at c6b9a78 in build/steps_supply). With these steps and lengths, `.ci/run` on a clean clone of 8df5b29 with an empty HOME took 14 min 47 s on 8 cores, every configuration ending SIGNOFF PASS; the pomspike configuration's rows took 638 s of it.
+
+The wake phase sweep was rerun with the kick drive and the deck at a 40 ps step (make wake-phases at ed4fe9c, table Wake phases): every one of the 114 wakes with the trigger running met both rows, the latest first pulse left 93.95 ns after en at ss, 70 C, 1.2 V (90.92 ns at tt), the largest pulse error was 0.78 % and the shortest high or low of sq_cmos 9.57 ns. The two stopped-trigger runs held high until 30 ns after en read 100.51 and 100.42 ns, as before, and stay in the table as listed misses.
