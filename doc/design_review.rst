@@ -136,5 +136,5 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
      - The plan's 90 ns wake budget is out of reach, and 1.0 mW removes its only lever: a smaller replica or bleed slows the wake or lifts the VCE.
      - medium
      - Power and wake are budgeted together. The drive draws only the charge it moves, ten extra feed units charge the rail from en until the wake release and then turn off, the bleed shrinks through a larger tap resistor, and the replica keeps its current. The 90 ns stays on the pending list.
-     - pulse bench row energy at tt; bias bench row settling (at most 15 ns, the rail included); wake bench rows wake_time, wake_pulses and wake_vce_margin; crossings table for the VCE.; table Wake phases (runs at ed4fe9c: every running-trigger wake met, latest first pulse 93.95 ns at ss, 70 C, 1.2 V).
+     - pulse bench row energy at tt; bias bench row settling (at most 15 ns, the rail included); wake bench rows wake_time, wake_pulses and wake_vce_margin; crossings table for the VCE; table Wake phases (runs at ed4fe9c: every running-trigger wake met, latest first pulse 93.95 ns at ss, 70 C, 1.2 V).
 
