@@ -11,7 +11,7 @@ pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for
   iref ──> bias mirror (replica, drive rail at 1.4 VBE, pmos and nmos lines, power-down switches) <── en
 ```
 
-The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A quarter of each trigger edge reaches the pair's input base, the pair swings its collectors by 0.18 V, and cross-coupled resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. The spike is driven by charge. A kick capacitor Ck, charged to a drive rail at 1.4 VBE from the bias mirror, is dumped into the spike node vb through a switch that the trigger's CMOS copies open for about 0.8 ns at each rising edge, and only while the sequencer has armed the macro. vb is the collector of a diode-connected npn13G2 with a resistor in its base, so it overshoots until the diode's base catches up (the R times CBE time constant), and the output device Q_out, mirrored from that diode, conducts a current spike of about 90 ps at tt. The spike rings the series RLC shaper (Q about 2.8 at 6.25 GHz) into the 50 ohm load. The spike's charge is Ck times the rail less vb's level, both set by a VBE, so the amplitude holds within a few percent over the supply, and the drive draws from vcc only the charge that it moves, for about 18 pJ a pulse at tt. The coil hangs from a tap about 0.43 V under vcc to keep the output device's VCE low. While trig is low, vb is held at 0 V, so every spike starts from the same state. After en the restoring stage is held in its low state until a kit flop clocked by the trigger lets it go at the first rising edge after a 13 ns RC hold, so the trigger's base networks settle before the sequencer sees an edge and its first clock high is a whole half period.
+The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A quarter of each trigger edge reaches the pair's input base, the pair swings its collectors by 0.18 V, and cross-coupled resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. The spike is driven by charge. A kick capacitor Ck, charged to a drive rail at 1.4 VBE from the bias mirror, is dumped into the spike node vb through a switch that the trigger's CMOS copies open for about 0.8 ns at each rising edge, and only while the sequencer has armed the macro. vb is the collector of a diode-connected npn13G2 with a resistor in its base, so it overshoots until the diode's base catches up (the R times CBE time constant), and the output device Q_out, mirrored from that diode, conducts a current spike of about 84 ps at tt (extracted, sign-off run at c6b9a78). The spike rings the series RLC shaper (Q about 2.8 at 6.25 GHz) into the 50 ohm load. The spike's charge is Ck times the rail less vb's level, both set by a VBE, so the amplitude holds within a few percent over the supply, and the drive draws from vcc only the charge that it moves, for about 18 pJ a pulse at tt. The coil hangs from a tap about 0.43 V under vcc to keep the output device's VCE low. While trig is low, vb is held at 0 V, so every spike starts from the same state. After en the restoring stage is held in its low state until a kit flop clocked by the trigger lets it go at the first rising edge after a 13 ns RC hold, so the trigger's base networks settle before the sequencer sees an edge and its first clock high is a whole half period.
 
 ## Ports
 

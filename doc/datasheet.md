@@ -6,7 +6,7 @@ pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for
 
 A trigger edge reaches the base of a bipolar Schmitt trigger through a 66 fF coupling capacitor, so a quarter of the edge appears at the base. The npn13G2 pair swings its collectors by 0.18 V, and cross-coupled 50 kohm resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. A CMOS restoring stage turns the pair's state into full-swing copies.
 
-The spike is driven by charge, not by a standing current. An 890 fF kick capacitor Ck is charged to a drive rail vdrv while its switch Ma is shut, and a NAND of the trigger's state, the sequencer's arm and a delayed copy of the state opens Ma for about 0.8 ns at each rising edge, which dumps Ck into the spike node vb. vb is the collector of a diode-connected npn13G2 (four units) with a 4.2 kohm resistor in its base. The diode's base has not charged when the kick arrives, so vb overshoots until the base catches up through the resistor, and the output device Q_out, whose base is vb, conducts a current spike of about 1.5 mA and 90 ps at half height at tt. When Ma shuts again, Ck refills from the rail while trig is still high, and vb decays through the diode. While trig is low, vb is held at 0 V, so every spike starts from the same state.
+The spike is driven by charge, not by a standing current. An 890 fF kick capacitor Ck is charged to a drive rail vdrv while its switch Ma is shut, and a NAND of the trigger's state, the sequencer's arm and a delayed copy of the state opens Ma for about 0.8 ns at each rising edge, which dumps Ck into the spike node vb. vb is the collector of a diode-connected npn13G2 (four units) with a 4.2 kohm resistor in its base. The diode's base has not charged when the kick arrives, so vb overshoots until the base catches up through the resistor, and the output device Q_out, whose base is vb, conducts a current spike of about 1.9 mA and 84 ps at half height at tt (spike bench, extracted, sign-off run at c6b9a78). When Ma shuts again, Ck refills from the rail while trig is still high, and vb decays through the diode. While trig is low, vb is held at 0 V, so every spike starts from the same state.
 
 The drive rail is a VBE multiplier at 1.4 VBE, about 1.09 V at tt, fed by three units of the bias mirror. The spike's charge is Ck times the rail less vb's level, and both follow a VBE, so the amplitude follows the bipolars rather than the supply: it moves by a few percent from 1.2 to 1.35 V. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector to a tap about 0.48 V under vcc, and a 132 fF capacitor into the 50 ohm load, which together ring near 6 GHz with a Q near 3.
 
