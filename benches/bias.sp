@@ -20,14 +20,14 @@ XCh hold 0 cap_cmim w=11.5u l=29.7u
 * just then.
 Xholdbuf rel hold vcc 0 sg13g2_buf_1
 
-Xdut vcc 0 iref en enb rel pbias vref vdrv bias
+Xdut vcc 0 iref en enb rel pbias vref vdrv tap bias
 
 * Copies of the loads carry the instance names and sizes of the circuit
 * named above each group, and tests/test_bench_copies.py checks them.
 
 * kick capacitor on the drive rail, circuits/schmitt.sp, its switch on as while trig is low
 XMpre x 0 vdrv vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCk x 0 cap_cmim w=24u l=24u
+XCk x 0 cap_cmim w=17.07u l=17.07u
 
 * pair tail and comparator tail, circuits/schmitt.sp
 XMt tail iref 0 0 sg13_lv_nmos w=12u l=0.5u ng=6 as=2.1p ad=2.1p ps=16u pd=16u
@@ -35,9 +35,9 @@ XMct cs iref 0 0 sg13_lv_nmos w=6u l=0.5u ng=2 as=1.2p ad=1.2p ps=8.7u pd=8.7u
 Vtail tail 0 0.3
 Vcs cs 0 0.5
 
-* tap bleed, circuits/shaper.sp
-XMb tap iref 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.7u pd=12.7u
-Vtap tap 0 {vdd-0.3}
+* The tap is held at vcc, so the feed resistor carries nothing and the tap's
+* source reads the bleed alone.
+Vtap tap 0 {vdd}
 
 * input dividers on vref, circuits/schmitt.sp
 XCin inp 0 cap_cmim w=6.6u l=6.6u

@@ -33,9 +33,10 @@ Cw_trig trig 0 10f     $ the macro's wire load on trig
 XQd vb vb 0 0 npn13G2 Nx=4
 Csq sq_cmos 0 3f
 Vclamp clamp 0 0
+Vclamp_b clamp_b 0 {vdd}
 
 * enabled from the start, with the hold's pull-up off as after the macro's wake release
-Xschmitt vcc 0 trig en enb vref nbias vdrv vb sq_cmos hb hold en clamp schmitt
+Xschmitt vcc 0 trig en enb vref nbias vdrv vb vbb sq_cmos hb hold en clamp clamp_b schmitt
 
 * small-signal input at the base
 * The balance is unstable in a transient, but the symmetric pair's .op lands

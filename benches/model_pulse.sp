@@ -7,12 +7,14 @@ Vcc vcc 0 {vdd}
 Vtrig trig_source 0 PULSE(0 {vdd} 2n 250p 250p 9.75n 20n)
 Rtrig trig_source trig 50
 
-* enabled, clamp open
+* enabled, clamp open, side A only
 Ven en 0 {vdd}
 Vclamp clamp 0 0
+Vdata data 0 {vdd}
 
 Rload out 0 50
-Ndut vcc 0 trig en clamp out pomspike_fitted
+Rloadb outb 0 50
+Ndut vcc 0 trig en clamp data out outb pomspike_fitted
 .model pomspike_fitted pomspike tau_spike={tau_spike} i_peak={i_peak} i_hold={i_hold}
 + l_coil={l_coil} c_series={c_series} c_node={c_node} r_coil={r_coil} r_tap={r_tap} c_tap={c_tap}
 

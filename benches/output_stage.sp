@@ -12,15 +12,23 @@ Vnbias_source nbias_source 0 {vdd}
 XMr nbias nbias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * spike diode with its base resistor, circuits/spike.sp
-XT3 vb b3 0 0 npn13G2 Nx=4
-XRs vb b3 0 rppd w=0.5u l=8.1u
+XT3a vb b3 0 0 npn13G2 Nx=1
+XT3b vb b3 0 0 npn13G2 Nx=1
+XT3c vb b3 0 0 npn13G2 Nx=1
+XT3d vb b3 0 0 npn13G2 Nx=1
+XRs vb b3 0 rppd w=0.5u l=6.5u
 
 * A 0.5 mA current step with 20 ps edges, high from 2 ns to 12 ns, spikes
 * the diode much as the kick capacitor does, and the ring is all this bench
 * reads.
 Ispike 0 vb PWL(0 0 2n 0 2.02n 0.5m 12n 0.5m 12.02n 0)
 
-Xdut vcc 0 vb lc tap out nbias shaper
+* coil tap feed, circuits/bias.sp
+XRt vcc tap 0 rppd w=2u l=26u
+XCt tap 0 cap_cmim w=52u l=52u
+XMb tap nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.7u pd=12.7u
+
+Xdut 0 vb lc out shaper
 Xcoil lc tap inductor
 Rload out 0 50
 
@@ -28,7 +36,7 @@ Rload out 0 50
 Cw_vb vb 0 6f
 Cw_lc lc 0 8f
 Cw_out out 0 15f
-Cw_tap tap 0 20f
+Cw_tap tap 0 30f
 
 .control
 option reltol=1e-4 method=gear

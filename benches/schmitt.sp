@@ -11,13 +11,18 @@ Venb enb 0 0
 Vtrig trig_source 0 PULSE(0 {vdd} 2n 250p 250p 9.75n 20n)
 Rtrig trig_source trig 50
 Vclamp clamp 0 0
+Vclamp_b clamp_b 0 {vdd}
 
-Xbias vcc 0 iref en enb en pbias vref vdrv bias
+Xbias vcc 0 iref en enb en pbias vref vdrv tap bias
 * enabled from the start, with the hold's pull-up off as after the macro's wake release
-Xschmitt vcc 0 trig en enb vref iref vdrv vb_drive sq_cmos reset hold en clamp schmitt
+Xschmitt vcc 0 trig en enb vref iref vdrv vb_drive vbb sq_cmos reset hold en clamp clamp_b schmitt
 Vvb vb_drive vb 0
 Xspike 0 vb clamp reset spike
-XQout lc vb eo 0 npn13G2 Nx=1
+Xspike_b 0 vbb clamp_b reset spike
+XQout1 lc vb eo 0 npn13G2 Nx=1
+XQout2 lc vb eo 0 npn13G2 Nx=1
+XQout3 lc vb eo 0 npn13G2 Nx=1
+XQout4 lc vb eo 0 npn13G2 Nx=1
 Rout eo 0 20
 Vlc lc 0 {vdd-0.2}
 Csq sq_cmos 0 3f

@@ -29,9 +29,10 @@ Rtrig trig 0 50
 XQd vb vb 0 0 npn13G2 Nx=4
 Csq sq_cmos 0 3f
 Vclamp clamp 0 0
+Vclamp_b clamp_b 0 {vdd}
 
 * enabled from the start, with the hold's pull-up off as after the macro's wake release
-Xschmitt vcc 0 trig en enb vref nbias vdrv vb sq_cmos hb hold en clamp schmitt
+Xschmitt vcc 0 trig en enb vref nbias vdrv vb vbb sq_cmos hb hold en clamp clamp_b schmitt
 
 * 6 uA ramps over 800 ns: up, down past zero, and up again
 Iinj 0 xschmitt.inp PWL(0 0 30n 0 830n 6u 1630n 0 1660n 0 2460n -6u 3260n 0 3290n 0 4090n 6u 4890n 0)

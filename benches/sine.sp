@@ -14,8 +14,14 @@ Ven en 0 {vdd}
 Vblank1 blank1 0 0
 Vblank0 blank0 0 0
 
+* data at 1, side A fires
+Vdata data 0 {vdd}
+
 Rload out 0 50
-Xdut vcc 0 trig en blank1 blank0 iref out pomspike
+Rloadb outb 0 50
+Xcoila lca tap inductor
+Xcoilb lcb tap inductor
+Xdut vcc 0 trig en blank1 blank0 data iref out outb lca lcb tap pomspike
 
 .control
 set wr_singlescale

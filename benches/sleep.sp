@@ -15,14 +15,20 @@ Ven en 0 0
 Vblank1 blank1 0 {vdd}
 Vblank0 blank0 0 {vdd}
 
+* data toggles once a period, which the gate with en must keep out of the macro
+Vdata data 0 PULSE(0 {vdd} 7n 100p 100p 19.9n 40n)
+
 Rload out 0 50
-Xdut vcc 0 trig en blank1 blank0 iref out pomspike
+Rloadb outb 0 50
+Xcoila lca tap inductor
+Xcoilb lcb tap inductor
+Xdut vcc 0 trig en blank1 blank0 data iref out outb lca lcb tap pomspike
 
 * The logic runs in d_cosim, which draws no supply current, so its synthesised
 * netlist sits beside the macro on a supply of its own, in the same power-down
-* state (en low, clock held low like sq_cmos).
+* state (en low, data_n high behind its gate, clock held low like sq_cmos).
 Vlogic logic_vcc 0 {vdd}
-Xlogic logic_vcc 0 0 logic_vcc logic_vcc 0 logic_arm sequencer_cells
+Xlogic logic_vcc 0 0 logic_vcc logic_vcc logic_vcc 0 logic_arm_a logic_arm_b sequencer_cells
 
 .control
 set wr_singlescale

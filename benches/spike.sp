@@ -1,4 +1,4 @@
-* pomspike spike mirror bench: the Schmitt's steered current into vb, spike through the output device
+* pomspike spike mirror bench: the Schmitt's kick into vb, spike through the output device
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/inductor.sp
 
@@ -16,38 +16,50 @@ Rtrig trig_source trig 50
 * spike is taken at the second edge (21.125 ns), which this marker flags.
 Vmark mark 0 PWL(0 0 21.1n 0 21.15n 1)
 
-* blanking clamp open, as after wake
+* side A's clamp open, as after wake with data at 1; side B blanked
 Vclamp clamp 0 0
+Vclamp_b clamp_b 0 {vdd}
 
-Xbias vcc 0 iref en enb en pbias vref vdrv bias
+Xbias vcc 0 iref en enb en pbias vref vdrv tap bias
 * enabled from the start, with the hold's pull-up off as after the macro's wake release
-Xschmitt vcc 0 trig en enb vref iref vdrv vb sq_cmos reset hold en clamp schmitt
+Xschmitt vcc 0 trig en enb vref iref vdrv vb vbb sq_cmos reset hold en clamp clamp_b schmitt
 Xspike 0 vb clamp reset spike
-Xshaper vcc 0 vb lc tap out iref shaper
+* Q_out is four unit devices, so the spike is read as their emitter current,
+* through the output stage's own ground.
+Xshaper vss_q vb lc out shaper
+Vq vss_q 0 0
+Xspike_b 0 vbb clamp_b reset spike
+Xshaper_b 0 vbb lcb outb shaper
 Xcoil lc tap inductor
+Xcoil_b lcb tap inductor
 Rload out 0 50
+Rload_b outb 0 50
 
 * estimated wire loads of the macro top
 Cw_trig trig 0 10f
 Cw_vb vb 0 6f
+Cw_vbb vbb 0 6f
 Cw_lc lc 0 8f
+Cw_lcb lcb 0 8f
 Cw_out out 0 15f
-Cw_tap tap 0 20f
+Cw_outb outb 0 15f
+Cw_tap tap 0 30f
 Cw_vref vref 0 10f
 Cw_vdrv vdrv 0 18f
 Cw_iref iref 0 27f
 Cw_en en 0 12f
 Cw_enb enb 0 12f
 Cw_sq sq_cmos 0 3f
-Cw_clamp clamp 0 2f
-Cw_reset reset 0 5f
+Cw_clamp clamp 0 5f
+Cw_clamp_b clamp_b 0 5f
+Cw_reset reset 0 8f
 
 .control
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
-save @q.xshaper.xqo.qnpn13g2[ic] v(mark)
+save i(Vq) v(mark)
 tran 0.5p 25n 0 1p
-wrdata spike.txt @q.xshaper.xqo.qnpn13g2[ic] v(mark)
+wrdata spike.txt i(Vq) v(mark)
 .endc
 .end

@@ -17,13 +17,20 @@ XRd2 db 0 0 rppd w=0.5u l=154u
 
 * kick capacitor and its switches, circuits/schmitt.sp
 XMpre x hr vdrv vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMa vb hs x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XCk x 0 cap_cmim w=24u l=24u
+XMaa vb hs x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMab vbb vcc x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCk x 0 cap_cmim w=17.07u l=17.07u
 
 * output device and emitter resistor, circuits/shaper.sp
-XQo lc vb eo 0 npn13G2 Nx=1
-XRe eo 0 0 rsil w=0.5u l=1.43u
+XQo1 lc vb eo 0 npn13G2 Nx=1
+XQo2 lc vb eo 0 npn13G2 Nx=1
+XQo3 lc vb eo 0 npn13G2 Nx=1
+XQo4 lc vb eo 0 npn13G2 Nx=1
+XRe eo vss_q 0 rsil w=0.5u l=1.43u
 Vlc lc 0 {vdd-0.3}
+
+* the four units' emitter current, the spike that the bench reads
+Vq vss_q 0 0
 
 * trigger state: h rises at 2 ns, hb and the steering gate hs fall 10 ps later,
 * and the window closes 0.8 ns after that, 20 ps edges
@@ -32,20 +39,23 @@ Vhs hs 0 PWL(0 {vdd} 2.01n {vdd} 2.03n 0 2.83n 0 2.85n {vdd})
 Vhr hr 0 PWL(0 0 2n 0 2.02n {vdd} 2.85n {vdd} 2.87n 0)
 Vh h 0 PWL(0 0 2n 0 2.02n {vdd})
 
-* clamp open as after wake, reset from hb as in the macro
+* side A's clamp open as after wake, side B blanked, reset from hb as in the macro
 Vclamp clamp 0 0
+Vclamp_b clamp_b 0 {vdd}
 Xdut 0 vb clamp hb spike
+Xdut_b 0 vbb clamp_b hb spike
 
 * estimated wire load of the macro top
 Cw_vb vb 0 6f
+Cw_vbb vbb 0 6f
 Cw_vdrv vdrv 0 18f
 
 .control
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
-save @q.xqo.qnpn13g2[ic] v(h)
+save i(Vq) v(h)
 tran 0.5p 6n 0 1p
-wrdata spike.txt @q.xqo.qnpn13g2[ic] v(h)
+wrdata spike.txt i(Vq) v(h)
 .endc
 .end

@@ -24,8 +24,14 @@ Ven en 0 PWL(0 1.275 85n 1.275 86n 1.2 145n 1.2 146n 1.35)
 Vblank1 blank1 0 0
 Vblank0 blank0 0 0
 
+* data at 1 on the stepped supply, side A fires
+Vdata data vcc 0
+
 Rload out 0 50
-Xdut vcc 0 trig en blank1 blank0 iref out pomspike
+Rloadb outb 0 50
+Xcoila lca tap inductor
+Xcoilb lcb tap inductor
+Xdut vcc 0 trig en blank1 blank0 data iref out outb lca lcb tap pomspike
 
 .control
 set wr_singlescale

@@ -42,8 +42,14 @@ Ren en_source en 50
 Vblank1 blank1 0 {floor(code / 2) * vdd}
 Vblank0 blank0 0 {(code - 2 * floor(code / 2)) * vdd}
 
+* data at 1, side A fires
+Vdata data 0 {vdd}
+
 Rload out 0 50
-Xdut vcc 0 trig en blank1 blank0 iref out pomspike
+Rloadb outb 0 50
+Xcoila lca tap inductor
+Xcoilb lcb tap inductor
+Xdut vcc 0 trig en blank1 blank0 data iref out outb lca lcb tap pomspike
 
 * run length
 * The wake release lets go at the first rising edge after the hold passes

@@ -1,5 +1,5 @@
 * pomspike bias mirror with power-down switches
-.subckt bias vcc vss iref en enb rel pbias vref vdrv
+.subckt bias vcc vss iref en enb rel pbias vref vdrv tap
 * reference diode, one unit
 XMr iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 20 uA unit
 XMs iref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ shunts the 20 uA reference in power-down; 1u holds it near 0 V
@@ -23,4 +23,11 @@ XMdr vdrv rel dw vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=12.7u pd
 XQd vdrv db vss vss npn13G2 Nx=1          $ about 40 uA with the divider's 10 uA and the kick's average
 XRd1 vdrv db vss rppd w=0.5u l=61.6u       $ 32 kohm over Rd2's 80 kohm: 1.4 VBE, 1.09 V at tt, 1.12 V at slow_cold, 80 mV under vcc for the feed
 XRd2 db vss vss rppd w=0.5u l=154u         $ 80 kohm, 10 uA at a VBE
+
+* coil tap feed, shared by both sides of the output
+* One side fires at each edge, so the tap carries one spike a period and the
+* second side adds no standing current.
+XRt vcc tap vss rppd w=2u l=26u             $ 3.6 kohm: with the bleed and Q_out's average the tap sits 0.48 V under vcc, so Q_out peaks under 1.35 V at ff, 0 C and 1.35 V, where the pulse is largest
+XCt tap vss cap_cmim w=52u l=52u           $ 4 pF holds the tap through the spike; 14.4 ns with Rt, so the tap sits about 50 mV high at the earliest first pulse, 31 ns after en
+XMb tap iref vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.7u pd=12.7u  $ five units of the mirror, 0.1 mA, off in power-down
 .ends bias

@@ -1,5 +1,5 @@
 * pomspike Schmitt trigger, CMOS restoring stage and kick drive
-.subckt schmitt vcc vss trig en enb vref nbias vdrv vb sq_cmos hb hold rel clamp
+.subckt schmitt vcc vss trig en enb vref nbias vdrv vba vbb sq_cmos hb hold rel clamp_a clamp_b
 * input coupling
 XCin trig inp cap_cmim w=6.6u l=6.6u       $ 66 fF: a quarter of a trigger edge reaches the base, 50 fF at the pin
 XCsh inp vss cap_cmim w=11u l=11u          $ 180 fF, with the pair and wiring about 195 fF to ground
@@ -50,32 +50,51 @@ XMip3 sq_cmos hb vcc vcc sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=
 XMin3 sq_cmos hb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u  $ kit inv_1 sizes
 
 * steering window
-* Ma opens with h and arm and closes again as the delayed copy of h crosses,
-* about 0.8 ns later. A blanked edge moves no charge into vb, which the clamp
-* alone could not hold under a VBE against the kick, and Ck refills while
-* trig is still high, so x stands still beside vb while trig is low.
-XMie arm clamp vcc vcc sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u  $ kit inv_1 sizes; static while pulsing
-XMne arm clamp vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u  $ kit inv_1 sizes
+* A side's Ma opens with h and that side's arm and closes again as the delayed
+* copy of h crosses, about 0.8 ns later. A blanked edge moves no charge into
+* either vb, which the clamps alone could not hold under a VBE against the
+* kick, and Ck refills while trig is still high, so x stands still beside
+* both vb nodes while trig is low. A clear of one arm can only shut its own
+* side, never open the other.
+XMiea arm_a clamp_a vcc vcc sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u  $ kit inv_1 sizes; moves only at falling edges
+XMnea arm_a clamp_a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u  $ kit inv_1 sizes
+XMieb arm_b clamp_b vcc vcc sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u  $ as XMiea
+XMneb arm_b clamp_b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u  $ as XMnea
 XRw h hd vss rppd w=0.5u l=21u             $ 11 kohm
 XCw hd vss cap_cmim w=8u l=8u              $ 95 fF: 1.1 ns with Rw, the window closes about 0.8 ns after the edge, well past the spike; a smaller cmim breaks TopMetal1 width
 XMwr hd hb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ empties the delay as trig falls, so the window logic settles with the edge and not inside the low phase
 XMwp hw hd vcc vcc sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u  $ kit inv_1 sizes
 XMwn hw hd vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u  $ kit inv_1 sizes
-XMsp1 hs h vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ closes Ma as the window ends
-XMsp2 hs arm vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as Msp1
-XMsp3 hs hw vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as Msp1
-XMsn1 hs h sn vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ stack of three as strong as Min2, so Ma opens within the vb rise budget
-XMsn2 sn arm sw vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ as Msn1
-XMsn3 sw hw vss vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ as Msn1
-XMrp hr hs vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ opens Mpre as soon as Ma closes
-XMrn hr hs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half the pmos width
+
+* side A window gate
+XMsp1a hsa h vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ closes Ma as the window ends
+XMsp2a hsa arm_a vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMsp1a
+XMsp3a hsa hw vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMsp1a
+XMsn1a hsa h sna vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ stack of three as strong as Min2, so Ma opens within the vb rise budget
+XMsn2a sna arm_a swa vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ as XMsn1a
+XMsn3a swa hw vss vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ as XMsn1a
+
+* side B window gate, a copy of side A's
+XMsp1b hsb h vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMsp1a
+XMsp2b hsb arm_b vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMsp1a
+XMsp3b hsb hw vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMsp1a
+XMsn1b hsb h snb vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ as XMsn1a
+XMsn2b snb arm_b swb vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ as XMsn1a
+XMsn3b swb hw vss vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.4p ad=1.4p ps=10.8u pd=10.8u  $ as XMsn1a
+
+* refill gate, low only while both window gates are high
+XMrpa hr hsa vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ opens Mpre as soon as Ma closes
+XMrpb hr hsb vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMrpa
+XMrna hr hsa rn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ a stack of two as strong as the inverter's 1u it replaces
+XMrnb rn hsb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMrna
 
 * kick drive
-* Ck charges to the drive rail, 1.4 VBE from the bias, whenever Ma is shut,
-* and Ma dumps it into vb at the rising edge. The spike's charge is Ck times
-* the rail less vb's level, both set by a VBE, so it holds over supply and
-* draws from vcc only the charge it moves.
+* Ck charges to the drive rail, 1.4 VBE from the bias, whenever both Ma are
+* shut, and one side's Ma dumps it into that side's vb at the rising edge.
+* The spike's charge is Ck times the rail less vb's level, both set by a VBE,
+* so it holds over supply and draws from vcc only the charge it moves.
 XMpre x hr vdrv vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ refills Ck within 5 ns of the window's end, long before the next edge
-XMa vb hs x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ about 3 mA at the kick's peak; wider adds its drain to vb
-XCk x vss cap_cmim w=24u l=24u            $ 890 fF: about 80 mV at ss, 70 C, 1.2 V extracted, the weakest crossing, and under 1.35 V of VCE at ff, 0 C, 1.35 V
+XMaa vba hsa x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ about 3 mA at the kick's peak; wider adds its drain to vb
+XMab vbb hsb x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as XMaa, side B
+XCk x vss cap_cmim w=17.07u l=17.07u      $ 450 fF: Q_out's four units take a larger share of the kick than one did
 .ends schmitt

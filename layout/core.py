@@ -242,14 +242,18 @@ def bias():
         "Qd": 1,
         "Rd1": (0.5, 61.6),          # two pieces of 30.8 um
         "Rd2": (0.5, 154.0),         # five pieces of 30.8 um
+        "Mb": (10.0, 0.5, 2),
+        "Rt": (2.0, 26.0),
+        "Ct": (52.0, 52.0),
     }
-    block = Block("bias", ["vcc", "vss", "iref", "en", "enb", "rel", "pbias", "vref", "vdrv", "rb", "db"])
+    block = Block("bias", ["vcc", "vss", "iref", "en", "enb", "rel", "pbias", "vref", "vdrv", "tap", "rb", "db"])
 
     # nmos mirror, dummies at the ends
     x = 0.0
     for d, g in [("vss", "vss"), ("pbias", "iref"), ("iref", "iref"), ("pbias", "iref"), ("vss", "vss")]:
         x = block.mos("nmos", x, 0, size["mirror_n"], d, g, "vss") + 0.6
     x = block.mos("nmos", x + 0.6, 0, size["Ms"], "iref", "enb", "vss") + 1.0
+    x = block.mos("nmos", x, 0, size["Mb"], "tap", "iref", "vss") + 1.0
     x = block.tap("ptap1", x, 0.5, "vss") + 3.0
 
     # pmos mirror in one well, common centroid about a middle tie that keeps every unit within the
@@ -257,6 +261,7 @@ def bias():
     # dummy B W D W B A B W B D W B W B dummy, tie, then the same half mirrored with a dummy for
     # its inner D, since Md has three units
     well = x - 1.2
+    mirror = x
     x = block.tap("ntap1", x, 2.5, "vcc") + 1.0
     units = {"dummy": ("vcc", "vcc"), "A": ("pbias", "pbias"), "B": ("vref", "pbias"), "D": ("vdrv", "pbias"),
              "W": ("dw", "pbias")}
@@ -278,47 +283,46 @@ def bias():
     x = block.npn(x, 3.0, size["Qr"], "rb", "rb", "vss") + 2.0
     x = block.npn(x, 3.0, size["Qr"], "rb", "rb", "vss") + 2.0
     x = block.resistor("rppd", x, -12.0, size["Rr"], "vref", "rb") + 3.0
-    block.mim(x, 16.0, size["Cr"], "vref", "vss")
+    block.mim(x, 17.0, size["Cr"], "vref", "vss")
 
     # drive rail: the multiplier's transistor, then its divider in matched pieces hanging from the row
     x = block.npn(x + 4.0, 3.0, size["Qd"], "vdrv", "db", "vss") + 2.0
     x = block.pieces("rppd", x, 5.5, size["Rd1"], 2, "vdrv", "db", sides=("above", "below")) + 1.0
-    block.pieces("rppd", x, 5.5, size["Rd2"], 5, "db", "vss", sides=("below", "above"))
+    x = block.pieces("rppd", x, 5.5, size["Rd2"], 5, "db", "vss", sides=("below", "above")) + 3.0
 
-    above = ["vss", "vcc", ("iref", "dw"), "pbias", "vref", "rb", "vdrv"]
-    below = [("iref", "db"), ("enb", "rel"), "en", "pbias", "vss", "vcc", "rb"]
+    # coil tap feed at the end of the row, its decoupling over the pmos mirror
+    w, l = size["Rt"]
+    block.resistor("rppd", x, 5.5 - l, size["Rt"], "vcc", "tap")
+    block.mim(mirror + 2.4, 17.0, size["Ct"], "tap", "vss")
+
+    above = ["vss", "vcc", ("iref", "dw"), "pbias", "vref", "rb", "vdrv", "tap"]
+    below = [("iref", "db"), ("enb", "rel"), "en", "pbias", "vss", "vcc", "rb", "tap"]
     block.tracks(above, below, 8.0, -1.6)
     return block
 
 
 def shaper():
     size = {
-        "Qo": 1,
+        "Qo": 1,                     # four units
         "Re": (0.5, 1.43),
-        "Cs": (9.3, 9.3),
-        "Rt": (2.0, 26.0),
-        "Ct": (52.0, 52.0),
-        "Mb": (10.0, 0.5, 2),
+        "Cs": (8.4, 8.4),
     }
-    block = Block("shaper", ["vcc", "vss", "vb", "lc", "tap", "out", "nbias", "eo"])
+    block = Block("shaper", ["vss", "vb", "lc", "out", "eo"])
 
     x = block.tap("ptap1", 0, 0.5, "vss") + 4.0
-    x = block.npn(x, 2.0, size["Qo"], "lc", "vb", "eo") + 1.5
+    for unit in range(4):
+        x = block.npn(x, 2.0, size["Qo"], "lc", "vb", "eo") + 2.0
     x = block.resistor("rsil", x, 0.5, size["Re"], "eo", "vss") + 3.0
-    x = block.mim(x, 14.0, size["Cs"], "lc", "out") + 3.0
-    x = block.resistor("rppd", x, -0.5, size["Rt"], "vcc", "tap") + 2.0
-    x = block.mos("nmos", x, 0, size["Mb"], "tap", "nbias", "vss") + 1.0
-    x = block.tap("ptap1", x, 0.5, "vss") + 3.0
-    block.mim(x, 14.0, size["Ct"], "tap", "vss")
+    block.mim(x, 14.0, size["Cs"], "lc", "out")
 
-    block.tracks(["lc", "eo", "vss", "tap", "vcc"], ["vb", "out", "nbias", "tap", "vss"], 7.0, -1.6)
+    block.tracks(["lc", "eo", "vss"], ["vb", "out", "vss"], 7.0, -1.6)
     return block
 
 
 def spike():
     size = {
-        "T3": 4,
-        "Rs": (0.5, 8.1),
+        "T3": 1,                     # four units
+        "Rs": (0.5, 6.5),
         "Mc": (2.0, 0.13, 1),
         "Mr": (1.0, 0.13, 1),
     }
@@ -329,7 +333,8 @@ def spike():
     x = block.mos("nmos", x, 0, size["Mr"], "vb", "reset", "vss") + 0.6
     x = block.mos("nmos", x, 0, size["Mc"], "vb", "clamp", "vss") + 1.5
     x = block.resistor("rppd", x, -1.0, size["Rs"], "vb", "b3") + 4.5
-    block.npn(x, 2.0, size["T3"], "vb", "b3", "vss")
+    for unit in range(4):
+        x = block.npn(x, 2.0, size["T3"], "vb", "b3", "vss") + 2.0
 
     # vb keeps an empty level between it and vss; a femtofarad on vb costs nearly a millivolt of output.
     block.tracks(["vb", (), "vss"], ["b3", "clamp", "reset"], 4.2, -1.6)
@@ -361,21 +366,21 @@ def schmitt():
         "Min3": (0.74, 0.13, 1),
         "Mie": (1.12, 0.13, 1),
         "Mne": (0.74, 0.13, 1),
-        "Msp": (2.0, 0.13, 1),   # Msp1, Msp2, Msp3
-        "Msn": (9.0, 0.13, 3),   # Msn1, Msn2, Msn3
+        "Msp": (2.0, 0.13, 1),   # Msp1 to Msp3 of each side
+        "Msn": (9.0, 0.13, 3),   # Msn1 to Msn3 of each side
         "Mwp": (1.12, 0.13, 1),
         "Mwn": (0.74, 0.13, 1),
-        "Mrp": (2.0, 0.13, 1),
-        "Mrn": (1.0, 0.13, 1),
+        "Mrp": (2.0, 0.13, 1),   # Mrpa, Mrpb
+        "Mrn": (2.0, 0.13, 1),   # Mrna, Mrnb
         "Mwr": (1.0, 0.13, 1),
         "Rw": (0.5, 21.0),
         "Cw": (8.0, 8.0),
         "Mpre": (4.0, 0.13, 1),
-        "Ma": (8.0, 0.13, 1),
-        "Ck": (24.0, 24.0),
+        "Ma": (8.0, 0.13, 1),    # Maa, Mab
+        "Ck": (17.07, 17.07),
     }
-    block = Block("schmitt", ["vcc", "vss", "trig", "en", "enb", "vref", "nbias", "vdrv", "vb", "sq_cmos", "hb",
-                              "hold", "rel", "clamp", "c1", "sq", "tail", "inp", "inq"])
+    block = Block("schmitt", ["vcc", "vss", "trig", "en", "enb", "vref", "nbias", "vdrv", "vba", "vbb", "sq_cmos",
+                              "hb", "hold", "rel", "clamp_a", "clamp_b", "c1", "sq", "tail", "inp", "inq"])
     axis = 30.0
     top = 5.5   # resistor tops, just under the band above
 
@@ -435,36 +440,44 @@ def schmitt():
     x = block.mos("nmos", x, 0, size["Mn"], "o2", "c1", "cs") + 0.6
     x = block.mos("nmos", x, 0, size["Mct"], "cs", "nbias", "vss") + 0.6
     x = block.tap("ptap1", x, 0.5, "vss") + 0.6
-    x = block.mos("nmos", x, 0, size["Mne"], "arm", "clamp", "vss") + 0.6
-    x = block.mos("nmos", x, 0, size["Msn"], "sw", "hw", "vss") + 0.6
-    x = block.mos("nmos", x, 0, size["Msn"], "sn", "arm", "sw") + 0.6
-    x = block.mos("nmos", x, 0, size["Msn"], "hs", "h", "sn") + 0.6
+    x = block.mos("nmos", x, 0, size["Mne"], "arm_a", "clamp_a", "vss") + 0.6
+    x = block.mos("nmos", x, 0, size["Mne"], "arm_b", "clamp_b", "vss") + 0.6
+    for side in "ab":
+        x = block.mos("nmos", x, 0, size["Msn"], "sw" + side, "hw", "vss") + 0.6
+        x = block.mos("nmos", x, 0, size["Msn"], "sn" + side, "arm_" + side, "sw" + side) + 0.6
+        x = block.mos("nmos", x, 0, size["Msn"], "hs" + side, "h", "sn" + side) + 0.6
+        if side == "a":
+            x = block.tap("ptap1", x, 0.5, "vss") + 0.6
     x = block.mos("nmos", x, 0, size["Mwn"], "hw", "hd", "vss") + 0.6
     x = block.mos("nmos", x, 0, size["Mwr"], "hd", "hb", "vss") + 0.6
-    x = block.mos("nmos", x, 0, size["Mrn"], "hr", "hs", "vss") + 0.6
+    x = block.mos("nmos", x, 0, size["Mrn"], "rn", "hsb", "vss") + 0.6
+    x = block.mos("nmos", x, 0, size["Mrn"], "hr", "hsa", "rn") + 0.6
     x = block.mos("nmos", x, 0, size["Min3"], "sq_cmos", "hb", "vss") + 0.6
     x = block.mos("nmos", x, 0, size["Min2"], "hb", "h", "vss") + 0.6
     x = block.mos("nmos", x, 0, size["Min1"], "h", "o", "vss")
-    for net in ["o", "h", "hb", "hs", "arm", "hw", "hr", "hd"]:
+    for net in ["o", "h", "hb", "hsa", "hsb", "arm_a", "arm_b", "hw", "hr", "hd"]:
         x = block.join(net, x)
     x += 0.6
 
-    # pmos half of the inverters and of the steering enable, then the kick capacitor's switches
+    # pmos half of the inverters and of the steering gates, then the kick capacitor's switches
     well = x - 1.2
     x = block.tap("ntap1", x, 2.5, "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mip1"], "h", "o", "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mip2"], "hb", "h", "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mip3"], "sq_cmos", "hb", "vcc") + 1.0
-    x = block.mos("pmos", x, 0, size["Msp"], "hs", "h", "vcc") + 1.0
-    x = block.mos("pmos", x, 0, size["Msp"], "hs", "arm", "vcc") + 1.0
-    x = block.mos("pmos", x, 0, size["Msp"], "hs", "hw", "vcc") + 1.0
-    x = block.mos("pmos", x, 0, size["Mie"], "arm", "clamp", "vcc") + 1.0
+    for side in "ab":
+        for gate in ["h", "arm_" + side, "hw"]:
+            x = block.mos("pmos", x, 0, size["Msp"], "hs" + side, gate, "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Mie"], "arm_a", "clamp_a", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Mie"], "arm_b", "clamp_b", "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mwp"], "hw", "hd", "vcc") + 1.0
-    x = block.mos("pmos", x, 0, size["Mrp"], "hr", "hs", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Mrp"], "hr", "hsa", "vcc") + 1.0
+    x = block.mos("pmos", x, 0, size["Mrp"], "hr", "hsb", "vcc") + 1.0
     x = block.mos("pmos", x, 0, size["Mpre"], "x", "hr", "vdrv") + 1.0
-    x = block.mos("pmos", x, 0, size["Ma"], "vb", "hs", "x") + 1.0
+    x = block.mos("pmos", x, 0, size["Ma"], "vba", "hsa", "x") + 1.0
+    x = block.mos("pmos", x, 0, size["Ma"], "vbb", "hsb", "x") + 1.0
     x = block.tap("ntap1", x, 2.5, "vcc") + 0.5
-    block.box("nwell", well, -0.8, x, 6.8)
+    block.box("nwell", well, -0.8, x, 8.8)
     right = x
 
     # window delay resistor hanging beside the well
@@ -473,11 +486,12 @@ def schmitt():
 
     # The capacitor nets take the top levels, so the plate straps coming down cross no other strap.
     # The collectors each run beside nbias alone, so they see the same wiring.
-    # hold takes the lowest level, reached by Ch's strap through the gap, and shares it with rel and hs.
-    above = [("tail", "o2", "sn", "sq_cmos", "vb"), ("vload", "en", "h"), ("vref", "o", "vdrv"), ("cs", "sw", "hb"),
-             "arm", "hs", "hw", "hr", "vcc", "vss", ("inq", "inp", "hd"), ("trig", "x")]
-    below = [("sq", "o"), ("nbias", "h"), ("c1", "clamp"), ("enb", "o2", "hb"), "arm", ("rel", "hold", "hs"),
-             "hw", "hd", "hr"]
+    # hold is reached by Ch's strap through the gap, and shares its level with rel and hsa.
+    above = [("tail", "o2", "sna", "snb", "sq_cmos", "vba", "vbb"), ("vload", "en", "h"), ("vref", "o", "vdrv"),
+             ("cs", "swa", "swb", "rn", "hb"), "arm_a", "arm_b", "hsa", "hsb", "hw", "hr", "vcc", "vss",
+             ("inq", "inp", "hd"), ("trig", "x")]
+    below = [("sq", "o"), ("nbias", "h"), ("c1", "clamp_a"), ("enb", "o2", "hb"), "clamp_b", "arm_a", "arm_b",
+             ("rel", "hold", "hsa"), "hsb", "hw", "hd", "hr"]
     block.tracks(above, below, 7.0, -1.6)
 
     # base capacitors over the pair, Cq mirrored against Csh and Cin

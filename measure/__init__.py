@@ -1,5 +1,7 @@
 """Measurements on the waveforms written by the pomspike benches."""
 
+from .biphase import (disabled_windows, edge_polarity, polarity_errors, pulse_pair,
+                      random_data_bands, settled_pulse, stray_pulses)
 from .pulse import (Burst, Periods, Spike, Wake, bursts, mean_current, peak_to_peak, peak_vce,
                     period_figures, rising_edges, settled_edges, spike_figures, supply_power,
                     wake_figures)

@@ -22,6 +22,8 @@ def _parser():
 
     wake = benches.add_parser("wake")
     wake.add_argument("--split", type=float, required=True, metavar="NS")
+    wake.add_argument("--tail", type=float, metavar="NS",
+                      help="end of the code 1 case (default: the end of the run)")
 
     wake_phase = benches.add_parser("wake-phase")
 
@@ -50,7 +52,7 @@ def _figures(args, folder):
     if args.bench == "pulse":
         return pulse_bench(folder, args.settled, args.amp_min_mv)
     if args.bench == "wake":
-        return wake_bench(folder, args.split)
+        return wake_bench(folder, args.split, args.tail)
     if args.bench == "wake-phase":
         return wake_phase_bench(folder)
     if args.bench == "sleep":

@@ -5,11 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
+from .biphase import (R_DIFF, STRAY_FRACTION, disabled_windows, edge_polarity, first_zero,
+                      polarity_errors, pulse_pair, random_data_bands, settled_pulse, stray_pulses)
 from .pulse import (FLAT_VOLTS, clock_min_width, enabled_windows, mean_current, peak_to_peak,
                     peak_vce, period_figures, rising_edges, settled_edges, spike_figures,
                     supply_plateaus, supply_power, wake_figures)
-from .spectrum import (GPS_MASK, UWB_MASK, Shaper, line_spectrum, mask_margin, pulse_edges,
-                       shaped_pulse, ten_db_edges)
+from .spectrum import (GPS_MASK, UWB_MASK, Shaper, density_margin, line_spectrum, mask_margin,
+                       pulse_edges, shaped_pulse, ten_db_edges)
 from .waves import WaveformError, read_wrdata, require_span, window_mean
 
 
@@ -21,13 +23,14 @@ def _about(label):
         raise WaveformError(f"{label}: {error}") from None
 
 
-def _train_figures(folder, settled):
-    """Amplitude, band and masks of a settled train, and its periods."""
-    out = read_wrdata(folder / "out.txt", 1)
-    trig = read_wrdata(folder / "trig.txt", 1)
-
+def _trigger_edges(trig):
     with _about(trig.path):
-        edges = rising_edges(trig.time, trig.column(0))
+        return rising_edges(trig.time, trig.column(0))
+
+
+def _train_figures(out, trig, edges, settled):
+    """Amplitude, band and masks of the settled train ending at edges[-1], and its periods."""
+    with _about(trig.path):
         settled_edges(edges, settled)
     with _about(out.path):
         periods = period_figures(out.time, out.column(0), edges, settled)
@@ -49,15 +52,34 @@ def _train_figures(folder, settled):
     }
 
 
+def _on_grid(wave, other):
+    """other's first column on wave's time points; both must span the same run."""
+    with _about(other.path):
+        require_span(other.time, wave.time[0], wave.time[-1], f"the span of {wave.path}")
+    return np.interp(wave.time, other.time, other.column(0))
+
+
 def pulse_bench(folder, settled=4, amp_min_mv=70.0):
     folder = Path(folder)
-    periods, figures = _train_figures(folder, settled)
+    out = read_wrdata(folder / "out.txt", 1)
+    outb = read_wrdata(folder / "outb.txt", 1)
+    trig = read_wrdata(folder / "trig.txt", 1)
+    data = read_wrdata(folder / "data.txt", 1)
     supply = read_wrdata(folder / "supply.txt", 2)
     vce = read_wrdata(folder / "vce.txt", 1)
+
+    # The specification's train is the settled periods ending at the first
+    # edge that expects polarity 0, so every period in it fired side A.
+    edges = _trigger_edges(trig)
+    with _about(f"{trig.path} and {data.path}"):
+        polarity = edge_polarity(edges, trig.time, trig.column(0), data.time, data.column(0))
+        end = first_zero(polarity, settled)
+    periods, figures = _train_figures(out, trig, edges[:end + 1], settled)
     with _about(supply.path):
         power = supply_power(supply.time, supply.column(0), supply.column(1),
                              periods.edges[0], periods.edges[-1])
 
+    balanced = _balanced_figures(out, outb, edges, polarity, end, settled, periods)
     return {
         "amp_pp_mv": figures["amp_pp_mv"],
         "amp_ok": int(figures["amp_pp_mv"] >= amp_min_mv),
@@ -70,6 +92,59 @@ def pulse_bench(folder, settled=4, amp_min_mv=70.0):
         "count_error": figures["count_error"],
         "power_mw": power * 1e3,
         "energy_pj": power / repetition_rate(periods.edges) * 1e12,
+        **balanced,
+    }
+
+
+# Samples per period of p1 and p0 for the random-data spectrum
+PULSE_POINTS = 2 ** 14
+
+
+def _balanced_figures(out, outb, edges, polarity, end, settled, periods):
+    """Figures at the balanced port: amplitudes, balance, common mode, spectra, polarity."""
+    period = 1 / repetition_rate(periods.edges)
+    start1 = periods.edges[-2]
+    pairs = np.flatnonzero((polarity[1:] == 0) & (polarity[:-1] == 0)) + 1
+    if len(pairs) == 0:
+        raise WaveformError(f"{out.path}: no period expecting polarity 0 after another 0, "
+                            "so no settled p0")
+    start0 = edges[pairs[0]]
+
+    time, value = out.time, out.column(0)
+    other = _on_grid(out, outb)
+    label = f"{out.path} - {outb.path}"
+    with _about(label):
+        pair = pulse_pair(time, value, other, start1, start0, period)
+        differential, common = value - other, 0.5 * (value + other)
+        lines = line_spectrum(time, differential, start1, period, load=R_DIFF)
+        unmodulated = mask_margin(lines, *UWB_MASK)
+
+        step = period / PULSE_POINTS
+        pulses = [settled_pulse(time, wave, start, period, step)
+                  for wave in (differential, common) for start in (start1, start0)]
+        freq, dbm = random_data_bands(pulses[0], pulses[1], period, step, pulses[2], pulses[3])
+        random_data = density_margin(freq, dbm, *UWB_MASK)
+
+    first = end - settled
+    with _about(outb.path):
+        outb_pp = peak_to_peak(outb.time, outb.column(0), start0, start0 + period)
+        if not outb_pp > FLAT_VOLTS:
+            raise WaveformError("flat in the settled polarity 0 period")
+    with _about(label):
+        judged = polarity_errors(time, value, other, edges[first:], polarity[first:],
+                                 float(np.max(periods.pp)), outb_pp, period)
+
+    return {
+        "diff_amp_min_mv": pair.minimum * 1e3,
+        "diff_amp_1_mv": pair.a1 * 1e3,
+        "diff_amp_0_mv": pair.a0 * 1e3,
+        "balance_pct": pair.balance_pct,
+        "cm_ratio_db": 20 * np.log10(pair.cm_ratio),
+        "unmod_diff_margin_db": unmodulated,
+        "bpsk_margin_db": random_data,
+        "bpsk_gain_db": random_data - unmodulated,
+        "polarity_errors": judged.errors,
+        "pattern_periods": judged.periods,
     }
 
 
@@ -111,20 +186,32 @@ def supply_bench(folder, levels=(1.2, 1.275, 1.35), reference=1.275):
 
 
 def model_pulse_bench(folder, settled=4):
-    """The pulse bench's train figures for the model, which has no supply or VCE to read."""
-    return _train_figures(Path(folder), settled)[1]
+    """The pulse bench's train figures for the model, single-ended with data at 1: the last
+    settled periods of out.txt, with no supply, VCE, outb or data to read."""
+    folder = Path(folder)
+    out = read_wrdata(folder / "out.txt", 1)
+    trig = read_wrdata(folder / "trig.txt", 1)
+    return _train_figures(out, trig, _trigger_edges(trig), settled)[1]
 
 
-def wake_bench(folder, split_ns):
-    """Two wake cases in one run: code 3 before split_ns, code 1 after it."""
+def wake_bench(folder, split_ns, tail_ns=None):
+    """Two wake cases in one run, code 3 before split_ns and code 1 from it to tail_ns (or the
+    end), and the pulses that start at either output while en is low."""
     folder = Path(folder)
     wave = read_wrdata(folder / "wake.txt", 3)
+    outb = read_wrdata(folder / "outb.txt", 1)
     vce = read_wrdata(folder / "vce.txt", 1)
     clock = read_wrdata(folder / "sq.txt", 1)
     split = split_ns * 1e-9
     if not wave.time[0] < split < wave.time[-1]:
         raise WaveformError(f"{wave.path}: split at {split_ns:g} ns is outside the run")
     segments = {"c3": wave.time < split, "c1": wave.time >= split}
+    if tail_ns is not None:
+        tail = tail_ns * 1e-9
+        if not split < tail < wave.time[-1]:
+            raise WaveformError(f"{wave.path}: tail at {tail_ns:g} ns is not between the split "
+                                "and the end of the run")
+        segments["c1"] &= wave.time < tail
 
     cases = {}
     for case, inside in segments.items():
@@ -134,8 +221,13 @@ def wake_bench(folder, split_ns):
 
     with _about(wave.path):
         windows = enabled_windows(wave.time, wave.column(1))
+        low_windows = disabled_windows(wave.time, wave.column(1))
     with _about(clock.path):
         clock_min = clock_min_width(clock.time, clock.column(0), windows)
+    threshold = STRAY_FRACTION * max(figures.settled_pp for figures in cases.values())
+    with _about(f"{wave.path} and {outb.path}"):
+        strays = stray_pulses(low_windows, [(wave.time, wave.column(0)),
+                                            (outb.time, outb.column(0))], threshold)
 
     wake_ns = {case: figures.wake_time * 1e9 for case, figures in cases.items()}
     error_pct = {case: figures.pulse_error_pct for case, figures in cases.items()}
@@ -148,6 +240,7 @@ def wake_bench(folder, split_ns):
         "pulse_error_c1_pct": error_pct["c1"],
         "vce_peak_v": peak_vce(vce.data),
         "clock_min_ns": clock_min * 1e9,
+        "stray_pulses": strays,
     }
 
 

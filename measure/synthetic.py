@@ -46,6 +46,14 @@ def square(time, first, period, low=0.0, high=1.2, edge=50e-12):
     return low + (high - low) * (rising - falling)
 
 
+def data_pattern(time, first, period, bits, change, low=0.0, high=1.2):
+    """Data pin holding bits[k] from first + (k - 1) * period + change to one period later,
+    so the falling trigger edge ahead of the rising edge first + k * period reads bits[k]."""
+    index = np.floor((time - first - change) / period).astype(int) + 1
+    levels = np.where(np.asarray(bits) > 0, high, low)
+    return levels[np.clip(index, 0, len(bits) - 1)]
+
+
 def gaussian_spike(time, center, peak, fwhm):
     sigma = fwhm / (2 * np.sqrt(2 * np.log(2)))
     return peak * np.exp(-0.5 * ((time - center) / sigma) ** 2)

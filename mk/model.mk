@@ -16,14 +16,15 @@ $(BUILD)/model/pomspike.osdi: model/pomspike.va
 	mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
 
-# The on-off train and the supply and temperature sweeps run on the model
-# only, fitted at each point from the block benches. signoff sim exits
+# The on-off and biphase trains and the supply and temperature sweeps run on
+# the model only, fitted at each point from the block benches. signoff sim exits
 # non-zero where a row misses, and the curves must still be written, so the
 # plot script reads each run's figures and fails on a missing one.
 long-records: all layout
 	mkdir -p build/records
 	@{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } | paste -sd' ' > build/records/commit.txt
 	-signoff sim $(RECORDS_CONFIG) model_train --corner tt -j 1 --out build/records/train
+	-signoff sim $(RECORDS_CONFIG) model_biphase --corner tt -j 1 --out build/records/biphase
 	-signoff sim $(RECORDS_CONFIG) model_sweep --corner tt --at vdd=1.2,1.25,1.3,1.35 -j $(RECORDS_JOBS) --out build/records/supply
 	-signoff sim $(RECORDS_CONFIG) model_sweep --corner tt --at temp=0,27,50,70 -j $(RECORDS_JOBS) --out build/records/temperature
 	$(PYTHON) scripts/long_records.py build/records doc

@@ -2,11 +2,12 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module pomspike(vcc, vss, trig, en, clamp, out);
-    inout vcc, vss, trig, en, clamp, out;
-    electrical vcc, vss, trig, en, clamp, out;
-    electrical lag1, lag2, lag3, lag4, state, edge1, edge2, edge3, lc, tap;
-    branch (tap, lc) coil;
+module pomspike(vcc, vss, trig, en, clamp, data, out, outb);
+    inout vcc, vss, trig, en, clamp, data, out, outb;
+    electrical vcc, vss, trig, en, clamp, data, out, outb;
+    electrical lag1, lag2, lag3, lag4, state, edge1, edge2, edge3, master, slave, lca, lcb, tap;
+    branch (tap, lca) coil_a;
+    branch (tap, lcb) coil_b;
 
     // Schmitt trigger
     parameter real v_high = 0.74;          // trig level that sets the trigger
@@ -39,10 +40,15 @@ module pomspike(vcc, vss, trig, en, clamp, out);
     // FWHM of the spike u^2 exp(-u)/2 (u = t/tau) is 3.395 tau, its peak 2 exp(-2).
     localparam real fwhm_per_tau = 3.3947;
     localparam real spike_top = 0.27067;
-    localparam real logic_slope = 0.02;    // V, smoothing of en and clamp
+    localparam real logic_slope = 0.02;    // V, smoothing of en, clamp and data
+    // Polarity register of two gated followers. A leak of 1e-6 of the gate
+    // sets each one's operating point and droops it 0.1 % in a 10 ns hold.
+    localparam real tau_latch = 10p;
+    localparam real latch_leak = 1e-6;
 
     real v_mid, gain, tau_lag, tau_edge;
     real enabled, blanked, target, steered, spike, held, current;
+    real level, clock_high, held_on, master_open, slave_open, polarity;
 
     analog begin
         v_mid = (v_high + v_low) / 2;
@@ -90,16 +96,36 @@ module pomspike(vcc, vss, trig, en, clamp, out);
         held = i_hold * V(edge3);
         current = i_peak * spike + held * (1 - min(spike, 1));
 
-        // clamp sinks the steered current while blanking
+        // polarity, data registered at the falling edge of the trigger state
+        level = 0.5 * (1 + tanh((V(data, vss) - V(vcc, vss) / 2) / logic_slope));
+        clock_high = 0.5 * (1 + tanh(V(state) / 0.05));
+        held_on = 0.5 * (1 + tanh((V(edge3) - 0.5) / 0.05));
+
+        // The master opens only once edge3 is up and the slave only once it
+        // is down again, so the two are never open together, and a change of
+        // side never moves a held current that is still flowing.
+        master_open = clock_high * held_on;
+        slave_open = 0.5 * (1 - tanh((V(edge3) - 0.05) / 0.01)) * (1 - clock_high);
+        I(master) <+ (master_open + latch_leak) * (V(master) - level);
+        I(master) <+ ddt(tau_latch * V(master));
+        I(slave) <+ (slave_open + latch_leak) * (V(slave) - V(master));
+        I(slave) <+ ddt(tau_latch * V(slave));
+        polarity = 0.5 * (1 + tanh((V(slave) - 0.5) / 0.05));
+
+        // clamp sinks the steered current while blanking; polarity 1 fires side A
         blanked = 0.5 * (1 + tanh((V(clamp, vss) - V(vcc, vss) / 2) / logic_slope));
-        I(lc, vss) <+ (1 - blanked) * current;
+        I(lca, vss) <+ (1 - blanked) * polarity * current;
+        I(lcb, vss) <+ (1 - blanked) * (1 - polarity) * current;
 
-        // shaper: coil with its loss to the tap, series capacitor into the load
-        V(coil) <+ r_coil * I(coil) + ddt(l_coil * I(coil));
-        I(lc, out) <+ c_series * ddt(V(lc, out));
-        I(lc, vss) <+ c_node * ddt(V(lc, vss));
+        // shapers: coil with its loss to the tap, series capacitor into the load
+        V(coil_a) <+ r_coil * I(coil_a) + ddt(l_coil * I(coil_a));
+        I(lca, out) <+ c_series * ddt(V(lca, out));
+        I(lca, vss) <+ c_node * ddt(V(lca, vss));
+        V(coil_b) <+ r_coil * I(coil_b) + ddt(l_coil * I(coil_b));
+        I(lcb, outb) <+ c_series * ddt(V(lcb, outb));
+        I(lcb, vss) <+ c_node * ddt(V(lcb, vss));
 
-        // tap: fed from the supply, decoupled to ground
+        // tap: one feed and decoupling for both sides
         I(vcc, tap) <+ V(vcc, tap) / r_tap;
         I(tap, vss) <+ c_tap * ddt(V(tap, vss));
     end

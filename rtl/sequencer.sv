@@ -1,22 +1,28 @@
 `timescale 1ns / 1ps
 
-// Wake sequencer of the pulse generator. It counts rising edges of sq_cmos
-// after en rises and keeps arm low, so the spike clamp stays shut, until the
-// first max(blank, 1) edges have passed. en is synchronised by a rising-edge
-// flop, and arm is registered on the falling edge so that the clamp only moves
-// while the trigger is low. A low en clears every flop at once, since the clock
-// stops in power-down and each wake must blank from the start.
+// Wake sequencer and polarity register of the pulse generator. It counts
+// rising edges of sq_cmos after en rises and keeps both arms low, so both
+// spike clamps stay shut, until the first max(blank, 1) edges have passed.
+// en is synchronised by a rising-edge flop; arm and the polarity pol are
+// registered on the falling edge, so a clamp only moves while the trigger is
+// low, and pol picks the side that the next rising edge fires (data_n low
+// fires side A). A low en clears the synchroniser, the count and arm at once,
+// since the clock stops in power-down and each wake must blank from the start.
 
 module sequencer (
     input  logic       clk,
     input  logic       en,
     input  logic [1:0] blank,
-    output logic       arm
+    input  logic       data_n,
+    output logic       arm_a,
+    output logic       arm_b
 );
 
     logic       enabled;
     logic [1:0] count;
     logic [1:0] last_blanked;
+    logic       arm;
+    logic       pol;
 
     // enable synchroniser, first stage
     always_ff @(posedge clk or negedge en)
@@ -42,5 +48,18 @@ module sequencer (
             arm <= 1'b0;
         else
             arm <= enabled && count >= last_blanked;
+
+    // pol has no clear on purpose. Clearing arm and pol together could let
+    // arm_b glitch high for a gate delay while the trigger is high, and a low
+    // arm already masks pol.
+    always_ff @(negedge clk)
+        pol <= !data_n;
+
+    // One pol flop feeds both gates, so a data_n change inside the flop's
+    // aperture still arms exactly one side. arm and pol switch on the same
+    // falling edge and either gate can glitch for a gate delay after it, but
+    // the trigger is low then and a side's steering switch also needs h.
+    assign arm_a = arm && pol;
+    assign arm_b = arm && !pol;
 
 endmodule

@@ -12,7 +12,8 @@ from pathlib import Path
 
 TOP = "sequencer"
 SUBCKT = "sequencer_cells"
-PORT_ORDER = ["en", "blank1", "blank0", "clk", "arm"]
+# as the wrapper orders its pins, with clk for sq_cmos and the arms that its clamps invert
+PORT_ORDER = ["en", "blank1", "blank0", "data_n", "clk", "arm_a", "arm_b"]
 SUPPLIES = {"VDD": "vcc", "VSS": "vss"}
 CONSTANTS = {"0": "vss", "1": "vcc"}
 CELLS_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -195,6 +196,8 @@ def main():
     parser.add_argument("json", help="Yosys write_json output")
     parser.add_argument("-o", "--output", required=True, help="SPICE file to write")
     parser.add_argument("--cells", help="standard-cell SPICE (default: the kit's under $PDK_ROOT)")
+    parser.add_argument("--ports", nargs="+", default=PORT_ORDER,
+                        help=f"subcircuit port order after vcc and vss (default: {' '.join(PORT_ORDER)})")
     arguments = parser.parse_args()
 
     cells = arguments.cells
@@ -205,11 +208,11 @@ def main():
     try:
         cell_ports = read_cell_ports(cells)
         design = json.loads(Path(arguments.json).read_text())
-        lines, counts, tied = build(design, cell_ports, PORT_ORDER)
+        lines, counts, tied = build(design, cell_ports, arguments.ports)
     except (NetlistError, OSError, json.JSONDecodeError, KeyError) as error:
         sys.exit(f"cells_to_spice: {arguments.json}: {error}")
 
-    write_spice(arguments.output, arguments.json, lines, counts, tied, PORT_ORDER)
+    write_spice(arguments.output, arguments.json, lines, counts, tied, arguments.ports)
     for kind, count in sorted(counts.items()):
         print(f"{kind} {count}")
     print(f"total {sum(counts.values())}")

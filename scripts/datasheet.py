@@ -209,8 +209,8 @@ def jitter_table(run):
     return "\n".join(lines)
 
 
-ITEMS = [("Bias mirror, replica and drive rail", "bias_ua"), ("Schmitt trigger and kick drive", "schmitt_ua"),
-         ("Output stage, tap feed and bleed", "shaper_ua"), ("Interface cells on en", "io_ua"),
+ITEMS = [("Bias mirror, replica, drive rail and coil tap feed", "bias_ua"),
+         ("Schmitt trigger and kick drive", "schmitt_ua"), ("Interface cells on en and data", "io_ua"),
          ("Wake release cells", "release_ua"), ("Clamp inverter", "sequencer_ua")]
 
 

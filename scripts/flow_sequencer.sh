@@ -64,10 +64,31 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 puts "slack max [sta::worst_slack -max]"
 puts "slack min [sta::worst_slack -min]"
+
+# data_n launched at the falling edge of the clk port itself, so that the
+# setup requirement is the period less the setup slack and the hold
+# requirement is the hold slack negated
+set_input_delay 0 -clock clk -clock_fall [get_ports data_n]
+puts "data_n at zero input delay: its slacks below are read as requirements, not judged"
+set period [get_property [get_clocks clk] period]
+# Each slack is read before the next search or report, which frees the paths
+# found (OpenROAD crashed in get_property on a freed path).
+foreach side {max min} {
+  set paths [find_timing_paths -from [get_ports data_n] -path_delay $side -group_path_count 1]
+  if {[llength $paths] != 1} {
+    error "no $side path from data_n"
+  }
+  set data_slack($side) [get_property [lindex $paths 0] slack]
+  report_checks -from [get_ports data_n] -path_delay $side -format full_clock_expanded
+}
+puts "data setup [expr {$period - $data_slack(max)}]"
+puts "data hold [expr {-$data_slack(min)}]"
 EOF
 
 setup=""
 hold=""
+data_setup=""
+data_hold=""
 for corner in slow fast; do
     case $corner in
         slow) lib=$liberty/sg13g2_stdcell_slow_1p08V_125C.lib ;;
@@ -93,9 +114,26 @@ for corner in slow fast; do
             hold=$(awk -v a="$hold" -v b="$value" 'BEGIN { print (a == "" || b < a) ? b : a }')
         fi
     done
+
+    # data_n's own requirement at the falling edge, the larger of the corners
+    for side in setup hold; do
+        value=$(awk -v side="$side" '$1 == "data" && $2 == side { print $3 }' "$report")
+        [[ $value =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] \
+            || fail "no data $side requirement at the $corner corner"
+        awk -v x="$value" 'BEGIN { exit !(x > -20 && x < 20) }' \
+            || fail "data $side requirement at the $corner corner is $value, so data_n is not timed"
+        echo "flow_sequencer: $corner corner, data $side $value ns" >&2
+        if [ "$side" = setup ]; then
+            data_setup=$(awk -v a="$data_setup" -v b="$value" 'BEGIN { print (a == "" || b > a) ? b : a }')
+        else
+            data_hold=$(awk -v a="$data_hold" -v b="$value" 'BEGIN { print (a == "" || b > a) ? b : a }')
+        fi
+    done
 done
 
 echo "flow_sequencer: $((SECONDS - start)) s in all" >&2
 echo "route_violations = $violations"
 printf 'setup_slack_ns = %.4f\n' "$setup"
 printf 'hold_slack_ns = %.4f\n' "$hold"
+printf 'data_setup_ns = %.4f\n' "$data_setup"
+printf 'data_hold_ns = %.4f\n' "$data_hold"

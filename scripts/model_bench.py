@@ -14,6 +14,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from measure.benches import model_pulse_bench, pulse_bench, spike_bench  # noqa: E402
+from measure.biphase import R_CM, R_DIFF, random_data_bands, settled_pulse  # noqa: E402
 from measure.model_fit import fit_shaper, ring_figures  # noqa: E402
 from measure.pulse import bursts, rising_edges  # noqa: E402
 from measure.spectrum import GPS_MASK, UWB_MASK, density_dbm_per_mhz, density_margin  # noqa: E402
@@ -39,6 +40,16 @@ PULSE_SETTLED = 2
 PERIOD = 20e-9
 EDGE = 250e-12
 TRAIN_START = 2e-9
+
+# Biphase train: data moves a quarter period after each rising edge, so it is
+# set a quarter period ahead of the falling edge that registers it. The
+# record starts after the sequence's last few bits, so its first pulses
+# follow the same history as its wrap-around would give.
+DATA_DELAY = PERIOD / 4
+BIPHASE_LEAD = 8
+BIPHASE_STEP = 5e-12
+COMMON_REJECTION_DB = 20.0
+BURST_VOLTS = 0.02
 
 
 class BenchError(Exception):
@@ -179,24 +190,123 @@ def write_train_source(folder, bits, vdd):
     (folder / "train_source.sp").write_text("\n".join(lines) + "\n")
 
 
+def write_biphase_source(folder, bits, vdd, lead=BIPHASE_LEAD):
+    """Trigger in every period and data at the bit of each pulse; returns the record's start."""
+    sequence = bits[len(bits) - lead:] + bits
+    trig = [(0.0, 0.0)]
+    data = [(0.0, vdd * sequence[0])]
+    for index, bit in enumerate(sequence):
+        start = TRAIN_START + index * PERIOD
+        trig += [(start, 0.0), (start + EDGE, vdd),
+                 (start + PERIOD / 2, vdd), (start + PERIOD / 2 + EDGE, 0.0)]
+        following = sequence[index + 1] if index + 1 < len(sequence) else bit
+        if following != bit:
+            change = start + DATA_DELAY
+            data += [(change, vdd * bit), (change + EDGE, vdd * following)]
+
+    lines = []
+    for name, node, points in (("Vtrig", "trig_source", trig), ("Vdata", "data", data)):
+        lines.append(f"{name} {node} 0 PWL(")
+        lines += [f"+ {time:.6e} {value:.6g}" for time, value in points]
+        lines.append("+ )")
+    (folder / "biphase_source.sp").write_text("\n".join(lines) + "\n")
+    return TRAIN_START + lead * PERIOD
+
+
+def burst_counts(time, value, start, count):
+    """Bursts starting in each of count periods from start."""
+    found = bursts(time, value, BURST_VOLTS, start, start + count * PERIOD, baseline=0.0)
+    counts = [0] * count
+    for burst in found:
+        counts[min(int((burst.start - start) // PERIOD), count - 1)] += 1
+    return counts
+
+
+def longest_run_end(bits, value):
+    """Index of the last bit of the first longest run of value."""
+    best, best_end, run = 0, None, 0
+    for index, bit in enumerate(bits):
+        run = run + 1 if bit == value else 0
+        if run > best:
+            best, best_end = run, index
+    if best_end is None:
+        raise BenchError(f"the bits hold no {value}")
+    return best_end
+
+
+def add_common(differential_dbm, common_dbm):
+    """Differential band power with the common mode's added, rejected by the load."""
+    watts = 10 ** (differential_dbm / 10) + 10 ** ((common_dbm - COMMON_REJECTION_DB) / 10)
+    return 10 * np.log10(watts)
+
+
+def write_density(path, freq, dbm):
+    with open(path, "w") as table:
+        table.write("freq_ghz dbm_per_mhz\n")
+        for f, d in zip(freq, dbm):
+            if f <= 12e9:
+                table.write(f"{f / 1e9:.4f} {d:.3f}\n")
+
+
+def biphase_figures(folder, bits, start):
+    wave = read_wrdata(folder / "out.txt", 2)
+    return biphase_record(folder, wave.time, wave.column(0), wave.column(1), bits, start)
+
+
+def biphase_record(folder, time, out, outb, bits, start):
+    """Polarity, random-data spectrum and its formula from settled pulses of the record."""
+    stop = start + len(bits) * PERIOD
+    differential = out - outb
+    common = (out + outb) / 2
+
+    # a one fires side A alone, a zero side B alone
+    counts_a = burst_counts(time, out, start, len(bits))
+    counts_b = burst_counts(time, outb, start, len(bits))
+    errors = sum((a, b) != (bit, 1 - bit) for a, b, bit in zip(counts_a, counts_b, bits))
+
+    freq, differential_dbm = density_dbm_per_mhz(time, differential, start, stop,
+                                                 BIPHASE_STEP, load=R_DIFF)
+    _, common_dbm = density_dbm_per_mhz(time, common, start, stop, BIPHASE_STEP, load=R_CM)
+    record = add_common(differential_dbm, common_dbm)
+    write_density(folder / "density.txt", freq, record)
+
+    one = start + longest_run_end(bits, 1) * PERIOD
+    zero = start + longest_run_end(bits, 0) * PERIOD
+    p1, p0, c1, c0 = (settled_pulse(time, value, begin, PERIOD, BIPHASE_STEP)
+                      for value, begin in ((differential, one), (differential, zero),
+                                           (common, one), (common, zero)))
+    centres, formula = random_data_bands(p1, p0, PERIOD, BIPHASE_STEP, c1=c1, c0=c0,
+                                         bandwidth=1e6, r_diff=R_DIFF, r_cm=R_CM,
+                                         cm_rejection_db=COMMON_REJECTION_DB)
+    centres, formula = np.asarray(centres), np.asarray(formula)
+    write_density(folder / "formula.txt", centres, formula)
+
+    margin = density_margin(freq, record, *UWB_MASK)
+    formula_margin = density_margin(centres, formula, *UWB_MASK)
+    return {
+        "train_bpsk_periods": len(bits),
+        "train_bpsk_polarity_errors": errors,
+        "train_bpsk_pp_one_mv": np.ptp(p1) * 1e3,
+        "train_bpsk_pp_zero_mv": np.ptp(p0) * 1e3,
+        "train_bpsk_margin_db": margin,
+        "train_bpsk_gps_margin_db": density_margin(freq, record, *GPS_MASK),
+        "formula_bpsk_margin_db": formula_margin,
+        "formula_bpsk_gps_margin_db": density_margin(centres, formula, *GPS_MASK),
+        "bpsk_formula_difference_db": margin - formula_margin,
+    }
+
+
 def train_figures(folder, bits):
     wave = read_wrdata(folder / "out.txt", 1)
     time, out = wave.time, wave.column(0)
     stop = TRAIN_START + len(bits) * PERIOD
 
     # each one-bit period holds exactly one burst, each zero-bit period none
-    found = bursts(time, out, 0.02, TRAIN_START, stop, baseline=0.0)
-    counts = [0] * len(bits)
-    for burst in found:
-        counts[min(int((burst.start - TRAIN_START) // PERIOD), len(bits) - 1)] += 1
+    counts = burst_counts(time, out, TRAIN_START, len(bits))
     errors = sum(count != bit for count, bit in zip(counts, bits))
 
     freq, density = density_dbm_per_mhz(time, out, TRAIN_START, stop)
-    with open(folder / "density.txt", "w") as table:
-        table.write("freq_ghz dbm_per_mhz\n")
-        for f, d in zip(freq, density):
-            if f <= 12e9:
-                table.write(f"{f / 1e9:.4f} {d:.3f}\n")
+    write_density(folder / "density.txt", freq, density)
     return {
         "train_periods": len(bits),
         "train_bit_errors": errors,
@@ -211,6 +321,8 @@ def main(argv=None):
                         help="fit and simulate the model, leave out the macro's pulse bench")
     parser.add_argument("--train", type=int, metavar="PERIODS",
                         help="also run the model over a pseudo-random on-off train")
+    parser.add_argument("--biphase", type=int, metavar="PERIODS",
+                        help="also run the model over a pseudo-random biphase train")
     args = parser.parse_args(argv)
 
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
@@ -259,6 +371,16 @@ def model_figures(args, work, header, netlist, macro_run):
         Run("benches/model_train.sp", folder, header,
             params=dict(params, train_stop=stop), model=True).wait()
         figures.update(train_figures(folder, bits))
+
+    if args.biphase:
+        bits = prbs(args.biphase)
+        folder = work / "biphase"
+        folder.mkdir(parents=True, exist_ok=True)
+        start = write_biphase_source(folder, bits, float(os.environ["SIGNOFF_VDD"]))
+        stop = start + len(bits) * PERIOD
+        Run("benches/model_biphase.sp", folder, header,
+            params=dict(params, train_stop=stop), model=True).wait()
+        figures.update(biphase_figures(folder, bits, start))
 
     if macro_run:
         macro = pulse_bench(macro_run.wait(), settled=PULSE_SETTLED)

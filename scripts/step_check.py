@@ -53,6 +53,8 @@ WAKE_TIME = Tolerance("wake time", 0.05, "ns")
 WAKE_PULSE = Tolerance("wake pulse error", 0.2, "percentage points")
 VCE = Tolerance("peak VCE", 0.005, "V")
 FUNCTION = Tolerance("function", 0, "")
+BALANCE = Tolerance("balance", 0.1, "percentage points")
+COMMON_MODE = Tolerance("common-mode ratio", 0.2, "dB")
 
 # The clock's shortest high or low is read from crossings interpolated
 # between time points, so it counts as unchanged within 0.01 ns.
@@ -77,6 +79,17 @@ CLASSES = {
     "count_error": FUNCTION,
     "amp_ok": FUNCTION,
     "clock_min_ns": CLOCK,
+    "diff_amp_min_mv": AMPLITUDE,
+    "diff_amp_1_mv": AMPLITUDE,
+    "diff_amp_0_mv": AMPLITUDE,
+    "balance_pct": BALANCE,
+    "cm_ratio_db": COMMON_MODE,
+    "unmod_diff_margin_db": MASK,
+    "bpsk_margin_db": MASK,
+    "bpsk_gain_db": MASK,
+    "polarity_errors": FUNCTION,
+    "pattern_periods": FUNCTION,
+    "stray_pulses": FUNCTION,
     "power_mw": None,
     "energy_pj": None,
 }

@@ -94,5 +94,5 @@ def test_power_items_needs_one_run(datasheet, tmp_path):
     folder = tmp_path / "spec" / "power_items" / "tt_enable_1.0"
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("bias_ua = 120\nschmitt_ua = 250\n")
-    with pytest.raises(datasheet.DatasheetError, match="no shaper_ua"):
+    with pytest.raises(datasheet.DatasheetError, match="no io_ua"):
         datasheet.power_items(tmp_path, "tt")

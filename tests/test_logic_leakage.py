@@ -17,8 +17,13 @@ GENERATOR = ROOT / "scripts" / "cells_to_spice.py"
 BUILD = Path(os.environ.get("SEQUENCER_BUILD", ROOT / "build" / "cells")).resolve()
 RUNS = ROOT / "build" / "logic_leakage"
 TIMEOUT = 300
+# ngspice runs at a time, one thread each
+PARALLEL = 2
 SETTLE_TOLERANCE = 0.01
 ARM_LOW_FRACTION = 0.1
+# the generator's cases hold the single-arm sequencer
+CASE_PORTS = ["en", "blank1", "blank0", "clk", "arm"]
+SUBCKT_LINE = ".subckt sequencer_cells vcc vss en blank1 blank0 data_n clk arm_a arm_b"
 
 LEAKAGE_CASES = tomllib.loads((CASES / "logic_leakage.toml").read_text())["case"]
 
@@ -47,8 +52,10 @@ vss vss 0 0
 ven en 0 0
 vblank1 blank1 0 0
 vblank0 blank0 0 pwl(0 0 20n {vdd})
+* data_n is high in power-down, from the NAND of data and en
+vdata data_n 0 pwl(0 0 20n {vdd})
 vclk clk 0 {clk_source}
-xdut vcc vss en blank1 blank0 clk arm sequencer_cells
+xdut vcc vss en blank1 blank0 data_n clk arm_a arm_b sequencer_cells
 
 .control
 set num_threads=1
@@ -56,11 +63,13 @@ tran 1u 200u uic
 meas tran idd avg i(vdd) from=100u to=200u
 meas tran idd_early avg i(vdd) from=100u to=150u
 meas tran idd_late avg i(vdd) from=150u to=200u
-meas tran varm find v(arm) at=200u
+meas tran varm_a find v(arm_a) at=200u
+meas tran varm_b find v(arm_b) at=200u
 echo "result idd $&idd"
 echo "result idd_early $&idd_early"
 echo "result idd_late $&idd_late"
-echo "result varm $&varm"
+echo "result varm_a $&varm_a"
+echo "result varm_b $&varm_b"
 .endc
 .end
 """
@@ -96,6 +105,8 @@ def netlist():
     path = BUILD / "sequencer_cells.sp"
     if not path.is_file():
         pytest.fail(f"{path} was not written")
+    if SUBCKT_LINE not in path.read_text().splitlines():
+        pytest.fail(f"{path} lacks the line {SUBCKT_LINE!r}")
     return path
 
 
@@ -123,7 +134,7 @@ def parse(log, name):
                 values[match[1]] = float(match[2])
             except ValueError:
                 pytest.fail(f"{name}: unparsed result line {line!r}")
-    missing = {"idd", "idd_early", "idd_late", "varm"} - set(values)
+    missing = {"idd", "idd_early", "idd_late", "varm_a", "varm_b"} - set(values)
     if missing:
         pytest.fail(f"{name}: no result for {sorted(missing)}:\n{log[-3000:]}")
     return values
@@ -133,39 +144,40 @@ def parse(log, name):
 def leakage(netlist):
     require_tool("ngspice")
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    runs = {}
-    for case in LEAKAGE_CASES:
-        deck = write_deck(case, netlist)
-        log = open(deck.with_suffix(".log"), "w")
-        process = subprocess.Popen(
-            ["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-            stdout=log, stderr=subprocess.STDOUT, text=True)
-        runs[case["name"]] = (process, log, deck)
-
     results = {}
-    for name, (process, log, deck) in runs.items():
-        try:
-            code = process.wait(timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            code = None
-        log.close()
-        text = deck.with_suffix(".log").read_text()
-        if code is None:
-            pytest.fail(f"{name}: ngspice timed out after {TIMEOUT} s")
-        if code != 0:
-            pytest.fail(f"{name}: ngspice exited with {code}:\n{text[-3000:]}")
-        values = parse(text, name)
-        results[name] = dict(values)
-        # supply current flows out of the source, so it reads negative
-        for key in ("idd", "idd_early", "idd_late"):
-            results[name][key + "_ua"] = -values[key] * 1e6
+    for first in range(0, len(LEAKAGE_CASES), PARALLEL):
+        runs = {}
+        for case in LEAKAGE_CASES[first:first + PARALLEL]:
+            deck = write_deck(case, netlist)
+            log = open(deck.with_suffix(".log"), "w")
+            process = subprocess.Popen(
+                ["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+                stdout=log, stderr=subprocess.STDOUT, text=True)
+            runs[case["name"]] = (process, log, deck)
+
+        for name, (process, log, deck) in runs.items():
+            try:
+                code = process.wait(timeout=TIMEOUT)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.wait()
+                code = None
+            log.close()
+            text = deck.with_suffix(".log").read_text()
+            if code is None:
+                pytest.fail(f"{name}: ngspice timed out after {TIMEOUT} s")
+            if code != 0:
+                pytest.fail(f"{name}: ngspice exited with {code}:\n{text[-3000:]}")
+            values = parse(text, name)
+            results[name] = dict(values)
+            # supply current flows out of the source, so it reads negative
+            for key in ("idd", "idd_early", "idd_late"):
+                results[name][key + "_ua"] = -values[key] * 1e6
 
     with open(RUNS / "results.tsv", "w") as table:
-        table.write("case\tidd_ua\tarm_v\n")
+        table.write("case\tidd_ua\tarm_a_v\tarm_b_v\n")
         for name, values in results.items():
-            table.write(f"{name}\t{values['idd_ua']:.6g}\t{values['varm']:.3g}\n")
+            table.write(f"{name}\t{values['idd_ua']:.6g}\t{values['varm_a']:.3g}\t{values['varm_b']:.3g}\n")
     return results
 
 
@@ -173,7 +185,8 @@ def leakage(netlist):
 def test_sleep_leakage(leakage, case):
     values = leakage[case["name"]]
     current = values["idd_ua"]
-    print(f"{case['name']}: supply current {current:.4g} uA, arm {values['varm']:.3g} V")
+    print(f"{case['name']}: supply current {current:.4g} uA, arm_a {values['varm_a']:.3g} V, "
+          f"arm_b {values['varm_b']:.3g} V")
 
     assert math.isfinite(current)
     assert current > 0
@@ -184,7 +197,8 @@ def test_sleep_leakage(leakage, case):
     assert abs(early - late) <= SETTLE_TOLERANCE * abs(late), (
         f"current still moving: {early:.4g} uA then {late:.4g} uA")
 
-    assert abs(values["varm"]) < ARM_LOW_FRACTION * case["vdd"], f"arm at {values['varm']:.3g} V"
+    for arm in ("varm_a", "varm_b"):
+        assert abs(values[arm]) < ARM_LOW_FRACTION * case["vdd"], f"{arm[1:]} at {values[arm]:.3g} V"
 
 
 def test_temperature_factor(leakage):
@@ -198,10 +212,11 @@ def test_temperature_factor(leakage):
         assert factor > 1
 
 
-def run_generator(source, output):
-    return subprocess.run(
-        [sys.executable, str(GENERATOR), str(source), "-o", str(output)],
-        capture_output=True, text=True, timeout=60)
+def run_generator(source, output, ports=CASE_PORTS):
+    command = [sys.executable, str(GENERATOR), str(source), "-o", str(output)]
+    if ports is not None:
+        command += ["--ports", *ports]
+    return subprocess.run(command, capture_output=True, text=True, timeout=60)
 
 
 @pytest.mark.parametrize("name", sorted(REJECTED))
@@ -224,6 +239,15 @@ def test_generator_port_order(tmp_path):
     assert ".subckt sequencer_cells vcc vss en blank1 blank0 clk arm" in lines
     assert "x1 n7 blank0 blank1 vcc vss sg13g2_nand2_1" in lines
     assert "x2 arm clk n7 en vcc vss sg13g2_dfrbpq_1" in lines
+
+
+def test_generator_default_ports(tmp_path):
+    pdk()
+    output = tmp_path / "out.sp"
+    result = run_generator(CASES / "cells_to_spice" / "good.json", output, ports=None)
+    assert result.returncode != 0
+    assert "['arm_a', 'arm_b', 'blank0', 'blank1', 'clk', 'data_n', 'en']" in result.stderr
+    assert not output.exists()
 
 
 def test_generator_ties_constants(tmp_path):

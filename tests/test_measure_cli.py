@@ -9,8 +9,8 @@ import pytest
 
 from measure.__main__ import main
 from measure.spectrum import GPS_MASK, UWB_MASK
-from measure.synthetic import (burst, burst_line_dbm, burst_train, gaussian_spike, square,
-                               time_grid, write_wrdata)
+from measure.synthetic import (burst, burst_line_dbm, burst_train, data_pattern, gaussian_spike,
+                               square, time_grid, write_wrdata)
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 20e-9
@@ -67,9 +67,16 @@ def dense_pp(amplitude):
 
 
 def write_pulse_run(folder, amplitudes, vce_peak_column=0):
-    time = time_grid((len(amplitudes) + 0.3) * PERIOD, 2e-12)
-    write_wrdata(folder / "out.txt", time, burst_train(time, 3e-9, PERIOD, amplitudes))
+    """Side A fires at the edges 1 + k 20 ns with the given amplitudes, then side B twice and
+    side A once, so the train ends at the first edge after the amplitudes."""
+    bits = [1] * len(amplitudes) + [0, 0, 1]
+    out_amplitudes = list(amplitudes) + [0.0, 0.0, 0.05]
+    outb_amplitudes = [0.0] * len(amplitudes) + [0.05, 0.05, 0.0]
+    time = time_grid((len(bits) - 1) * PERIOD + 14e-9, 2e-12)
+    write_wrdata(folder / "out.txt", time, burst_train(time, 3e-9, PERIOD, out_amplitudes))
+    write_wrdata(folder / "outb.txt", time, burst_train(time, 3e-9, PERIOD, outb_amplitudes))
     write_wrdata(folder / "trig.txt", time, square(time, 1e-9, PERIOD, 0.0, 1.2))
+    write_wrdata(folder / "data.txt", time, data_pattern(time, 1e-9, PERIOD, bits, 5e-9))
     current = square(time, 0.0, PERIOD, 0.0, -4e-3, edge=20e-12) - 1e-3
     write_wrdata(folder / "supply.txt", time, np.full_like(time, 1.25), current)
     vce = [level + 0.02 * np.sin(2e9 * time) for level in VCE_LEVELS]
@@ -88,7 +95,9 @@ def test_pulse_figures(run, pulse_run):
     found = figures(run("pulse", pulse_run))
     assert list(found) == ["amp_pp_mv", "amp_ok", "bw10_ghz", "f10_low_ghz", "f10_high_ghz",
                            "mask_margin_db", "gps_margin_db", "vce_peak_v", "count_error",
-                           "power_mw", "energy_pj"]
+                           "power_mw", "energy_pj", "diff_amp_min_mv", "diff_amp_1_mv",
+                           "diff_amp_0_mv", "balance_pct", "cm_ratio_db", "unmod_diff_margin_db",
+                           "bpsk_margin_db", "bpsk_gain_db", "polarity_errors", "pattern_periods"]
     freq = np.arange(1, 8000) / PERIOD
     lines = burst_line_dbm(freq, 0.06, PERIOD)
     assert found["amp_pp_mv"] == pytest.approx(dense_pp(0.04) * 1e3, rel=2e-3)
@@ -142,6 +151,7 @@ def write_wake_run(folder, cases, vce_peaks, runt=None):
     first = parts[0][0] < SPLIT
     columns = [np.concatenate([parts[0][k][first], parts[1][k]]) for k in range(4)]
     write_wrdata(folder / "wake.txt", *columns)
+    write_wrdata(folder / "outb.txt", columns[0], np.zeros_like(columns[0]))
     time, enable, trigger = columns[0], columns[2], columns[3]
     clock = np.where(enable > 0.6, trigger, 0.0)
     if runt:
@@ -160,7 +170,8 @@ def test_wake_takes_worse_case(run, tmp_path, worse):
     write_wake_run(tmp_path, cases, peaks)
     found = figures(run("wake", tmp_path, "--split", "200"))
     assert list(found) == ["wake_ns", "pulse_error_pct", "wake_c3_ns", "wake_c1_ns",
-                           "pulse_error_c3_pct", "pulse_error_c1_pct", "vce_peak_v", "clock_min_ns"]
+                           "pulse_error_c3_pct", "pulse_error_c1_pct", "vce_peak_v", "clock_min_ns",
+                           "stray_pulses"]
     assert found[f"wake_{worse}_ns"] == pytest.approx(first_over(127e-9, 0.04), abs=5e-3)
     assert found[f"wake_{better}_ns"] == pytest.approx(first_over(107e-9, 0.045), abs=5e-3)
     assert found[f"pulse_error_{worse}_pct"] == pytest.approx(20, abs=0.3)
@@ -169,6 +180,7 @@ def test_wake_takes_worse_case(run, tmp_path, worse):
     assert found["pulse_error_pct"] == found[f"pulse_error_{worse}_pct"]
     assert found["vce_peak_v"] == pytest.approx(1.2)
     assert found["clock_min_ns"] == pytest.approx(10, abs=0.01)
+    assert found["stray_pulses"] == 0
 
 
 @pytest.mark.parametrize("runt, width_ns", [((220.5e-9, 0.12e-9), 0.12), ((262e-9, 0.4e-9), 0.4),
@@ -262,17 +274,22 @@ def test_spike_figures(run, tmp_path):
     assert short["spike_hold_ma"] == pytest.approx(0.2 + 1.8 / (1 + np.exp(2.5)), rel=1e-3)
 
 
-def test_missing_file_fails(run, pulse_run, tmp_path):
-    for name in ("out.txt", "trig.txt", "supply.txt"):
-        (tmp_path / name).write_bytes((pulse_run / name).read_bytes())
+PULSE_FILES = ("out.txt", "outb.txt", "trig.txt", "data.txt", "supply.txt", "vce.txt")
+
+
+@pytest.mark.parametrize("missing", PULSE_FILES)
+def test_missing_file_fails(run, pulse_run, tmp_path, missing):
+    for name in PULSE_FILES:
+        if name != missing:
+            (tmp_path / name).write_bytes((pulse_run / name).read_bytes())
     result = run("pulse", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "vce.txt: file not found" in result.stderr
+    assert f"{missing}: file not found" in result.stderr
 
 
 def test_truncated_file_fails(run, pulse_run, tmp_path):
-    for name in ("out.txt", "trig.txt", "supply.txt", "vce.txt"):
+    for name in PULSE_FILES:
         (tmp_path / name).write_bytes((pulse_run / name).read_bytes())
     text = (tmp_path / "supply.txt").read_text()
     (tmp_path / "supply.txt").write_text(text[:len(text) // 2])

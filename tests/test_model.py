@@ -13,6 +13,7 @@ from measure.model_fit import (FWHM_PER_TAU, Ring, fit_shaper, model_spike, ring
                                ring_pole, shaper_poles)
 from measure.pulse import bursts, spike_figures
 from measure.spectrum import Shaper, density_dbm_per_mhz, density_margin, pulse_edges, shaped_pulse
+from measure.synthetic import burst
 from measure.waves import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,6 +39,21 @@ def test_model_has_no_events():
     assert "@" not in text
 
 
+def test_model_has_the_balanced_pins():
+    text = re.sub(r"//[^\n]*", "", MODEL_VA.read_text())
+    ports = re.search(r"module\s+pomspike\s*\(([^)]*)\)", text)
+    assert ports, "module pomspike not found"
+    assert [name.strip() for name in ports.group(1).split(",")] == [
+        "vcc", "vss", "trig", "en", "clamp", "data", "out", "outb"]
+
+
+def test_model_benches_use_the_pins():
+    for deck in ("model_pulse.sp", "model_train.sp", "model_biphase.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert "Ndut vcc 0 trig en clamp data out outb pomspike_fitted" in text, deck
+        assert re.search(r"^Rloadb outb 0 50$", text, re.M), deck
+
+
 def test_model_compiles(tmp_path):
     openvaf = shutil.which("openvaf")
     assert openvaf, "openvaf must be on the PATH"
@@ -56,24 +72,36 @@ def test_model_spike_width_constant():
 # the model in ngspice
 
 @pytest.fixture(scope="module")
-def enable_clamp(tmp_path_factory):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice must be on the PATH"
-    folder = tmp_path_factory.mktemp("model")
-    osdi = folder / "pomspike.osdi"
+def model_osdi(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice must be on the PATH"
+    osdi = tmp_path_factory.mktemp("osdi") / "pomspike.osdi"
     done = subprocess.run(["openvaf", str(MODEL_VA), "-o", str(osdi)],
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
+    return osdi
+
+
+def run_case(folder, osdi, case):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-    shutil.copy(CASES / "enable_clamp.sp", folder / "run.sp")
-    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True,
+    shutil.copy(CASES / case, folder / "run.sp")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                           text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
-    return read_wrdata(folder / "out.txt", 1)
+    return read_wrdata(folder / "out.txt", 2)
+
+
+@pytest.fixture(scope="module")
+def enable_clamp(tmp_path_factory, model_osdi):
+    return run_case(tmp_path_factory.mktemp("enable_clamp"), model_osdi, "enable_clamp.sp")
+
+
+@pytest.fixture(scope="module")
+def biphase_polarity(tmp_path_factory, model_osdi):
+    return run_case(tmp_path_factory.mktemp("biphase"), model_osdi, "biphase_polarity.sp")
 
 
 def test_model_pulses_only_while_enabled_and_open(enable_clamp):
-    time, out = enable_clamp.time, enable_clamp.column(0)
+    time, out, outb = enable_clamp.time, enable_clamp.column(0), enable_clamp.column(1)
     pulsing = bursts(time, out, 0.02, 1e-9, 100e-9, baseline=0.0)
     clamped = bursts(time, out, 0.02, 101e-9, 200e-9, baseline=0.0)
     asleep = bursts(time, out, 0.02, 201e-9, 300e-9, baseline=0.0)
@@ -82,6 +110,23 @@ def test_model_pulses_only_while_enabled_and_open(enable_clamp):
     assert 0.08 < max(burst.pp for burst in pulsing) < 0.2
     assert clamped == []
     assert asleep == []
+    # data at 1 leaves side B still
+    assert bursts(time, outb, 0.02, 1e-9, 300e-9, baseline=0.0) == []
+
+
+def test_model_fires_the_side_of_the_registered_data(biphase_polarity):
+    time, out, outb = biphase_polarity.time, biphase_polarity.column(0), biphase_polarity.column(1)
+    pattern = [1, 1, 0, 0, 1, 0, 1, 1, 1, 0]
+    sizes = {0: [], 1: []}
+    for index, bit in enumerate(pattern):
+        start = 2e-9 + index * 20e-9
+        side_a = bursts(time, out, 0.02, start, start + 20e-9, baseline=0.0)
+        side_b = bursts(time, outb, 0.02, start, start + 20e-9, baseline=0.0)
+        assert (len(side_a), len(side_b)) == (bit, 1 - bit), f"pulse {index}"
+        sizes[bit].append((side_a + side_b)[0].pp)
+    # both halves are the same circuit, so a pulse does not depend on its side
+    assert max(sizes[0]) == pytest.approx(max(sizes[1]), rel=0.01)
+    assert min(sizes[0] + sizes[1]) > 0.95 * max(sizes[0] + sizes[1])
 
 
 # spike shape and the width row
@@ -205,3 +250,116 @@ def test_expand_refuses_a_missing_include(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kits")
     with pytest.raises(bench.BenchError, match="include not found"):
         bench.expand(".include $ROOT/circuits/nokit.sp\n")
+
+
+# biphase train
+
+def pwl_points(text, name):
+    block = re.search(rf"^{name} \S+ 0 PWL\(\n(.*?)\n\+ \)", text, re.S | re.M)
+    assert block, name
+    rows = [line[1:].split() for line in block.group(1).splitlines()]
+    return np.array([[float(a), float(b)] for a, b in rows])
+
+
+def test_biphase_source_sets_data_before_each_falling_edge(tmp_path):
+    bench = load_bench()
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    start = bench.write_biphase_source(tmp_path, bits, 1.2, lead=3)
+    text = (tmp_path / "biphase_source.sp").read_text()
+    trig = pwl_points(text, "Vtrig")
+    data = pwl_points(text, "Vdata")
+    assert np.all(np.diff(trig[:, 0]) >= 0) and np.all(np.diff(data[:, 0]) >= 0)
+
+    sequence = bits[-3:] + bits
+    edges = bench.TRAIN_START + np.arange(len(sequence)) * bench.PERIOD
+    assert start == pytest.approx(edges[3])
+    # a rising edge in every period
+    before = np.interp(edges - 1e-12, trig[:, 0], trig[:, 1])
+    after = np.interp(edges + bench.EDGE, trig[:, 0], trig[:, 1])
+    assert np.all(before == 0) and np.all(after == pytest.approx(1.2))
+
+    # data at the operating point is the first pulse's bit, and from a quarter
+    # period before each falling edge to three quarters after it, the next pulse's
+    assert data[0, 1] == pytest.approx(1.2 * sequence[0])
+    falls = edges[:-1] + bench.PERIOD / 2 + bench.EDGE / 2
+    for margin in (-bench.PERIOD / 4 + bench.EDGE, 0.0, 3 * bench.PERIOD / 4 - bench.EDGE):
+        level = np.interp(falls + margin, data[:, 0], data[:, 1])
+        assert list(level / 1.2) == pytest.approx(sequence[1:]), margin
+
+
+def test_biphase_source_without_lead(tmp_path):
+    bench = load_bench()
+    start = bench.write_biphase_source(tmp_path, [1, 1, 0], 1.0, lead=0)
+    assert start == pytest.approx(bench.TRAIN_START)
+    data = pwl_points((tmp_path / "biphase_source.sp").read_text(), "Vdata")
+    assert list(data[:, 1]) == [1.0, 1.0, 0.0]
+
+
+def test_longest_run_end():
+    bench = load_bench()
+    assert bench.longest_run_end([0, 1, 1, 0, 1, 1, 1, 0], 1) == 6
+    assert bench.longest_run_end([0, 0, 1, 0, 0], 0) == 1
+    bits = bench.prbs(1023)
+    end = bench.longest_run_end(bits, 1)
+    assert bits[end - 9:end + 1] == [1] * 10
+    end = bench.longest_run_end(bits, 0)
+    assert bits[end - 8:end + 1] == [0] * 9
+    with pytest.raises(bench.BenchError, match="no 0"):
+        bench.longest_run_end([1, 1], 0)
+
+
+def test_common_mode_added_twenty_db_down():
+    bench = load_bench()
+    total = bench.add_common(np.array([-50.0, -50.0]), np.array([-50.0, -30.0]))
+    assert total == pytest.approx([-50 + 10 * np.log10(1.01), -50 + 10 * np.log10(2)])
+
+
+def synthetic_biphase(bench, bits, wrong=()):
+    """Side A's burst at out for a one, side B's at outb for a zero, settled from the start."""
+    lead = bench.BIPHASE_LEAD
+    sequence = bits[-lead:] + bits
+    step = bench.BIPHASE_STEP
+    samples = int(round(bench.PERIOD / step))
+    fires_a = np.array(sequence, dtype=float)
+    for index in wrong:
+        fires_a[lead + index] = 1 - fires_a[lead + index]
+
+    # one burst 1.5 ns into each period, and a quiet stretch ahead of the first
+    shape = burst(np.arange(samples) * step, 1.5e-9, 0.06)
+    quiet = np.zeros(int(round(bench.TRAIN_START / step)))
+    out = np.concatenate((quiet, np.outer(fires_a, shape).ravel(), [0.0]))
+    outb = np.concatenate((quiet, np.outer(1 - fires_a, shape).ravel(), [0.0]))
+    time = np.arange(len(out)) * step
+    return time, out, outb, bench.TRAIN_START + lead * bench.PERIOD
+
+
+def test_biphase_record_matches_the_formula(tmp_path):
+    bench = load_bench()
+    bits = bench.prbs(1023)
+    time, out, outb, start = synthetic_biphase(bench, bits)
+    figures = bench.biphase_record(tmp_path, time, out, outb, bits, start)
+    assert figures["train_bpsk_periods"] == 1023
+    assert figures["train_bpsk_polarity_errors"] == 0
+    single = burst(np.arange(-1e-9, 1e-9, bench.BIPHASE_STEP), 0.0, 0.06)
+    assert figures["train_bpsk_pp_one_mv"] == pytest.approx(np.ptp(single) * 1e3, rel=1e-3)
+    assert figures["train_bpsk_pp_zero_mv"] == pytest.approx(figures["train_bpsk_pp_one_mv"])
+    assert abs(figures["bpsk_formula_difference_db"]) < 0.2
+    assert figures["train_bpsk_gps_margin_db"] == pytest.approx(
+        figures["formula_bpsk_gps_margin_db"], abs=0.3)
+    for name in ("density.txt", "formula.txt"):
+        table = np.loadtxt(tmp_path / name, skiprows=1)
+        assert table[-1, 0] <= 12.0 and len(table) > 10000
+
+
+def test_biphase_record_counts_a_wrong_side(tmp_path):
+    bench = load_bench()
+    bits = bench.prbs(1023)
+    time, out, outb, start = synthetic_biphase(bench, bits, wrong=(5, 700))
+    figures = bench.biphase_record(tmp_path, time, out, outb, bits, start)
+    assert figures["train_bpsk_polarity_errors"] == 2
+
+
+def test_biphase_figures_refuse_a_missing_record(tmp_path):
+    bench = load_bench()
+    with pytest.raises(WaveformError, match="not found"):
+        bench.biphase_figures(tmp_path, bench.prbs(1023), 0.0)

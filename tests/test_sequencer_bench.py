@@ -14,10 +14,14 @@ SCRIPT = ROOT / "scripts" / "sequencer_bench.sh"
 READER = ROOT / "scripts" / "va_parameters.py"
 CASES = ROOT / "tests" / "cases" / "va_parameters"
 FAULT = ROOT / "tests" / "faults" / "sequencer_blank_off_by_one.patch"
+POLARITY_FAULT = ROOT / "tests" / "faults" / "sequencer_polarity_on_rising_edge.patch"
+RELEASES_NS = (10.4, 13.4)
 TIMEOUT = 600
 
 FIGURE = re.compile(r"^(failures|unknown_outputs) = (\d+)$", re.M)
 CASE = re.compile(r"^case (.+), (ok|MISS)$", re.M)
+RUN = re.compile(r"^macro_tb: t_trigger \S+ ns, tau_spike \S+ ns, release (\S+) ns after en$", re.M)
+SIDES = re.compile(r"sides (\S+) \(expected (\S+)\)")
 
 
 def copy_project(target):
@@ -43,13 +47,22 @@ def clean(tmp_path_factory):
     return bench(ROOT, tmp_path_factory.mktemp("clean"))
 
 
-@pytest.fixture(scope="module")
-def patched(tmp_path_factory):
-    project = copy_project(tmp_path_factory.mktemp("patched") / "pomspike")
-    applied = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=project, capture_output=True,
+def patched_bench(folder, fault):
+    project = copy_project(folder / "pomspike")
+    applied = subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=project, capture_output=True,
                              text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     return bench(project, project / "build" / "sequencer_bench")
+
+
+@pytest.fixture(scope="module")
+def patched(tmp_path_factory):
+    return patched_bench(tmp_path_factory.mktemp("patched"), FAULT)
+
+
+@pytest.fixture(scope="module")
+def polarity_patched(tmp_path_factory):
+    return patched_bench(tmp_path_factory.mktemp("polarity"), POLARITY_FAULT)
 
 
 # clean tree
@@ -75,6 +88,24 @@ def test_failures_is_last_figure(clean):
     assert lines == ["failures = 0", "unknown_outputs = 0"], clean.stdout
 
 
+def test_both_releases_ran(clean):
+    assert [float(value) for value in RUN.findall(clean.stdout)] == list(RELEASES_NS), clean.stdout
+
+
+def test_clean_cases_both_sides(clean):
+    names = [name for name, verdict in CASE.findall(clean.stdout)]
+    for kind in ("release", "pattern"):
+        assert any(name.startswith(f"{kind} code ") for name in names), names
+    seen = "".join(match[0] for match in SIDES.findall(clean.stdout))
+    assert "A" in seen and "B" in seen
+
+
+def test_release_phases(clean):
+    for label in ("next edge just after the release", "next edge just before the release"):
+        names = [name for name, verdict in CASE.findall(clean.stdout) if label in name]
+        assert len(names) == 4 * len(RELEASES_NS), names
+
+
 # planted fault
 def test_fault_says_so():
     assert FAULT.read_text().startswith("Deliberate test bug")
@@ -94,6 +125,22 @@ def test_patched_misses_codes_2_and_3(patched):
     missed = [name for name, verdict in CASE.findall(patched.stdout) if verdict == "MISS"]
     assert missed, patched.stdout
     assert all(re.search(r" code [23] ", name) for name in missed), missed
+
+
+def test_polarity_fault_says_so():
+    assert POLARITY_FAULT.read_text().startswith("Deliberate test bug")
+
+
+def test_polarity_patched_fails(polarity_patched):
+    assert polarity_patched.returncode == 0, polarity_patched.stdout + polarity_patched.stderr
+    found = figures(polarity_patched)
+    assert found["failures"] > 0, polarity_patched.stdout
+    assert found["unknown_outputs"] == 0, polarity_patched.stdout
+
+
+def test_polarity_patched_misses_sides(polarity_patched):
+    missed = [name for name, verdict in CASE.findall(polarity_patched.stdout) if verdict == "MISS"]
+    assert any(name.startswith("pattern code ") for name in missed), missed
 
 
 # missing model parameter

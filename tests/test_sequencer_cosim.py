@@ -20,8 +20,20 @@ FIRST_RISE = 10e-9
 EDGE_HALF = 0.1e-9
 CODE = 1
 CLEAR_LIMIT = 1e-9
+OPEN_LEVEL = 0.1 * VDD
+SHUT_LEVEL = 0.9 * VDD
 
-FIGURES = ("t_en", "clamp_blanking", "t_clamp_fall", "t_en_low", "t_clamp_rise")
+# side armed at each rising edge of the deck's clock after en, from its data_n
+SIDES = {70: None, 90: "a", 110: "b", 130: "b", 150: "a"}
+
+# side changes: (measure, falling edge it follows)
+SWITCHES = [("t_clamp_a_rise", 100e-9), ("t_clamp_b_fall", 100e-9),
+            ("t_clamp_b_rise", 140e-9), ("t_clamp_a_fall_again", 140e-9)]
+
+FIGURES = ("t_en", "t_en_low", "clamp_a_blanking", "clamp_b_blanking", "t_clamp_a_fall",
+           "t_clamp_a_rise", "t_clamp_b_fall", "t_clamp_b_rise", "t_clamp_a_fall_again",
+           "t_clamp_a_clear", "clamp_sum_min", "clamp_a_after", "clamp_b_after",
+           *(f"clamp_{side}_at_{edge}" for edge in SIDES for side in "ab"))
 
 
 def expand(path):
@@ -78,14 +90,15 @@ def rising_edge(index, after):
 
 
 def test_blanked_before_firing(figures):
-    assert figures["clamp_blanking"] > 0.9 * VDD
+    assert figures["clamp_a_blanking"] > SHUT_LEVEL
+    assert figures["clamp_b_blanking"] > SHUT_LEVEL
 
 
 def test_clamp_opens_between_edges(figures):
     blanked = max(CODE, 1)
     opens_after = rising_edge(blanked, figures["t_en"]) + PERIOD / 2
     fires = rising_edge(blanked + 1, figures["t_en"])
-    assert opens_after < figures["t_clamp_fall"] < fires - EDGE_HALF, figures
+    assert opens_after < figures["t_clamp_a_fall"] < fires - EDGE_HALF, figures
 
 
 def test_latest_phase_firing_time(figures):
@@ -93,5 +106,26 @@ def test_latest_phase_firing_time(figures):
     assert fires - figures["t_en"] == pytest.approx(20e-9 * (max(CODE, 1) + 1), abs=1e-9)
 
 
+@pytest.mark.parametrize("edge", list(SIDES))
+def test_side_at_edge(figures, edge):
+    for side in "ab":
+        level = figures[f"clamp_{side}_at_{edge}"]
+        if SIDES[edge] == side:
+            assert level < OPEN_LEVEL, f"side {side} shut at {edge} ns: {level} V"
+        else:
+            assert level > SHUT_LEVEL, f"side {side} open at {edge} ns: {level} V"
+
+
+@pytest.mark.parametrize("name, falling", SWITCHES)
+def test_side_changes_while_clock_low(figures, name, falling):
+    assert falling < figures[name] < falling + PERIOD / 2 - EDGE_HALF, figures
+
+
+def test_never_both_open(figures):
+    assert figures["clamp_sum_min"] > VDD / 2, figures
+
+
 def test_clear_without_clock(figures):
-    assert 0 < figures["t_clamp_rise"] - figures["t_en_low"] < CLEAR_LIMIT, figures
+    assert 0 < figures["t_clamp_a_clear"] - figures["t_en_low"] < CLEAR_LIMIT, figures
+    assert figures["clamp_a_after"] > SHUT_LEVEL
+    assert figures["clamp_b_after"] > SHUT_LEVEL

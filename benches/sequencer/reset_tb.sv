@@ -9,6 +9,7 @@ module reset_case #(
     parameter int EN_START = 0,
     parameter int BLANK_HIGH_START = 0,
     parameter int BLANK_LOW_START = 0,
+    parameter int DATA_START = 0,
     parameter int CLOCK_MODE = 0,
     parameter int BLANK_MODE = 0,
     parameter int SETTLED_CODE = 0
@@ -22,6 +23,7 @@ module reset_case #(
     localparam realtime CLOCK_ASLEEP = 85.0;
     localparam realtime CLOCK_AWAKE = 110.0;
     localparam realtime WAKE = 100.0;
+    localparam realtime DATA_TOGGLE = 103.0;
     localparam realtime END = 300.0;
     localparam realtime SAMPLE = 0.5;
 
@@ -71,16 +73,20 @@ module reset_case #(
     logic       clk = level(CLOCK_START);
     logic       en = level(EN_START);
     logic [1:0] blank = {level(BLANK_HIGH_START), level(BLANK_LOW_START)};
-    wire        arm;
+    logic       data_n = level(DATA_START);
+    wire        arm_a;
+    wire        arm_b;
 
     bit watching = 1'b0;
     int unknowns = 0;
 
     sequencer dut (
-        .clk  (clk),
-        .en   (en),
-        .blank(blank),
-        .arm  (arm)
+        .clk   (clk),
+        .en    (en),
+        .blank (blank),
+        .data_n(data_n),
+        .arm_a (arm_a),
+        .arm_b (arm_b)
     );
 
     // Clock, running from 5 ns or held until it settles in the sleep. A held x
@@ -131,9 +137,23 @@ module reset_case #(
         blank = 2'(SETTLED_CODE);
     end
 
-    // unknown arm after the reset point, on every change and every half nanosecond
-    always @(arm)
-        if (watching && $isunknown(arm))
+    // data_n is high from the reset point, as the NAND with en makes it, and
+    // from the wake on it toggles every half period, 3 ns off the clock's edges.
+    initial begin
+        #(RESET);
+        data_n = 1'b1;
+        #(WAKE - RESET);
+        data_n = 1'(SETTLED_CODE);
+        #(DATA_TOGGLE - WAKE);
+        forever begin
+            data_n = !data_n;
+            #(HALF);
+        end
+    end
+
+    // unknown arms after the reset point, on every change and every half nanosecond
+    always @(arm_a or arm_b)
+        if (watching && ($isunknown(arm_a) || $isunknown(arm_b)))
             unknowns++;
 
     initial begin
@@ -141,7 +161,7 @@ module reset_case #(
         watching = 1'b1;
         #(SAMPLE / 2);
         while ($realtime < END) begin
-            if ($isunknown(arm))
+            if ($isunknown(arm_a) || $isunknown(arm_b))
                 unknowns++;
             #(SAMPLE);
         end
@@ -151,9 +171,10 @@ module reset_case #(
         reset_tb.unknown_outputs += unknowns;
         if (unknowns > 0) begin
             reset_tb.missed++;
-            $display("reset clk %s en %s blank %s%s, clock %s, blank %s: %0d unknown arm samples, MISS",
+            $display("reset clk %s en %s blank %s%s data_n %s, clock %s, blank %s: %0d unknown arm samples, MISS",
                      level_name(CLOCK_START), level_name(EN_START), level_name(BLANK_HIGH_START),
-                     level_name(BLANK_LOW_START), clock_name(), blank_name(), unknowns);
+                     level_name(BLANK_LOW_START), level_name(DATA_START), clock_name(), blank_name(),
+                     unknowns);
         end
     end
 
@@ -165,6 +186,9 @@ module reset_tb;
     int missed = 0;
     int unknown_outputs = 0;
 
+    // data_n reaches only pol, so its start level takes turns over the other
+    // combinations instead of multiplying them. Every start of clk, en and
+    // data_n together is still among them.
     for (genvar clock = 0; clock < 4; clock++) begin : clocks
         for (genvar enable = 0; enable < 4; enable++) begin : enables
             for (genvar blank_high = 0; blank_high < 4; blank_high++) begin : blank_highs
@@ -176,6 +200,7 @@ module reset_tb;
                                 .EN_START        (enable),
                                 .BLANK_HIGH_START(blank_high),
                                 .BLANK_LOW_START (blank_low),
+                                .DATA_START      ((clock + enable + blank_high + 2 * blank_low + clock_mode) % 4),
                                 .CLOCK_MODE      (clock_mode),
                                 .BLANK_MODE      (mode),
                                 .SETTLED_CODE    ((clock + enable + blank_high + blank_low + mode) % 4)

@@ -18,10 +18,16 @@ ven en 0 pwl(0 0 50.4n 0 50.6n {vdd} 150.4n {vdd} 150.6n 0)
 vblank1 blank1 0 0
 vblank0 blank0 0 {vdd}
 
-xsequencer vcc 0 en blank1 blank0 sq_cmos clamp sequencer
+* data_n low fires side A. It rises in the high phase after the pulse at 90 ns
+* and falls in the low phase after the falling edge at 120 ns, so the pulses
+* at 90, 110, 130 and 150 ns should leave on sides A, B, B and A.
+vdata data_n 0 pwl(0 0 94.9n 0 95.1n {vdd} 124.9n {vdd} 125.1n 0)
 
-* gate of the clamp switch
-cclamp clamp 0 2f
+xsequencer vcc 0 en blank1 blank0 data_n sq_cmos clamp_a clamp_b sequencer
+
+* gates of the clamp switches
+cclamp_a clamp_a 0 2f
+cclamp_b clamp_b 0 2f
 
 * With the default reltol the run can stop with "timestep too small" at the
 * first clock edge after arm rises (seen with the bridges and the kit inverter
@@ -30,10 +36,37 @@ cclamp clamp 0 2f
 .tran 5p 170n
 
 .meas tran t_en when v(en)='vdd/2' rise=1
-.meas tran clamp_blanking find v(clamp) at=60n
-.meas tran t_clamp_fall when v(clamp)='vdd/2' fall=1
 .meas tran t_en_low when v(en)='vdd/2' fall=1
-.meas tran t_clamp_rise when v(clamp)='vdd/2' rise=1 td=100n
+
+* both sides blanked while the sequencer counts
+.meas tran clamp_a_blanking find v(clamp_a) at=60n
+.meas tran clamp_b_blanking find v(clamp_b) at=60n
+
+* each side at the rising edges
+.meas tran clamp_a_at_70 find v(clamp_a) at=70n
+.meas tran clamp_b_at_70 find v(clamp_b) at=70n
+.meas tran clamp_a_at_90 find v(clamp_a) at=90n
+.meas tran clamp_b_at_90 find v(clamp_b) at=90n
+.meas tran clamp_a_at_110 find v(clamp_a) at=110n
+.meas tran clamp_b_at_110 find v(clamp_b) at=110n
+.meas tran clamp_a_at_130 find v(clamp_a) at=130n
+.meas tran clamp_b_at_130 find v(clamp_b) at=130n
+.meas tran clamp_a_at_150 find v(clamp_a) at=150n
+.meas tran clamp_b_at_150 find v(clamp_b) at=150n
+
+* clamp moves
+.meas tran t_clamp_a_fall when v(clamp_a)='vdd/2' fall=1
+.meas tran t_clamp_a_rise when v(clamp_a)='vdd/2' rise=1 td=85n
+.meas tran t_clamp_b_fall when v(clamp_b)='vdd/2' fall=1
+.meas tran t_clamp_b_rise when v(clamp_b)='vdd/2' rise=1 td=105n
+.meas tran t_clamp_a_fall_again when v(clamp_a)='vdd/2' fall=1 td=105n
+.meas tran t_clamp_a_clear when v(clamp_a)='vdd/2' rise=1 td=145n
+
+* never both open
+.meas tran clamp_sum_min min par('v(clamp_a)+v(clamp_b)') from=55n to=170n
+
+.meas tran clamp_a_after find v(clamp_a) at=168n
+.meas tran clamp_b_after find v(clamp_b) at=168n
 
 .control
 set num_threads=1
