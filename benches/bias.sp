@@ -27,7 +27,7 @@ Xdut vcc 0 iref en enb rel pbias vref vdrv tap bias
 
 * kick capacitor on the drive rail, circuits/schmitt.sp, its switch on as while trig is low
 XMpre x 0 vdrv vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCk x 0 cap_cmim w=17.07u l=17.07u
+XCk x 0 cap_cmim w=19.71u l=19.71u
 
 * pair tail and comparator tail, circuits/schmitt.sp
 XMt tail iref 0 0 sg13_lv_nmos w=12u l=0.5u ng=6 as=2.1p ad=2.1p ps=16u pd=16u

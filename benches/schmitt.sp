@@ -23,7 +23,7 @@ XQout1 lc vb eo 0 npn13G2 Nx=1
 XQout2 lc vb eo 0 npn13G2 Nx=1
 XQout3 lc vb eo 0 npn13G2 Nx=1
 XQout4 lc vb eo 0 npn13G2 Nx=1
-Rout eo 0 20
+Rout eo 0 37
 Vlc lc 0 {vdd-0.2}
 Csq sq_cmos 0 3f
 

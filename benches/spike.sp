@@ -24,10 +24,19 @@ Xbias vcc 0 iref en enb en pbias vref vdrv tap bias
 * enabled from the start, with the hold's pull-up off as after the macro's wake release
 Xschmitt vcc 0 trig en enb vref iref vdrv vb vbb sq_cmos reset hold en clamp clamp_b schmitt
 Xspike 0 vb clamp reset spike
-* Q_out is four unit devices, so the spike is read as their emitter current,
-* through the output stage's own ground.
-Xshaper vss_q vb lc out shaper
-Vq vss_q 0 0
+* Side A's output stage as copies of its devices, so that the spike is read
+* as the four units' collector current through a probe. The emitter current
+* would hide the collector current's drop when Q_out nears saturation.
+* output stage, circuits/shaper.sp
+XQo1 lc_q vb eo 0 npn13G2 Nx=1
+XQo2 lc_q vb eo 0 npn13G2 Nx=1
+XQo3 lc_q vb eo 0 npn13G2 Nx=1
+XQo4 lc_q vb eo 0 npn13G2 Nx=1
+XRe eo 0 0 rsil w=0.5u l=1.43u
+XCs lc out cap_cmim w=8.4u l=8.4u
+
+Vq lc lc_q 0
+Cw_stage vb 0 3f      $ the drawn output stage's own wiring on vb, from its extraction
 Xspike_b 0 vbb clamp_b reset spike
 Xshaper_b 0 vbb lcb outb shaper
 Xcoil lc tap inductor
@@ -58,8 +67,9 @@ Cw_reset reset 0 8f
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
-save i(Vq) v(mark)
+save i(Vq) v(mark) v(out)
 tran 0.5p 25n 0 1p
 wrdata spike.txt i(Vq) v(mark)
+wrdata out.txt v(out)
 .endc
 .end

@@ -17,20 +17,17 @@ XRd2 db 0 0 rppd w=0.5u l=154u
 
 * kick capacitor and its switches, circuits/schmitt.sp
 XMpre x hr vdrv vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMaa vb hs x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMab vbb vcc x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XCk x 0 cap_cmim w=17.07u l=17.07u
+XMaa vb hs x vcc sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMab vbb vcc x vcc sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XCk x 0 cap_cmim w=19.71u l=19.71u
 
 * output device and emitter resistor, circuits/shaper.sp
 XQo1 lc vb eo 0 npn13G2 Nx=1
 XQo2 lc vb eo 0 npn13G2 Nx=1
 XQo3 lc vb eo 0 npn13G2 Nx=1
 XQo4 lc vb eo 0 npn13G2 Nx=1
-XRe eo vss_q 0 rsil w=0.5u l=1.43u
+XRe eo 0 0 rsil w=0.5u l=1.43u
 Vlc lc 0 {vdd-0.3}
-
-* the four units' emitter current, the spike that the bench reads
-Vq vss_q 0 0
 
 * trigger state: h rises at 2 ns, hb and the steering gate hs fall 10 ps later,
 * and the window closes 0.8 ns after that, 20 ps edges
@@ -54,8 +51,10 @@ Cw_vdrv vdrv 0 18f
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
-save i(Vq) v(h)
+save i(Vlc) v(h)
 tran 0.5p 6n 0 1p
-wrdata spike.txt i(Vq) v(h)
+* the four units' collector current, drawn from Vlc
+let spike = -i(Vlc)
+wrdata spike.txt spike v(h)
 .endc
 .end

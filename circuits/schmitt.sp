@@ -94,7 +94,7 @@ XMrnb rn hsb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * The spike's charge is Ck times the rail less vb's level, both set by a VBE,
 * so it holds over supply and draws from vcc only the charge it moves.
 XMpre x hr vdrv vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ refills Ck within 5 ns of the window's end, long before the next edge
-XMaa vba hsa x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ about 3 mA at the kick's peak; wider adds its drain to vb
-XMab vbb hsb x vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as XMaa, side B
-XCk x vss cap_cmim w=17.07u l=17.07u      $ 450 fF: Q_out's four units take a larger share of the kick than one did
+XMaa vba hsa x vcc sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ drives the four T3 and four Q_out units, so vb rises within its budget at slow_cold; wider adds its drain to vb
+XMab vbb hsb x vcc sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ as XMaa, side B
+XCk x vss cap_cmim w=19.71u l=19.71u      $ 600 fF: Q_out's four units take a larger share of the kick than one did; the drawn units' wiring on vb and lc takes some back
 .ends schmitt

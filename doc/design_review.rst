@@ -1,7 +1,7 @@
 Design review of the pomspike plan
 ==================================
 
-The plan was reviewed before any design work, by reviewers who saw only the specification and the plan and worked concrete cases through it. A second review of the plan added three cases (S1 to S3). A review of the first cut on transistors, from its netlists, waveforms and mismatch samples, added F1 to F5. The repairs for F1 to F5 changed the Schmitt trigger's input and levels, the bias replica and the shaper, so the changed plan was reviewed again by a reviewer who saw only the specification, the plan, the changes and the subcircuits, and who ran decks of their own. That review added P1 to P4. The plan beyond the specification was reviewed in the same way; its finding on energy and wake is B5 below, and B1 to B4 belong to the biphase step, which is not built yet. A review of the signed-off macro, which reran its sign-off on a clean clone and read its netlists, layouts, curves and waveforms, added G1 to G4. Each finding below is kept with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Benches and rows are named as in the project's sign-off configuration.
+The plan was reviewed before any design work, by reviewers who saw only the specification and the plan and worked concrete cases through it. A second review of the plan added three cases (S1 to S3). A review of the first cut on transistors, from its netlists, waveforms and mismatch samples, added F1 to F5. The repairs for F1 to F5 changed the Schmitt trigger's input and levels, the bias replica and the shaper, so the changed plan was reviewed again by a reviewer who saw only the specification, the plan, the changes and the subcircuits, and who ran decks of their own. That review added P1 to P4. The plan beyond the specification was reviewed in the same way; its finding on energy and wake is B5 below, and B1 to B4 belong to the biphase step. A review of the signed-off macro, which reran its sign-off on a clean clone and read its netlists, layouts, curves and waveforms, added G1 to G4. Each finding below is kept with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Benches and rows are named as in the project's sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -137,4 +137,23 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
      - medium
      - Power and wake are budgeted together. The drive draws only the charge it moves, ten extra feed units charge the rail from en until the wake release and then turn off, the bleed shrinks through a larger tap resistor, and the replica keeps its current. The 90 ns stays on the pending list.
      - pulse bench row energy at tt; bias bench row settling (at most 15 ns, the rail included); wake bench rows wake_time, wake_pulses and wake_vce_margin; crossings table for the VCE; table Wake phases (runs at ed4fe9c: every running-trigger wake met, latest first pulse 93.95 ns at ss, 70 C, 1.2 V).
-
+   * - B1
+     - A centre-tapped coupled coil (k 0.7) splits one side's drive between the differential and the common mode, which rings out of band: at slow_cold out falls from 101.7 to 58.7 mV, and no mismatch sample passes.
+     - high
+     - Two uncoupled coils of the specification's lumped model, lca to tap and lcb to tap, outside the macro. The specification's rows stay judged at out with data held at 1 and outb in 50 ohm.
+     - pulse bench, every specification row at out over the periods with data at 1, at every corner and over the 40 mismatch samples (rows amplitude to mismatch_yield, amplitude_spread and band_low_spread).
+   * - B2
+     - With uncoupled coils the common mode (out + outb) / 2 is an unmodulated train of half the pulse, whose strongest line sits 6.6 dB under the unmodulated differential one, while the biphase continuous part sits 17 dB under.
+     - medium
+     - The balanced load must reject the common mode by at least 20 dB from 3.1 to 10.6 GHz (datasheet, Balanced port). The random-data margin adds the common-mode lines 20 dB down, with the differential into 100 ohm and the common mode into 25 ohm.
+     - pulse bench, project rows bpsk_gain at every corner and bpsk_gain_spread over the 40 samples at slow_cold; the figure cm_ratio_db at every corner; the model's long biphase record against the formula (make long-records).
+   * - B3
+     - en falling in a high phase clears the polarity while current still flows into vb, so a part pulse of the wrong polarity can leave.
+     - medium
+     - One arm a side, arm_a = arm and pol and arm_b = arm and not pol, both cleared by en through arm; a side's kick switch opens only with h, its own arm and the window; a clamp a side. pol itself has no clear, so a clear can only switch a side off.
+     - wake bench, project row stray_pulses (en falls 1.1 and 8 ns after a pulse of each polarity); the sequencer's testbench with en falling at four points in the high phase after each side's pulse, row sequencer_bench; planted fault sequencer_polarity_on_rising_edge, caught by sequencer_bench.
+   * - B4
+     - A data pin toggling once a period in power-down adds 0.45 to 0.9 uA through an input cell and its route at fast_hot.
+     - medium
+     - data enters through a kit NAND with en, so its output stays high in power-down whatever data does.
+     - sleep bench with trig and data toggling, rows sleep_current and sleep_budget at fast_hot; the power-down items of the power bench with data toggling.

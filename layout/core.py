@@ -376,8 +376,8 @@ def schmitt():
         "Rw": (0.5, 21.0),
         "Cw": (8.0, 8.0),
         "Mpre": (4.0, 0.13, 1),
-        "Ma": (8.0, 0.13, 1),    # Maa, Mab
-        "Ck": (17.07, 17.07),
+        "Ma": (12.0, 0.13, 1),   # Maa, Mab
+        "Ck": (19.71, 19.71),
     }
     block = Block("schmitt", ["vcc", "vss", "trig", "en", "enb", "vref", "nbias", "vdrv", "vba", "vbb", "sq_cmos",
                               "hb", "hold", "rel", "clamp_a", "clamp_b", "c1", "sq", "tail", "inp", "inq"])
@@ -477,7 +477,7 @@ def schmitt():
     x = block.mos("pmos", x, 0, size["Ma"], "vba", "hsa", "x") + 1.0
     x = block.mos("pmos", x, 0, size["Ma"], "vbb", "hsb", "x") + 1.0
     x = block.tap("ntap1", x, 2.5, "vcc") + 0.5
-    block.box("nwell", well, -0.8, x, 8.8)
+    block.box("nwell", well, -0.8, x, 12.8)
     right = x
 
     # window delay resistor hanging beside the well

@@ -122,3 +122,66 @@ def fit_shaper(ring, l_coil, c_node, r_tap, c_tap, r_load=LOAD_OHMS, guess=(132e
                             f"{ring.freq / 1e9:.4g} GHz with decay {ring.decay:.4g}/s")
     c_series, r_coil = found.x * scale
     return ShaperFit(float(c_series), float(r_coil))
+
+
+def shaper_out(time, current, l_coil, r_coil, c_series, c_node, r_tap, c_tap, r_load=LOAD_OHMS,
+               record=40e-9):
+    """Load voltage of the shaper network for a current pulled from the collector node.
+
+    time must be uniform. The drive is padded with zeros to record, long
+    enough for the ring to die, so the transform does not wrap round.
+    """
+    time = np.asarray(time)
+    step = time[1] - time[0]
+    if not np.allclose(np.diff(time), step, rtol=1e-6, atol=0):
+        raise WaveformError("shaper response: samples must be uniform")
+    count = max(len(time), int(np.ceil(record / step)))
+    freq = np.fft.rfftfreq(count, step)
+    s = 2j * np.pi * freq
+    s[0] = 1e-9j
+    tap = r_tap / (1 + s * r_tap * c_tap)
+    load = s * c_series / (1 + s * c_series * r_load)
+    node = -np.fft.rfft(current, count) / (s * c_node + 1 / (r_coil + s * l_coil + tap) + load)
+    return np.fft.irfft(node * load * r_load, count)[:len(time)]
+
+
+@dataclass
+class NodeFit:
+    c_node: float
+    shaper: ShaperFit
+
+
+def fit_node(ring, fwhm, peak, target_pp, l_coil, r_tap, c_tap, r_load=LOAD_OHMS,
+             low=1e-15, high=120e-15, step=0.25e-12, length=4e-9):
+    """Node capacitance whose shaper, refitted to the ring, gives the model's spike target_pp at the load.
+
+    The ring fixes two of the shaper's elements for any node capacitance, and
+    the output's size for the measured spike fixes the third.
+    """
+    from scipy.optimize import brentq
+
+    time = np.arange(int(round(length / step))) * step
+    drive = peak * model_spike(time, fwhm)
+
+    def excess(c_node):
+        shaper = fit_shaper(ring, l_coil, c_node, r_tap, c_tap, r_load)
+        out = shaper_out(time, drive, l_coil, shaper.r_coil, shaper.c_series, c_node, r_tap, c_tap, r_load)
+        return float(np.max(out) - np.min(out)) - target_pp
+
+    # Low node capacitances can leave no positive loss for a high-Q ring, so
+    # the root is bracketed on a grid of the capacitances that fit.
+    grid = np.linspace(low, high, 120)
+    found = []
+    for c_node in grid:
+        try:
+            found.append((c_node, excess(c_node)))
+        except WaveformError:
+            continue
+    pairs = [(a, b) for a, b in zip(found[:-1], found[1:]) if a[1] * b[1] <= 0]
+    if not pairs:
+        raise WaveformError(f"node fit: no node capacitance from {low * 1e15:g} to {high * 1e15:g} fF gives "
+                            f"{target_pp * 1e3:.4g} mV for a {fwhm * 1e12:.4g} ps spike of {peak * 1e3:.4g} mA")
+    (left, _), (right, _) = pairs[0]
+    c_node = brentq(excess, left, right, xtol=1e-18) if left != right else left
+    return NodeFit(float(c_node), fit_shaper(ring, l_coil, c_node, r_tap, c_tap, r_load))
+

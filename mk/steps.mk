@@ -12,6 +12,6 @@ STEP_CHECK_NETLIST ?= --schematic
 
 step-check: sequencer
 	$(PYTHON) scripts/step_check.py $(STEP_CHECK_NETLIST) -j $(STEP_CHECK_JOBS) -o doc/bench_steps.md \
-		--bench pulse 2p/184n 2.5p/184n 3p/184n 4p/184n 5p/184n 8p/184n 2p/84n 2.5p/84n 3p/84n \
-		--bench wake 2p/550n 5p/550n 10p/550n 20p/550n 40p/550n 80p/550n \
+		--bench pulse 2p/136n 3p/136n 4p/136n \
+		--bench wake 2p/600n 5p/600n 10p/600n \
 		--bench sine 2p/184n 2p/84n 5p/84n 10p/84n

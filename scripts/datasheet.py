@@ -151,7 +151,7 @@ def block_table(build):
 
 MODEL_FIGURES = ["macro_amp_pp_mv", "model_amp_pp_mv", "amp_error_pct", "spike_fwhm_ps",
                  "spike_peak_ma", "spike_hold_ma", "ring_ghz", "ring_q", "c_series_ff",
-                 "r_coil_ohm", "macro_f10_low_ghz", "model_f10_low_ghz", "macro_f10_high_ghz",
+                 "r_coil_ohm", "c_node_ff", "spike_bench_out_mv", "macro_f10_low_ghz", "model_f10_low_ghz", "macro_f10_high_ghz",
                  "model_f10_high_ghz", "macro_gps_margin_db", "model_gps_margin_db"]
 
 
@@ -168,6 +168,8 @@ def model_table(run):
                   ("Ring Q, output stage", "ring_q"),
                   ("Series capacitance, fitted (fF)", "c_series_ff"),
                   ("Coil loss, fitted (ohm)", "r_coil_ohm"),
+                  ("Collector node capacitance, fitted (fF)", "c_node_ff"),
+                  ("Spike bench output, the node's fit target (mV pp)", "spike_bench_out_mv"),
                   ("Macro lower 10-dB edge (GHz)", "macro_f10_low_ghz"),
                   ("Model lower 10-dB edge (GHz)", "model_f10_low_ghz"),
                   ("Macro upper 10-dB edge (GHz)", "macro_f10_high_ghz"),
@@ -180,21 +182,60 @@ def model_table(run):
     return "\n".join(lines)
 
 
+MISMATCH_FIGURES = [("Amplitude (mV pp)", "amp_pp_mv", 70.0, "min"),
+                    ("Lower 10-dB edge (GHz)", "f10_low_ghz", 3.1, "min"),
+                    ("Balance of the two polarities (%)", "balance_pct", 5.0, "max"),
+                    ("Random-data gain over the unmodulated train (dB)", "bpsk_gain_db", 12.0, "min")]
+
+
 def mismatch_table(run):
     samples = sorted((run / "spec" / "pulse").glob("slow_cold_sample_*"))
     if len(samples) < 2:
         raise DatasheetError(f"{run}: no mismatch samples of the pulse bench at slow_cold")
-    figures = [figures_of(sample / "post.log", ["amp_pp_mv", "f10_low_ghz"]) for sample in samples]
-    lines = ["| Figure (slow_cold, extracted) | Limit | Mean | Sigma | Least | Mean less 3 sigma | Yield |",
+    names = [name for _, name, _, _ in MISMATCH_FIGURES]
+    figures = [figures_of(sample / "post.log", names) for sample in samples]
+    lines = ["| Figure (slow_cold, extracted) | Limit a sample | Mean | Sigma | Worst | Mean and 3 sigma | Yield |",
              "|---|---|---|---|---|---|---|"]
-    for label, name, limit in (("Amplitude (mV pp)", "amp_pp_mv", 70.0),
-                               ("Lower 10-dB edge (GHz)", "f10_low_ghz", 3.1)):
+    for label, name, limit, side in MISMATCH_FIGURES:
         data = [figure[name] for figure in figures]
         mean, sigma = statistics.mean(data), statistics.stdev(data)
-        good = sum(value >= limit for value in data)
-        lines.append(f"| {label} | at least {limit:g} | {number(mean)} | {number(sigma)} | "
-                     f"{number(min(data))} | {number(mean - 3 * sigma)} | {good} of {len(data)} |")
+        if side == "min":
+            good = sum(value >= limit for value in data)
+            worst, judged, bound = min(data), mean - 3 * sigma, f"at least {limit:g}"
+        else:
+            good = sum(value <= limit for value in data)
+            worst, judged, bound = max(data), mean + 3 * sigma, f"at most {limit:g}"
+        lines.append(f"| {label} | {bound} | {number(mean)} | {number(sigma)} | "
+                     f"{number(worst)} | {number(judged)} | {good} of {len(data)} |")
     return "\n".join(lines)
+
+
+BIPHASE_FIGURES = ["diff_amp_1_mv", "diff_amp_0_mv", "balance_pct", "cm_ratio_db", "unmod_diff_margin_db",
+                   "bpsk_margin_db", "bpsk_gain_db", "polarity_errors"]
+BIPHASE_LABELS = ["out - outb, data 1 (mV pp)", "out - outb, data 0 (mV pp)", "Balance (%)",
+                  "Common mode over differential (dB)", "Unmodulated margin at the balanced port (dB)",
+                  "Random-data margin (dB)", "Random-data gain (dB)", "Polarity errors over the pattern"]
+
+
+def biphase_table(extracted_run, schematic_run):
+    lines = ["| Figure | tt | slow_cold | fast_hot | tt | slow_cold | fast_hot |",
+             "|---|---|---|---|---|---|---|",
+             "| | schematic | | | extracted | | |"]
+    found = {}
+    for where, run in (("schematic", schematic_run), ("extracted", extracted_run)):
+        for corner in CORNERS:
+            found[where, corner] = figures_of(run / "spec" / "pulse" / corner / "post.log", BIPHASE_FIGURES)
+    for label, name in zip(BIPHASE_LABELS, BIPHASE_FIGURES):
+        cells = [number(found[where, corner][name]) for where in ("schematic", "extracted") for corner in CORNERS]
+        lines.append(f"| {label} | {' | '.join(cells)} |")
+    return "\n".join(lines)
+
+
+def data_timing_table(run):
+    found = figures_of(run / "spec" / "sequencer_flow" / "tt" / "command.log", ["data_setup_ns", "data_hold_ns"])
+    return "\n".join(["| Requirement at the sequencer's ports, to the falling edge of sq_cmos | ns |", "|---|---|",
+                      f"| Setup of data_n | {number(found['data_setup_ns'])} |",
+                      f"| Hold of data_n | {number(found['data_hold_ns'])} |"])
 
 
 def jitter_table(run):
@@ -298,6 +339,8 @@ def main(argv=None):
     text = fill(text, "power", power_table(build / "records" / "power_pulsing", build / "records" / "power_sleep",
                                            extracted_run))
     text = fill(text, "supply", supply_table(extracted_run))
+    text = fill(text, "biphase", biphase_table(extracted_run, build / "signoff" / "pomspike_schematic"))
+    text = fill(text, "data timing", data_timing_table(extracted_run))
     path.write_text(text)
 
 

@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.benches import model_pulse_bench, pulse_bench, spike_bench  # noqa: E402
 from measure.biphase import R_CM, R_DIFF, random_data_bands, settled_pulse  # noqa: E402
-from measure.model_fit import fit_shaper, ring_figures  # noqa: E402
-from measure.pulse import bursts, rising_edges  # noqa: E402
+from measure.model_fit import fit_node, ring_figures  # noqa: E402
+from measure.pulse import bursts, peak_to_peak, rising_edges  # noqa: E402
 from measure.spectrum import GPS_MASK, UWB_MASK, density_dbm_per_mhz, density_margin  # noqa: E402
 from measure.waves import WaveformError, read_wrdata  # noqa: E402
 
@@ -26,10 +26,9 @@ KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
 NGSPICE_MINUTES = 30
 
-# shaper elements held by the fit: the coil, the output device's collector
-# with the lc wire, and the tap's feed and decoupling as drawn
+# shaper elements held by the fit: the coil, and the tap's feed and
+# decoupling as drawn
 L_COIL = 4.9e-9
-C_NODE = 10e-15
 R_TAP = 3600.0
 C_TAP = 4e-12
 
@@ -140,14 +139,26 @@ def fit(work, header, netlist):
     if len(crossings) < 2:
         raise WaveformError("ring: out does not cross zero after its dip")
     ring = ring_figures(time, out, crossings[1] - 1e-12, 10e-9)
-    shaper = fit_shaper(ring, L_COIL, C_NODE, R_TAP, C_TAP)
+
+    # The node capacitance is the third element of the shaper. Q_out's four
+    # units near saturation and the drawn wiring make it more than the
+    # devices' own, so it is fitted so that the model's spike gives the spike
+    # bench's own output; the ring then sets the series capacitor and the loss.
+    folder = spike_run.folder
+    bench_out = read_wrdata(folder / "out.txt", 1)
+    marks = read_wrdata(folder / "spike.txt", 2)
+    start = rising_edges(marks.time, marks.column(1))[0] - 0.2e-9
+    target = peak_to_peak(bench_out.time, bench_out.column(0), start, start + 3e-9)
+    node = fit_node(ring, spike["spike_fwhm_ps"] * 1e-12, spike["spike_peak_ma"] * 1e-3, target,
+                    L_COIL, R_TAP, C_TAP)
+    shaper = node.shaper
 
     params = {
         "tau_spike": spike["spike_fwhm_ps"] * 1e-12,
         "i_peak": spike["spike_peak_ma"] * 1e-3,
         "i_hold": spike["spike_hold_ma"] * 1e-3,
         "l_coil": L_COIL,
-        "c_node": C_NODE,
+        "c_node": node.c_node,
         "r_tap": R_TAP,
         "c_tap": C_TAP,
         "c_series": shaper.c_series,
@@ -161,6 +172,8 @@ def fit(work, header, netlist):
         "ring_q": ring.q,
         "c_series_ff": params["c_series"] * 1e15,
         "r_coil_ohm": params["r_coil"],
+        "c_node_ff": params["c_node"] * 1e15,
+        "spike_bench_out_mv": target * 1e3,
     }
     return params, figures
 

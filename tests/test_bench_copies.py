@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["benches/bias.sp", "benches/spike_mirror.sp", "benches/output_stage.sp"]
+BENCHES = ["benches/bias.sp", "benches/spike_mirror.sp", "benches/output_stage.sp", "benches/spike.sp"]
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim", "npn13G2"}
 SOURCE = re.compile(r"^\*.*\b(circuits/\w+\.sp)\b")
 

@@ -363,3 +363,40 @@ def test_biphase_figures_refuse_a_missing_record(tmp_path):
     bench = load_bench()
     with pytest.raises(WaveformError, match="not found"):
         bench.biphase_figures(tmp_path, bench.prbs(1023), 0.0)
+
+
+def test_shaper_out_rings_at_the_pole():
+    from measure.model_fit import model_spike, shaper_out
+
+    step = 0.25e-12
+    time = np.arange(16000) * step
+    out = shaper_out(time, 1.9e-3 * model_spike(time, 80e-12), 4.9e-9, 18.5, 132e-15, 10e-15, 3600.0, 4e-12)
+    pole = ring_pole(shaper_poles(4.9e-9, 18.5, 132e-15, 10e-15, 3600.0, 4e-12))
+    ring = ring_figures(time, out, 0.4e-9, 3.5e-9)
+    assert ring.freq == pytest.approx(pole.imag / (2 * np.pi), rel=0.03)
+    assert ring.decay == pytest.approx(-pole.real, rel=0.1)
+    assert 0.10 < np.ptp(out) < 0.15
+
+
+def test_fit_node_recovers_the_node_capacitance():
+    from measure.model_fit import fit_node, model_spike, shaper_out
+
+    pole = ring_pole(shaper_poles(4.9e-9, 20.0, 110e-15, 30e-15, 3600.0, 4e-12))
+    ring = Ring(pole.imag / (2 * np.pi), -pole.real)
+    step = 0.25e-12
+    time = np.arange(16000) * step
+    target = np.ptp(shaper_out(time, 2e-3 * model_spike(time, 90e-12), 4.9e-9, 20.0, 110e-15, 30e-15,
+                               3600.0, 4e-12))
+    found = fit_node(ring, 90e-12, 2e-3, target, 4.9e-9, 3600.0, 4e-12)
+    assert found.c_node == pytest.approx(30e-15, rel=1e-3)
+    assert found.shaper.c_series == pytest.approx(110e-15, rel=1e-3)
+    assert found.shaper.r_coil == pytest.approx(20.0, rel=1e-3)
+
+
+def test_fit_node_refuses_an_output_no_node_gives():
+    from measure.model_fit import fit_node
+
+    pole = ring_pole(shaper_poles(4.9e-9, 20.0, 110e-15, 30e-15, 3600.0, 4e-12))
+    ring = Ring(pole.imag / (2 * np.pi), -pole.real)
+    with pytest.raises(WaveformError, match="node fit"):
+        fit_node(ring, 90e-12, 2e-3, 10.0, 4.9e-9, 3600.0, 4e-12)

@@ -1,14 +1,14 @@
 # pomspike
 
-pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for the transmitter of a duty-cycled medical implant. Each rising edge of a 50 MHz trigger clock gives one Gaussian-enveloped burst of a few cycles near 6 GHz into a 50 ohm port. Between bursts the macro sleeps, and after enable it blanks a pin-set number of trigger edges while its bias settles, so that no runt pulse leaves. Every block is on transistors, and the four analog leaf blocks (Schmitt trigger, spike mirror, output stage and bias mirror) are drawn from the kit's PCells and simulated after extraction. A Verilog-A model, fitted at each corner from the block benches, carries the records too long for the sign-off run. The [datasheet](doc/datasheet.md) has every figure, its plots and how each was made.
+pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for the transmitter of a duty-cycled medical implant. Each rising edge of a 50 MHz trigger clock gives one Gaussian-enveloped burst of a few cycles near 6 GHz into a balanced port, out and outb into 50 ohm each, and the data pin sets the burst's polarity (biphase modulation): data at 1 fires side A into out, data at 0 side B into outb. Between bursts the macro sleeps, and after enable it blanks a pin-set number of trigger edges while its bias settles, so that no runt pulse leaves. Every block is on transistors, and the four analog leaf blocks (Schmitt trigger, spike mirror, output stage and bias mirror) are drawn from the kit's PCells and simulated after extraction. A Verilog-A model, fitted at each corner from the block benches, carries the records too long for the sign-off run. The [datasheet](doc/datasheet.md) has every figure, its plots and how each was made.
 
 ```
-  blank[1:0] ──> sequencer (SystemVerilog) <── sq_cmos ──┐
-                    │ arm ─> clamp, steering enable       │
-  trig ──C──> Schmitt trigger ──> CMOS copies ──> 0.8 ns window ──> Ma ──> vb ──> Q_out ── lc ──┬── C_s 132 fF ── out (50 ohm)
-                 ^                                                 ^        spike diode (R CBE)  L 4.9 nH to tap
-                 │                                    Ck 750 fF, charged to vdrv                 tap: 3.2 kohm, 4 pF, 0.1 mA bleed
-  iref ──> bias mirror (replica, drive rail at 1.4 VBE, pmos and nmos lines, power-down switches) <── en
+  blank[1:0] ──> sequencer (SystemVerilog) <── sq_cmos ─────────────┐
+  data ──NAND en──> │ arm_a, arm_b: clamps and kick windows          │
+  trig ──C──> Schmitt trigger ──> CMOS copies ──> 0.8 ns window ──> Maa ──> vba ──> Q_out A ── lca ──┬── C_s 108 fF ── out  (50 ohm)
+                 ^                                          └─────> Mab ──> vbb ──> Q_out B ── lcb ──┬── C_s 108 fF ── outb (50 ohm)
+                 │                              Ck 450 fF, charged to vdrv    spike diodes (R CBE)   two 4.9 nH coils to tap, outside
+  iref ──> bias mirror (replica, drive rail at 1.4 VBE, tap feed 3.6 kohm, 4 pF and 0.1 mA bleed, power-down switches) <── en
 ```
 
 The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A quarter of each trigger edge reaches the pair's input base, the pair swings its collectors by 0.18 V, and cross-coupled resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. The spike is driven by charge. A kick capacitor Ck, charged to a drive rail at 1.4 VBE from the bias mirror, is dumped into the spike node vb through a switch that the trigger's CMOS copies open for about 0.8 ns at each rising edge, and only while the sequencer has armed the macro. vb is the collector of a diode-connected npn13G2 with a resistor in its base, so it overshoots until the diode's base catches up (the R times CBE time constant), and the output device Q_out, mirrored from that diode, conducts a current spike of about 84 ps at tt (extracted, sign-off run at c6b9a78). The spike rings the series RLC shaper (Q about 2.8 at 6.25 GHz) into the 50 ohm load. The spike's charge is Ck times the rail less vb's level, both set by a VBE, so the amplitude holds within a few percent over the supply, and the drive draws from vcc only the charge that it moves, for about 18 pJ a pulse at tt. The coil hangs from a tap about 0.43 V under vcc to keep the output device's VCE low. While trig is low, vb is held at 0 V, so every spike starts from the same state. After en the restoring stage is held in its low state until a kit flop clocked by the trigger lets it go at the first rising edge after a 13 ns RC hold, so the trigger's base networks settle before the sequencer sees an edge and its first clock high is a whole half period.
@@ -23,7 +23,10 @@ The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A qu
 | en | input | CMOS | low is power-down; asynchronous to trig |
 | blank[1:0] | input | CMOS, static | code c: the first pulse leaves on trigger edge max(c, 1) + 1, counted from the edge where the wake release lets go |
 | iref | input | 20 uA into the pin | from the system's own reference supply |
-| out | output | AC coupled | into an external 50 ohm load |
+| data | input | CMOS | polarity of the next pulse, 1 fires side A (out); registered at the falling trigger edge before the pulse; may toggle in power-down |
+| out | output | AC coupled | side A, into an external 50 ohm load to vss |
+| outb | output | AC coupled | side B, as out |
+| lca, lcb, tap | coils | - | the two 4.9 nH coils (Q 10) from lca and lcb to the common tap, outside the macro |
 
 ## Results
 

@@ -1,16 +1,16 @@
 # pomspike datasheet
 
-pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for the transmitter of a duty-cycled medical implant. Each rising edge of a 50 MHz trigger clock gives one burst of a few cycles near 6 GHz into a 50 ohm load, about 110 mV peak to peak at typical conditions, with its 10-dB band between about 4 and 8.4 GHz, for about 18 pJ a pulse. The macro sleeps at under half a microampere, and after enable it blanks a pin-set number of trigger edges so that no pulse leaves before its bias has settled.
+pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for the transmitter of a duty-cycled medical implant. Each rising edge of a 50 MHz trigger clock gives one burst of a few cycles near 6 GHz into a balanced port of two 50 ohm loads, out and outb, with its polarity set by the data pin, about 110 mV peak to peak at typical conditions, with its 10-dB band between about 4 and 8.4 GHz, for about 18 pJ a pulse. The macro sleeps at under half a microampere, and after enable it blanks a pin-set number of trigger edges so that no pulse leaves before its bias has settled.
 
 ## How it works
 
 A trigger edge reaches the base of a bipolar Schmitt trigger through a 66 fF coupling capacitor, so a quarter of the edge appears at the base. The npn13G2 pair swings its collectors by 0.18 V, and cross-coupled 50 kohm resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. A CMOS restoring stage turns the pair's state into full-swing copies.
 
-The spike is driven by charge, not by a standing current. An 890 fF kick capacitor Ck is charged to a drive rail vdrv while its switch Ma is shut, and a NAND of the trigger's state, the sequencer's arm and a delayed copy of the state opens Ma for about 0.8 ns at each rising edge, which dumps Ck into the spike node vb. vb is the collector of a diode-connected npn13G2 (four units) with a 4.2 kohm resistor in its base. The diode's base has not charged when the kick arrives, so vb overshoots until the base catches up through the resistor, and the output device Q_out, whose base is vb, conducts a current spike of about 1.9 mA and 84 ps at half height at tt (spike bench, extracted, sign-off run at c6b9a78). When Ma shuts again, Ck refills from the rail while trig is still high, and vb decays through the diode. While trig is low, vb is held at 0 V, so every spike starts from the same state.
+The spike is driven by charge, not by a standing current. A 450 fF kick capacitor Ck is charged to a drive rail vdrv while both of its switches are shut. The macro has two identical output halves, side A into out and side B into outb, and each side's spike node (vba, vbb) has its own switch (Maa, Mab). A NAND of the trigger's state, that side's arm from the sequencer and a delayed copy of the state opens the switch for about 0.8 ns at each rising edge, which dumps Ck into that side's spike node. The spike node is the collector of a diode-connected npn13G2 (four unit devices) with a 3.4 kohm resistor in its base. The diode's base has not charged when the kick arrives, so vb overshoots until the base catches up through the resistor, and the output device Q_out (four unit devices), whose base is the spike node, conducts a current spike of a few milliamperes and under 100 ps at half height (figures in the model table below). When the switch shuts again, Ck refills from the rail while trig is still high, and the spike node decays through the diode. While trig is low, both spike nodes are held at 0 V, so every spike starts from the same state.
 
-The drive rail is a VBE multiplier at 1.4 VBE, about 1.09 V at tt, fed by three units of the bias mirror. The spike's charge is Ck times the rail less vb's level, and both follow a VBE, so the amplitude follows the bipolars rather than the supply: it moves by a few percent from 1.2 to 1.35 V. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector to a tap about 0.48 V under vcc, and a 132 fF capacitor into the 50 ohm load, which together ring near 6 GHz with a Q near 3.
+The drive rail is a VBE multiplier at 1.4 VBE, about 1.09 V at tt, fed by three units of the bias mirror. The spike's charge is Ck times the rail less vb's level, and both follow a VBE, so the amplitude follows the bipolars rather than the supply: it moves by a few percent from 1.2 to 1.35 V. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector (lca or lcb) to a tap about 0.48 V under vcc, and a 108 fF capacitor into that side's 50 ohm load, which together ring near 6 GHz with a Q near 3. The two coils are outside the macro, uncoupled, and share the tap, whose feed, 4 pF decoupling and bleed sit in the bias mirror.
 
-A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the drive rail, the tap's 0.1 mA bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, holds arm low, which keeps Ma shut and a clamp on vb closed, for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V (extracted core, wake phase sweep at commit b3a276d). Ten more mirror units feed the drive rail until that release, so that Ck is charged within the bias settling budget, and add nothing afterwards. A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
+A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the drive rail, the tap's 0.1 mA bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, holds arm low, which keeps Ma shut and a clamp on vb closed, for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. At each falling trigger edge the sequencer also registers the polarity pol from data, which enters through a kit NAND with en, and gives arm_a = arm and pol and arm_b = arm and not pol, so the next rising edge fires side A for data at 1 and side B for data at 0. A low en clears both arms, so a clear can only switch a side off. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V (extracted core, wake phase sweep at commit b3a276d). Ten more mirror units feed the drive rail until that release, so that Ck is charged within the bias settling budget, and add nothing afterwards. A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
 
 For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trigger edge, the next edge, 13.4 ns after en, is the release's; the sequencer counts it as its first, the edges 20, 40 and 60 ns after it fire none, and the first pulse leaves about 73.9 ns after en. With en raised 7 ns after an edge, the release passes over the next edge and takes the one after, and the first pulse leaves 93.4 ns after en. The latest first pulse is thus 80 ns plus the release time, 94.0 ns at ss, 70 C, 1.2 V and 90.9 ns at tt (table [Wake phases](wake_phases.md), runs at ed4fe9c). A stopped trigger adds its wait: held high until 30 ns after en, its first rising edge comes 40 ns after en, and code 3 fires 100.4 ns after en.
 
@@ -24,7 +24,10 @@ For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trig
 | en | input | CMOS | low is power-down; asynchronous to trig |
 | blank[1:0] | input | CMOS, static | code c: the first pulse leaves on trigger edge max(c, 1) + 1, counted from the edge where the wake release lets go; hold it while en is high, since the sequencer reads it on every falling edge of its clock |
 | iref | input | 20 uA into the pin | from the system's own reference supply |
-| out | output | AC coupled | into an external 50 ohm load to vss, DC level 0 V |
+| data | input | CMOS | polarity of the next pulse: 1 fires side A (out), 0 side B (outb); set up before the falling trigger edge ahead of the pulse (Sequencer, below); may toggle in power-down |
+| out | output | AC coupled | side A, into an external 50 ohm load to vss, DC level 0 V |
+| outb | output | AC coupled | side B, as out |
+| lca, lcb, tap | coils | - | the two coils from lca and lcb to the common tap, outside the macro |
 
 ## Operating conditions
 
@@ -34,8 +37,8 @@ For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trig
 | Temperature | 0 to 70 C |
 | Trigger | 50 MHz, 0 to vcc, 200 ps edges (10 to 90 %) from 50 ohm |
 | Reference | 20 uA into iref |
-| Load | 50 ohm from out to vss |
-| Coil | 4.9 nH with Q 10 at 6 GHz, outside the drawn core |
+| Load | 50 ohm from out and from outb to vss (100 ohm across), rejecting the common mode by at least 20 dB from 3.1 to 10.6 GHz |
+| Coils | two uncoupled coils of 4.9 nH with Q 10 at 6 GHz, lca and lcb to tap, outside the macro |
 
 The sign-off corners are tt (tt process, 1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 1.35 V, 70 C, bcs passives).
 
@@ -146,9 +149,20 @@ The spike's charge is the kick capacitor times the drive rail less vb's level, a
 | fast_hot | 111.3 | 113.5 | 114.8 | 1.96 |
 <!-- end of supply -->
 
+## Balanced port
+
+With data held at 1 side A fires at every edge and out carries the same pulse as a single-ended macro, so every row of the specification is judged at out with outb in 50 ohm. The pulse bench then runs a data pattern 1, 1, 0, 0, 1 from its first pulse, which holds both transitions and a run of each polarity, and reads one settled pulse of each polarity at the balanced port (out - outb). The idle side's output is not quiet: it carries about 10 mV peak to peak at each pulse, which reaches it through the shared tap, and it adds to the differential pulse.
+
+For independent, equiprobable data the spectrum follows from the two settled pulses p1 and p0: lines at each 50 MHz of the mean pulse (p1 + p0) / 2, counted whole, plus the continuous part 2 |Q(f)|^2 times the repetition rate in each 1 MHz (Q the transform of (p1 - p0) / 2). The differential is taken into 100 ohm. With uncoupled coils the common mode (out + outb) / 2 is an unmodulated train of half the pulse, so the load must reject it by at least 20 dB, and its lines (into 25 ohm, the common-mode load of 2 x 50 ohm) are added 20 dB down. With perfect balance the mean pulse's lines vanish and the margin gains 10 log10(50 MHz / 1 MHz) = 17 dB, less what the common mode's lines take back. The pulse bench's figures at each corner:
+
+<!-- generated by scripts/datasheet.py: biphase -->
+<!-- end of biphase -->
+
+The project's rows hold the smaller differential amplitude to at least 70 mV, the balance to at most 5 %, the random-data gain to at least 12 dB and the polarity errors (wrong, missing, runt or double pulses at out or outb over the pattern) to 0 at every corner, and the wake bench's stray_pulses, pulses or part pulses at either output after en falls in a high phase after each polarity, to 0. Over the 40 mismatch samples the balance's mean plus three sigma must stay under 10 % and the gain's mean less three sigma over 10 dB (Mismatch, below).
+
 ## Mismatch
 
-Forty fixed-seed mismatch samples of the pulse bench at slow_cold, on the extracted core, from the sign-off run above:
+Forty fixed-seed mismatch samples of the pulse bench at slow_cold, on the extracted core, from the sign-off run above. The kit's mismatch model draws each npn13G2's area with a 10 % sigma whatever its size, so Q_out and the spike diode are four unit devices each, whose draws average (design notes).
 
 <!-- generated by scripts/datasheet.py: mismatch -->
 | Figure (slow_cold, extracted) | Limit | Mean | Sigma | Least | Mean less 3 sigma | Yield |
@@ -159,9 +173,9 @@ Forty fixed-seed mismatch samples of the pulse bench at slow_cold, on the extrac
 
 ## Model
 
-model/pomspike.va is a Verilog-A model without events, compiled by OpenVAF (`make model`). The trigger is a smooth bistable state with regeneration 2 whose input gain puts its thresholds at v_high and v_low, behind a lag line of four poles that gives the trigger's delay (t_trigger, 0.4 ns). Once the state crosses zero the steered current switches, and three equal poles with a differentiator turn that edge into a spike u^2 exp(-u) / 2 (u = t / tau), whose width at half height is tau_spike. The output device carries i_peak at the spike's top and i_hold after it, and the clamp and en take the steered current away smoothly. The shaper is the coil (l_coil with its loss r_coil) from the collector node to the tap, the node's own capacitance c_node, and c_series into the load. The tap is fed from the supply through r_tap and decoupled by c_tap, as drawn, because its 4 pF is about 30 ohm in the GPS band.
+model/pomspike.va is a Verilog-A model without events, compiled by OpenVAF (`make model`). The trigger is a smooth bistable state with regeneration 2 whose input gain puts its thresholds at v_high and v_low, behind a lag line of four poles that gives the trigger's delay (t_trigger, 0.4 ns). Once the state crosses zero the steered current switches, and three equal poles with a differentiator turn that edge into a spike u^2 exp(-u) / 2 (u = t / tau), whose width at half height is tau_spike. The output device carries i_peak at the spike's top and i_hold after it, and the clamp and en take the steered current away smoothly. The shaper is the coil (l_coil with its loss r_coil) from the collector node to the tap, the node's own capacitance c_node, and c_series into the load, once for each side. The tap is fed from the supply through r_tap and decoupled by c_tap, as drawn, because its 4 pF is about 30 ohm in the GPS band, and both sides hang from it. The polarity is data registered at the trigger state's falling edge by two continuous-time latches, a master that follows data while the state is high and a slave that follows the master once the held current has died away, and it steers the spike current into side A (out) or side B (outb).
 
-The model bench (`scripts/model_bench.py`, the sign-off bench model) fits the model at each corner from the macro's own block benches: the spike's width, peak and held current from the Schmitt-driven spike bench, and the ring's frequency and decay from the output-stage bench, which give c_series and r_coil with the coil, c_node and the tap held at 4.9 nH, 10 fF, 3.6 kohm and 4 pF. It then runs the fitted model and the macro's pulse bench at the same corner and compares their amplitudes, and prints both band edges and GPS-band margins beside them. The row model_agreement allows 10 %, and model_spike_width holds the fitted spike between 45 and 120 ps, the widths at which the model's spike through the drawn shaper keeps its 10-dB band inside 3.1 to 10.6 GHz. From the extracted sign-off run:
+The model bench (`scripts/model_bench.py`, the sign-off bench model) fits the model at each corner from the macro's own block benches: the spike's width, peak and held current from the Schmitt-driven spike bench (Q_out's collector current), and the ring's frequency and decay from the output-stage bench. With the coil and the tap held at 4.9 nH, 3.6 kohm and 4 pF, the ring gives c_series and r_coil for any c_node, and c_node is chosen so that the model's spike through that shaper gives the spike bench's own output amplitude. The fitted c_node stands for more than the collector's capacitance: near saturation at slow_cold, Q_out's collector current reaches the load less fully than a current source would, and the fit takes that up as a larger node capacitance. It then runs the fitted model and the macro's pulse bench at the same corner and compares their amplitudes, and prints both band edges and GPS-band margins beside them. The row model_agreement allows 10 %, and model_spike_width holds the fitted spike between 45 and 120 ps, the widths at which the model's spike through the drawn shaper keeps its 10-dB band inside 3.1 to 10.6 GHz. From the extracted sign-off run:
 
 <!-- generated by scripts/datasheet.py: model -->
 | Figure | tt | slow_cold | fast_hot |
@@ -186,7 +200,7 @@ The model bench (`scripts/model_bench.py`, the sign-off bench model) fits the mo
 
 ### Long records
 
-Records too long for the sign-off run use the model, fitted at every point from the extracted block benches at that point's supply and temperature (`make long-records`, configuration records/pomspike.toml). The on-off train is a 1023-period pseudo-random sequence (x^10 + x^7 + 1) at 50 MHz in which a trigger edge is sent only for a one, and its power is summed over every 1 MHz band of the whole record.
+Records too long for the sign-off run use the model, fitted at every point from the extracted block benches at that point's supply and temperature (`make long-records`, configuration records/pomspike.toml). The on-off train is a 1023-period pseudo-random sequence (x^10 + x^7 + 1) at 50 MHz in which a trigger edge is sent only for a one, and its power is summed over every 1 MHz band of the whole record. The biphase train sends a trigger edge every period and the same sequence on data, and its differential into 100 ohm and common mode into 25 ohm, 20 dB down, are summed over every 1 MHz band in the same way. Its worst margin is compared with the pulse bench's formula applied to settled pulses of each polarity from the same model run.
 
 <!-- generated by scripts/datasheet.py: records -->
 Model records of make long-records at commit c6b9a78 with uncommitted changes, tabled by scripts/long_records.py.
@@ -214,7 +228,9 @@ Model records of make long-records at commit c6b9a78 with uncommitted changes, t
 
 ![Spectrum of the on-off train against both masks](records_train.png)
 
-Both plots are made by scripts/long_records.py from the runs of `make long-records` tabled above.
+![Random-data spectrum of the biphase train: the model's long record beside the pulse bench's formula, against both masks](biphase_spectrum.png)
+
+The plots are made by scripts/long_records.py from the runs of `make long-records` tabled above.
 
 ## Timing jitter
 
@@ -235,9 +251,17 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 | clk | input | sq_cmos, the Schmitt trigger's CMOS output |
 | en | input | asynchronous; low clears every flop at once |
 | blank[1:0] | input | static while en is high |
-| arm | output | high opens the spike clamp; changes on falling clk edges only |
+| data_n | input | the macro's data through a kit NAND with en, so high in power-down |
+| arm_a | output | high opens side A's clamp and kick window; changes on falling clk edges only |
+| arm_b | output | as arm_a, for side B |
 
-en is synchronised on a rising clk edge, a saturating counter counts the rising edges after it, and arm is registered on the falling edge, so the clamp only moves while the trigger is low. The sequencer has its own three rows in the results table. Its testbench (benches/sequencer/macro_tb.sv) runs the RTL in Icarus around an event model of the macro whose trigger delay and spike width are read from the Verilog-A model's parameters. It covers every blank code at twelve enable phases across the trigger period, sleep and re-wake during blanking and while pulsing, en released between the clock's edges (once during a spike), and the clock stopped low or high during sleep, and counts every check that fails. The reset test (benches/sequencer/reset_tb.sv) starts 2304 instances from every combination of unknown, floating, low and high inputs, clock included, takes en low and back, and counts every X or Z on arm. scripts/flow_sequencer.sh runs the kit's stock OpenROAD flow at 50 MHz and times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate.
+en is synchronised on a rising clk edge, a saturating counter counts the rising edges after it, and arm is registered on the falling edge, so the clamps only move while the trigger is low. The polarity pol is registered from data_n on the same falling edge, and arm_a = arm and pol, arm_b = arm and not pol. pol has no clear, because a low arm already masks it, and a clear of pol together with arm could let arm_b glitch high while the trigger is high. One pol flop feeds both gates, so a data change inside the flop's aperture still arms exactly one side. The gates can glitch for a gate delay after a falling edge, while the trigger is low, where a side's kick window also needs the trigger's state.
+
+data must be set up before the falling trigger edge ahead of its pulse. The stock flow's timing of the routed sequencer gives the requirement at its own ports, at the worse of the slow and fast corners with a 5 % derate (figures data_setup_ns and data_hold_ns of the sequencer_flow bench). At the pins, the clock reaches the sequencer about 0.4 ns after the trigger crosses (the trigger's delay) and data_n a gate delay after data, so against the trigger pin's falling edge the setup shrinks and the hold grows by about that difference. A data pin that settles in the trigger's high phase, as the benches drive it 5 ns before the falling edge, has several nanoseconds of margin.
+
+<!-- generated by scripts/datasheet.py: data timing -->
+<!-- end of data timing -->
+ The sequencer has its own three rows in the results table. Its testbench (benches/sequencer/macro_tb.sv) runs the RTL in Icarus around an event model of the macro whose trigger delay and spike width are read from the Verilog-A model's parameters. It covers every blank code at twelve enable phases across the trigger period, each with the wake release at its earliest and its latest (10.4 and 13.4 ns after en), each data transition with data moving before, at and after the falling edge, en falling in the high phase after each side's pulse, sleep and re-wake during blanking and while pulsing, en released between the clock's edges (once during a spike), and the clock stopped low or high during sleep, and counts every check that fails. The reset test (benches/sequencer/reset_tb.sv) starts 2304 instances from every combination of unknown, floating, low and high inputs, clock included, takes en low and back, and counts every X or Z on arm_a and arm_b. scripts/flow_sequencer.sh runs the kit's stock OpenROAD flow at 50 MHz and times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate.
 
 ## Layout
 
@@ -254,6 +278,6 @@ The pictures are made by `make layout-png` (scripts/layout_png.py).
 
 ## How it was verified
 
-Every row above is judged by `signoff`, the project's sign-off tool, on the extracted core at the three corners, with a 40-sample fixed-seed mismatch run at slow_cold. The benches drive trig through 50 ohm with real edges, load out with 50 ohm, and run the sequencer's RTL in Icarus through ngspice's d_cosim with the kit's inverter on the clamp, so no ideal element sits between the blocks. The same benches were run on the schematic. Each drawn block has its own configuration and row, and the block benches and the macro's pulse bench were also run at seven crossings of the supply, temperature and process ranges (table [Benches at the crossings](crossings.md)). Single wakes at many enable phases, with the trigger running and stopped, are tabled in [Wake phases](wake_phases.md). Five planted faults, each a patch applied to a copy of the project, must be caught: the bias mirror's power-down switches on the wrong polarity of en (row sleep_current), the drive rail's wake feed switched by enb so that it never turns off (row energy), a mirror unit strapped to the wrong net in the layout (LVS), the spike resistor drawn at a tenth of its length in the schematic and the layout alike (row model_spike_width), and a blank count one edge too long (row sequencer_bench). What is still open is on the project's pending list with its reason.
+Every row above is judged by `signoff`, the project's sign-off tool, on the extracted core at the three corners, with a 40-sample fixed-seed mismatch run at slow_cold. The benches drive trig through 50 ohm with real edges, load out with 50 ohm, and run the sequencer's RTL in Icarus through ngspice's d_cosim with the kit's inverter on the clamp, so no ideal element sits between the blocks. The same benches were run on the schematic. Each drawn block has its own configuration and row, and the block benches and the macro's pulse bench were also run at seven crossings of the supply, temperature and process ranges (table [Benches at the crossings](crossings.md)). Single wakes at many enable phases, with the trigger running and stopped, are tabled in [Wake phases](wake_phases.md). Seven planted faults, each a patch applied to a copy of the project, must be caught: the bias mirror's power-down switches on the wrong polarity of en (row sleep_current), the drive rail's wake feed switched by enb so that it never turns off (row energy), a mirror unit strapped to the wrong net in the layout (LVS), the spike resistor drawn at a tenth of its length in the schematic and the layout alike (row model_spike_width), side B's kick switch drawn at half width in both (row balance), a blank count one edge too long and the polarity registered at the rising edge (row sequencer_bench). What is still open is on the project's pending list with its reason.
 
 `make datasheet` remakes every run, table and plot here on a fresh machine: `make datasheet-runs`, then `make layout-png` and `make datasheet-doc`. The tables between the generated markers are written by scripts/datasheet.py and should not be edited by hand.

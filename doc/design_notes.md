@@ -226,3 +226,23 @@ The clean-clone sign-off took 31 minutes before this work, most of it the pulse 
 The 10-dB edges move in 50 MHz steps, one line of the spectrum, so a coarser step that shifts an edge by one line is at the tolerance and by two lines is outside it. Length cost less than step: the pulse bench reads two settled periods after its first pulse, at 42 ns, and stops at 84 ns. The sine bench stops at 84 ns as well; its output stays under a microvolt because the sine never fires the trigger, so its comparison has no figure to hold. The supply bench was compared by hand on the extracted core (step_check.py holds no tolerance for its figures): at 4 ps the three amplitudes at each corner were within 0.24 % (tt), 0.06 % (slow_cold) and 0.32 % (fast_hot) of a 2 ps run and the spread within 0.13 points, at a third of the run time (runs at c6b9a78 in build/steps_supply). With these steps and lengths, `.ci/run` on a clean clone of 8df5b29 with an empty HOME took 14 min 47 s on 8 cores, every configuration ending SIGNOFF PASS; the pomspike configuration's rows took 638 s of it.
 
 The wake phase sweep was rerun with the kick drive and the deck at a 40 ps step (make wake-phases at ed4fe9c, table Wake phases): every one of the 114 wakes with the trigger running met both rows, the latest first pulse left 93.95 ns after en at ss, 70 C, 1.2 V (90.92 ns at tt), the largest pulse error was 0.78 % and the shortest high or low of sq_cmos 9.57 ns. The two stopped-trigger runs held high until 30 ns after en read 100.51 and 100.42 ns, as before, and stay in the table as listed misses.
+
+## The balanced port
+
+Biphase modulation needs a pulse of either polarity, and a current pulled from one shaper always starts its ring the same way, so the macro has two halves, side A into out and side B into outb. Each half is a spike mirror and an output stage, the same cells in the same orientation, and each side has its own kick switch (Maa, Mab), window gate, arm and clamp. One kick capacitor and one drive rail serve both sides, since only one side fires at an edge. The tap feed, its 4 pF and the 0.1 mA bleed moved from the output stage into the bias mirror, so the two output stages are one cell and the second side adds no standing current. The first cut, with the single-ended sizes doubled up, read 134.8, 121.2 and 114.4 mV at out and a balance of 0.19, 0.08 and 0.08 % at tt, slow_cold and fast_hot, with 0.885 mW at tt against 0.891 before (hand runs on the schematic). The idle side's output carries about 10 mV peak to peak at each pulse, which reaches it through the shared tap.
+
+## The two sides did not match under mismatch
+
+The first cut's balance was far outside its budget in the mismatch samples: over the first 22 of the 40 samples at slow_cold the balance had a mean of 9.9 % and a sigma of 7.2 %, so mean plus three sigma was 31.5 %, and the random-data gain's mean less three sigma was 9.7 dB (signoff sim of the pulse bench on the extracted core, at d12cfb1 with the first cut uncommitted). The kit's npn13G2 mismatch model draws the device area with a 10 % sigma for every instance, whatever its Nx, so a single Q_out carries the full 10 %. On the schematic at tt a 10 % larger Q_out on side B raised that side's pulse by 4.5 %, and a 10 % larger T3 lowered it by 1.6 %, so Q_out's own draw set most of the difference.
+
+Q_out and T3 are now four unit devices each, whose draws average to 5 %. Four Q_out units take a larger share of the kick and load vb more, so the kick capacitor went from 890 to 450 fF, the spike diode's base resistor from 4.2 to 3.4 kohm to keep the lower band edge near 3.6 GHz at slow_cold, and the series capacitor from 132 to 108 fF to bring the ring back up against the units' collector capacitance (the output stage's ring row read 5.36 GHz at slow_cold before). With four units, one unit drawn at 1.4 times its area (10 % more of that kind on side B) moved side B's pulse by -1.6 % for Q_out and -4.4 % for T3 (schematic, tt). Over 24 samples on the schematic the balance then read a mean of 2.1 % and a sigma of 1.7 % (mean plus three sigma 7.3 %), the random-data gain's mean less three sigma 11.0 dB, and the amplitude's sigma 4.8 mV against 8.7 mV before.
+
+## Layout of the two sides
+
+The bias mirror's new tap level ran under the replica capacitor's bottom-plate via stack, whose Metal3 pad the layout script's own spacing check does not see, and the kit's LVS read tap and vss as one net. Both capacitors now sit 1 um higher. The Schmitt trigger's row grew by the second side's window gate and switch, which put some NMOS devices more than 20 um from a substrate tie (LU.b) and left a notch between the two 8 um switches' wells (NW.b). A tie now sits between the two window gates, and the right-hand well covers the switches' full height. Unit npn13G2 devices 1.5 um apart broke the pSD spacing, so they sit 2 um apart, and a series capacitor of 8.5 or 8.6 um on a side broke the TopMetal1 width where its strap meets the plate, so it is 8.4 um.
+
+## The drawn units' wiring and the model's collector node
+
+The first extracted run with four-unit devices read 108.7, 98.4 and 92.3 mV at tt, slow_cold and fast_hot, against 130, 118 and 102 mV on the schematic, and vb rose in 34.7 ps at slow_cold, over its 30 ps budget (signoff run at ed67f29). The drawn units add about 8 fF of wiring on vb and 9 fF on lc, and lc's capacitance takes current from the load. The kick capacitor went from 450 to 600 fF and the two kick switches from 8 to 12 um, which read 141.3, 126.4 and 123.4 mV and a vb rise of 24.4, 29.4 and 22.4 ps (signoff sim of the pulse and Schmitt benches on the extracted core).
+
+The model then missed the macro by 6.5, 21.2 and 1.6 % with the collector node held at 27 fF. At slow_cold Q_out's VCE falls to 0.25 V at the spike's peak, so it nears saturation, and its collector current reaches the load less fully than a current source in a linear shaper. The spike bench had read Q_out's emitter current, which hides that drop. It now reads the collector current through a probe in a copy of the output stage, and it writes its own output, which at slow_cold reads 126.3 mV against the macro's 126.4 mV. The model bench fits the collector node's capacitance so that the model's spike through the fitted shaper gives the spike bench's output, with the ring refitted for each trial (measure/model_fit.py). The fitted node reads 33, 51 and 23 fF and the model agrees within 1.0, 0.6 and 2.6 % (signoff sim of the model bench on the extracted core).
