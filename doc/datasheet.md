@@ -112,7 +112,7 @@ The pulse at tt, slow_cold and fast_hot from the extracted sign-off run, and the
 
 ![Wake from power-down at tt, extracted](wake_tt.png)
 
-The wake bench at tt from the extracted sign-off run (plot by scripts/plot_wake.py). The first two wakes use code 3 with en 7.575 ns after a trigger edge, where the release passes over the next edge at the slow corners but takes it at tt, and the third, after a sleep, code 1 with en 5.575 ns after an edge, where the release takes the next edge at every corner, which gives the earliest first pulse that the slow corners allow.
+The wake bench at tt from the extracted sign-off run (plot by scripts/plot_wake.py). The first two wakes use code 3 with en 7.575 ns after a trigger edge, where the release passes over the next edge at the slow corners but takes it at tt, and the third, after a sleep, code 1 with en 5.575 ns after an edge, where the release takes the next edge at every corner, which gives the earliest first pulse that the slow corners allow. en falls in a high phase after a pulse of each polarity, 1.1 ns after the edge (the kick's window has just shut) at 163.2 and 543.2 ns and 8 ns after it at 390.1 and 590.1 ns, the last after a short fourth wake whose first pulse is side B's, and the bench counts every pulse or part pulse at out or outb that starts after a fall (row stray_pulses).
 
 ## Power
 

@@ -235,7 +235,9 @@ Biphase modulation needs a pulse of either polarity, and a current pulled from o
 
 The first cut's balance was far outside its budget in the mismatch samples: over the first 22 of the 40 samples at slow_cold the balance had a mean of 9.9 % and a sigma of 7.2 %, so mean plus three sigma was 31.5 %, and the random-data gain's mean less three sigma was 9.7 dB (signoff sim of the pulse bench on the extracted core, at d12cfb1 with the first cut uncommitted). The kit's npn13G2 mismatch model draws the device area with a 10 % sigma for every instance, whatever its Nx, so a single Q_out carries the full 10 %. On the schematic at tt a 10 % larger Q_out on side B raised that side's pulse by 4.5 %, and a 10 % larger T3 lowered it by 1.6 %, so Q_out's own draw set most of the difference.
 
-Q_out and T3 are now four unit devices each, whose draws average to 5 %. Four Q_out units take a larger share of the kick and load vb more, so the kick capacitor went from 890 to 450 fF, the spike diode's base resistor from 4.2 to 3.4 kohm to keep the lower band edge near 3.6 GHz at slow_cold, and the series capacitor from 132 to 108 fF to bring the ring back up against the units' collector capacitance (the output stage's ring row read 5.36 GHz at slow_cold before). With four units, one unit drawn at 1.4 times its area (10 % more of that kind on side B) moved side B's pulse by -1.6 % for Q_out and -4.4 % for T3 (schematic, tt). Over 24 samples on the schematic the balance then read a mean of 2.1 % and a sigma of 1.7 % (mean plus three sigma 7.3 %), the random-data gain's mean less three sigma 11.0 dB, and the amplitude's sigma 4.8 mV against 8.7 mV before.
+Q_out and T3 are now four unit devices each, whose draws average to 5 %. Four Q_out units take a larger share of the kick and load vb more, so the kick capacitor went from 890 to 450 fF, the spike diode's base resistor from 4.2 to 3.4 kohm to keep the lower band edge near 3.6 GHz at slow_cold, and the series capacitor from 132 to 108 fF to bring the ring back up against the units' collector capacitance (the output stage's ring row read 5.36 GHz at slow_cold before). With four units, one unit drawn at 1.4 times its area (10 % more of that kind on side B) moved side B's pulse by -1.6 % for Q_out and -4.4 % for T3 (schematic, tt). Over 24 samples on the schematic the balance then read a mean of 2.1 % and a sigma of 1.7 % (mean plus three sigma 7.3 %), the random-data gain's mean less three sigma 11.0 dB, and the amplitude's sigma 4.8 mV against 8.7 mV before. On the extracted core the same design read 16.6 % over the 40 samples (signoff run at ed67f29), with the amplitude down to 98.4 mV at slow_cold (next note).
+
+Two more attempts were made on the extracted core, each over the 40 samples at slow_cold (signoff sim of the pulse bench). With the kick capacitor at 600 fF and 12 um switches, for the amplitude, the balance read a mean of 4.4 % and a sigma of 4.2 %, mean plus three sigma 17.0 %, and the gain's mean less three sigma 11.1 dB (at d17ec53's parent with the change uncommitted). With the emitter resistor drawn 2 um wide and the spike diode's base resistor 1 um wide, which cut their own mismatch to about a fifth and a half, it read 18.6 % over 39 samples, and the amplitude fell by 10 mV, so that change was taken back. Sample by sample the imbalance hardly moved between the two runs (17.2 and 16.8 % in the worst sample), so the resistors do not set it. What is left is most likely the spike diode's four units, whose 5 % draw moved the pulse by 4.4 % per 10 % on the schematic, and more at slow_cold where Q_out nears saturation. More diode units would also need the kick and the base resistor retuned. The balance spread stays on the pending list with these three attempts.
 
 ## Layout of the two sides
 
