@@ -30,7 +30,7 @@ The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A qu
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/pomspike.toml -j 8` at commit c6b9a78 (started by `make datasheet-runs`, with only test and documentation files uncommitted), which ended SIGNOFF PASS, on the four drawn blocks extracted with their wiring capacitance. The interface cells and the logic are the kit's own SPICE netlists, so signoff labels the macro's rows "on the schematic" although the analog blocks in them are extracted. Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs passives) and fast_hot (ff, 1.35 V, 70 C, bcs passives). The [datasheet](doc/datasheet.md) has every row at each corner, schematic beside extracted, the power by block, the amplitude against supply, the model's fit, the mismatch statistics, the long records and the plots.
+The table below still describes the single-ended macro before the balanced port: the balanced port's sign-off run at d17ec53 met every row but balance_spread (mean plus three sigma of the balance 17.0 % against 10 %, on the pending list), and its tables have not been regenerated yet. The figures below come from one run of `signoff run signoff/pomspike.toml -j 8` at commit c6b9a78 (started by `make datasheet-runs`, with only test and documentation files uncommitted), which ended SIGNOFF PASS, on the four drawn blocks extracted with their wiring capacitance. The interface cells and the logic are the kit's own SPICE netlists, so signoff labels the macro's rows "on the schematic" although the analog blocks in them are extracted. Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs passives) and fast_hot (ff, 1.35 V, 70 C, bcs passives). The [datasheet](doc/datasheet.md) has every row at each corner, schematic beside extracted, the power by block, the amplitude against supply, the model's fit, the mismatch statistics, the long records and the plots.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
