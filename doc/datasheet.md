@@ -8,7 +8,7 @@ A trigger edge reaches the base of a bipolar Schmitt trigger through a 66 fF cou
 
 The spike is driven by charge, not by a standing current. A 450 fF kick capacitor Ck is charged to a drive rail vdrv while both of its switches are shut. The macro has two identical output halves, side A into out and side B into outb, and each side's spike node (vba, vbb) has its own switch (Maa, Mab). A NAND of the trigger's state, that side's arm from the sequencer and a delayed copy of the state opens the switch for about 0.8 ns at each rising edge, which dumps Ck into that side's spike node. The spike node is the collector of a diode-connected npn13G2 (four unit devices) with a 3.4 kohm resistor in its base. The diode's base has not charged when the kick arrives, so vb overshoots until the base catches up through the resistor, and the output device Q_out (four unit devices), whose base is the spike node, conducts a current spike of a few milliamperes and under 100 ps at half height (figures in the model table below). When the switch shuts again, Ck refills from the rail while trig is still high, and the spike node decays through the diode. While trig is low, both spike nodes are held at 0 V, so every spike starts from the same state.
 
-The drive rail is a VBE multiplier at 1.4 VBE, about 1.09 V at tt, fed by three units of the bias mirror. The spike's charge is Ck times the rail less vb's level, and both follow a VBE, so the amplitude follows the bipolars rather than the supply: it moves by a few percent from 1.2 to 1.35 V. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector (lca or lcb) to a tap about 0.48 V under vcc, and a 108 fF capacitor into that side's 50 ohm load, which together ring near 6 GHz with a Q near 3. The two coils are outside the macro, uncoupled, and share the tap, whose feed, 4 pF decoupling and bleed sit in the bias mirror.
+The drive rail is a VBE multiplier at 1.4 VBE, about 1.09 V at tt, fed by three units of the bias mirror. The spike's charge is Ck times the rail less vb's level, and both follow a VBE, so the amplitude follows the bipolars rather than the supply: it moves by a few percent from 1.2 to 1.35 V. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector (lca or lcb) to a tap about 0.48 V under vcc, and a 108 fF capacitor into that side's 50 ohm load, which together ring near 6 GHz with a Q near 4. The two coils are outside the macro, uncoupled, and share the tap, whose feed, 4 pF decoupling and bleed sit in the bias mirror.
 
 A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the drive rail, the tap's 0.1 mA bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, holds arm low, which keeps Ma shut and a clamp on vb closed, for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. At each falling trigger edge the sequencer also registers the polarity pol from data, which enters through a kit NAND with en, and gives arm_a = arm and pol and arm_b = arm and not pol, so the next rising edge fires side A for data at 1 and side B for data at 0. A low en clears both arms, so a clear can only switch a side off. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V (extracted core, wake phase sweep at commit b3a276d). Ten more mirror units feed the drive rail until that release, so that Ck is charged within the bias settling budget, and add nothing afterwards. A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
 
