@@ -8,7 +8,7 @@ XQo1 lc vb eo vss npn13G2 Nx=1            $ four units share 1.9 to 2.7 mA peak 
 XQo2 lc vb eo vss npn13G2 Nx=1            $ as XQo1
 XQo3 lc vb eo vss npn13G2 Nx=1            $ as XQo1
 XQo4 lc vb eo vss npn13G2 Nx=1            $ as XQo1
-XRe eo vss vss rsil w=0.5u l=1.43u         $ 37 ohm with its contacts: degenerates the four units' shared current, which cuts their area mismatch's effect to about 0.45 of it (schematic, tt)
+XRe eo vss vss rsil w=0.5u l=1.43u         $ 37 ohm with its contacts: degenerates the four units' shared current, so the spike's size follows the kick more than the units' area
 
 * series capacitor into the 50 ohm load
 XCs lc out cap_cmim w=8.4u l=8.4u        $ 108 fF: with Q_out's four units on lc, rings 4.9 nH near 6.05 GHz at tt, Q about 4 on 50 ohm and the coil (output-stage bench, extracted)
