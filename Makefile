@@ -13,8 +13,10 @@ sim: all layout python-packages
 	signoff sim $(CONFIG) sine --corner tt --samples 0
 	signoff sim $(CONFIG) sleep --corner fast_hot --samples 0
 
+# one test file a worker, since a file's fixtures share its build
+TEST_JOBS ?= 8
 test: all python-packages
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
 # Every configuration in signoff/, as CI runs them
 signoff: all layout-lvs

@@ -61,7 +61,7 @@ set wr_vecnames
 option reltol=1e-4 method=gear
 save v(out) v(outb) v(en) v(trig) v(xdut.sq_cmos) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vba) v(xdut.vbb) v(lca) v(lcb) v(xdut.xshaper_a.eo) v(xdut.xshaper_b.eo) v(xdut.vdrv)
 * step from the wake table of Time steps of the testbenches
-tran 1p 600n 0 5p
+tran 1p 600n 0 10p
 wrdata wake.txt v(out) v(en) v(trig)
 wrdata outb.txt v(outb)
 wrdata sq.txt v(xdut.sq_cmos)

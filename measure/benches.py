@@ -59,6 +59,23 @@ def _on_grid(wave, other):
     return np.interp(wave.time, other.time, other.column(0))
 
 
+def train_bench(folder, settled=4):
+    """The specification's figures at out over the settled train at data 1, from out, trig and data.
+
+    It reads no more than the periods up to the first edge that expects
+    polarity 0, so it serves a pulse bench stopped just after that edge.
+    """
+    folder = Path(folder)
+    out = read_wrdata(folder / "out.txt", 1)
+    trig = read_wrdata(folder / "trig.txt", 1)
+    data = read_wrdata(folder / "data.txt", 1)
+    edges = _trigger_edges(trig)
+    with _about(f"{trig.path} and {data.path}"):
+        polarity = edge_polarity(edges, trig.time, trig.column(0), data.time, data.column(0))
+        end = first_zero(polarity, settled)
+    return _train_figures(out, trig, edges[:end + 1], settled)[1]
+
+
 def pulse_bench(folder, settled=4, amp_min_mv=70.0):
     folder = Path(folder)
     out = read_wrdata(folder / "out.txt", 1)

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from measure.benches import model_pulse_bench, pulse_bench, spike_bench  # noqa: E402
+from measure.benches import model_pulse_bench, spike_bench, train_bench  # noqa: E402
 from measure.biphase import R_CM, R_DIFF, random_data_bands, settled_pulse  # noqa: E402
 from measure.model_fit import fit_node, ring_figures  # noqa: E402
 from measure.pulse import bursts, peak_to_peak, rising_edges  # noqa: E402
@@ -34,6 +34,12 @@ C_TAP = 4e-12
 
 # whole periods that the macro's pulse bench runs past its first pulse
 PULSE_SETTLED = 2
+
+# The model is compared with the macro's unmodulated train at data 1, which
+# ends at the pulse bench's first edge that expects polarity 0 (82 ns), so
+# the macro's run stops 2 ns after it instead of running the biphase pattern.
+MACRO_STOP = "84n"
+TRAN = re.compile(r"^(tran\s+\S+\s+)(\S+)", re.I | re.M)
 
 # on-off train
 PERIOD = 20e-9
@@ -84,11 +90,15 @@ def expand(text):
 class Run:
     """One ngspice run of a deck with the corner's header, in its own folder."""
 
-    def __init__(self, deck, folder, header, netlist=None, params=None, model=False):
+    def __init__(self, deck, folder, header, netlist=None, params=None, model=False, stop=None):
         self.deck = deck
         self.folder = folder
         folder.mkdir(parents=True, exist_ok=True)
         title, _, body = (ROOT / deck).read_text().partition("\n")
+        if stop:
+            body, count = TRAN.subn(lambda match: match.group(1) + stop, body)
+            if count != 1:
+                raise BenchError(f"{deck}: {count} tran lines, so its length can't be set to {stop}")
         parts = [title, header.rstrip()]
         if params:
             parts.append(".param " + " ".join(f"{name}={value:.6g}"
@@ -353,7 +363,7 @@ def main(argv=None):
     # The macro's pulse bench is the long run, so it starts first.
     macro_run = None
     if not args.model_only:
-        macro_run = Run("benches/pulse.sp", work / "macro", header, netlist)
+        macro_run = Run("benches/pulse.sp", work / "macro", header, netlist, stop=MACRO_STOP)
     try:
         figures = model_figures(args, work, header, netlist, macro_run)
     finally:
@@ -396,7 +406,7 @@ def model_figures(args, work, header, netlist, macro_run):
         figures.update(biphase_figures(folder, bits, start))
 
     if macro_run:
-        macro = pulse_bench(macro_run.wait(), settled=PULSE_SETTLED)
+        macro = train_bench(macro_run.wait(), settled=PULSE_SETTLED)
         for name in ("amp_pp_mv", "f10_low_ghz", "f10_high_ghz", "gps_margin_db"):
             figures[f"macro_{name}"] = macro[name]
         figures["amp_error_pct"] = abs(model["amp_pp_mv"] / macro["amp_pp_mv"] - 1) * 100

@@ -8,7 +8,9 @@ import numpy as np
 import pytest
 
 from measure.__main__ import main
+from measure.benches import pulse_bench, train_bench
 from measure.spectrum import GPS_MASK, UWB_MASK
+from measure.waves import WaveformError
 from measure.synthetic import (burst, burst_line_dbm, burst_train, data_pattern, gaussian_spike,
                                square, time_grid, write_wrdata)
 
@@ -119,6 +121,33 @@ def test_pulse_options(run, pulse_run):
     found = figures(run("pulse", pulse_run, "--settled", "2", "--amp-min-mv", "100"))
     assert found["amp_pp_mv"] == pytest.approx(dense_pp(0.05) * 1e3, rel=2e-3)
     assert found["amp_ok"] == 0
+
+
+def stopped_copy(source, target, stop):
+    """The run's out, trig and data files cut at stop, as from a shorter tran."""
+    for name in ("out.txt", "trig.txt", "data.txt"):
+        header, *rows = (source / name).read_text().splitlines()
+        kept = [row for row in rows if float(row.split()[0]) <= stop]
+        (target / name).write_text("\n".join([header, *kept]) + "\n")
+
+
+def test_train_of_a_stopped_pulse_run(pulse_run, tmp_path):
+    """The model bench stops the macro's pulse bench 2 ns after the first edge that expects
+    polarity 0; the train's figures from that run equal the full run's."""
+    full = pulse_bench(pulse_run, settled=4)
+    stopped_copy(pulse_run, tmp_path, 1e-9 + 6 * PERIOD + 2e-9)
+    train = train_bench(tmp_path, settled=4)
+    assert list(train) == ["amp_pp_mv", "bw10_ghz", "f10_low_ghz", "f10_high_ghz",
+                           "mask_margin_db", "gps_margin_db", "count_error"]
+    for name, value in train.items():
+        assert value == pytest.approx(full[name], rel=1e-9, abs=1e-12), name
+    assert train["amp_pp_mv"] == pytest.approx(dense_pp(0.04) * 1e3, rel=2e-3)
+
+
+def test_train_stopped_before_a_zero_fails(pulse_run, tmp_path):
+    stopped_copy(pulse_run, tmp_path, 1e-9 + 5 * PERIOD + 2e-9)
+    with pytest.raises(WaveformError, match="data is flat|expects polarity 0"):
+        train_bench(tmp_path, settled=4)
 
 
 @pytest.mark.parametrize("column", [0, 2])

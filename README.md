@@ -70,7 +70,7 @@ The pictures are made by `make layout-png` (scripts/layout_png.py).
 
 ## Set-up
 
-The project needs the machine's ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Yosys, OpenVAF, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout with its Python module in `$PYTHON_EXE`, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 or later, and `signoff`, the project's sign-off tool. The Python packages that the measurements, scripts and tests import (numpy, scipy, matplotlib and pytest) are declared in requirements.txt, and `make sim`, `make test` and CI install them from it. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, with every open item on the pending list.
+The project needs the machine's ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Yosys, OpenVAF, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout with its Python module in `$PYTHON_EXE`, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 or later, and `signoff`, the project's sign-off tool. The Python packages that the measurements, scripts and tests import (numpy, scipy, matplotlib, pytest and pytest-xdist, which runs the test files side by side) are declared in requirements.txt, and `make sim`, `make test` and CI install them from it. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, with every open item on the pending list.
 
 Simulate the macro at tt on the extracted blocks (pulse, wake and sine benches) and its power-down at fast_hot, and print their figures:
 
