@@ -6,8 +6,11 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-lvs layout-png
 
+# The kit's PCell library writes and deletes a fixed file name in the temporary
+# folder as it loads, so two layout runs at once (planted faults run side by
+# side) can delete each other's copy. Each run gets its own folder.
 layout:
-	$(PYTHON_EXE) layout/core.py $(LAYOUT_BUILD)
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/core.py $(LAYOUT_BUILD); code=$$?; rm -rf $$tmp; exit $$code
 
 layout-lvs: layout
 	@failed=""; for block in $(LAYOUT_BLOCKS); do \

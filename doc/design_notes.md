@@ -248,3 +248,7 @@ The bias mirror's new tap level ran under the replica capacitor's bottom-plate v
 The first extracted run with four-unit devices read 108.7, 98.4 and 92.3 mV at tt, slow_cold and fast_hot, against 130, 118 and 102 mV on the schematic, and vb rose in 34.7 ps at slow_cold, over its 30 ps budget (signoff run at ed67f29). The drawn units add about 8 fF of wiring on vb and 9 fF on lc, and lc's capacitance takes current from the load. The kick capacitor went from 450 to 600 fF and the two kick switches from 8 to 12 um, which read 141.3, 126.4 and 123.4 mV and a vb rise of 24.4, 29.4 and 22.4 ps (signoff sim of the pulse and Schmitt benches on the extracted core).
 
 The model then missed the macro by 6.5, 21.2 and 1.6 % with the collector node held at 27 fF. At slow_cold Q_out's VCE falls to 0.25 V at the spike's peak, so it nears saturation, and its collector current reaches the load less fully than a current source in a linear shaper. The spike bench had read Q_out's emitter current, which hides that drop. It now reads the collector current through a probe in a copy of the output stage, and it writes its own output, which at slow_cold reads 126.3 mV against the macro's 126.4 mV. The model bench fits the collector node's capacitance so that the model's spike through the fitted shaper gives the spike bench's output, with the ring refitted for each trial (measure/model_fit.py). The fitted node reads 33, 51 and 23 fF and the model agrees within 1.0, 0.6 and 2.6 % (signoff sim of the model bench on the extracted core).
+
+## Two planted faults' layout builds deleted each other's file
+
+A clean-clone CI run at c213edb failed in the faults check: the fault side_b_switch_half's build, `make layout`, stopped in the kit's PCell library with a missing /tmp/bondpad_code_pre.py. The library writes that file under a fixed name in the temporary folder and deletes it once loaded, and signoff builds the two layout faults side by side, so one run deleted the other's copy. The run before it had passed by timing alone. `make layout` now gives each run its own temporary folder.
