@@ -44,6 +44,11 @@ Xcoil_b lcb tap inductor
 Rload out 0 50
 Rload_b outb 0 50
 
+* The operating point's Newton steps can drive an npn13G2's self-heating to NaN
+* (tt at 1.3 V and at 50 C), and gmin and source stepping then fail. These
+* hints near the bias's own levels only start the solve.
+.nodeset v(tap)=0.8 v(vdrv)=1.0 v(vref)=1.0
+
 * estimated wire loads of the macro top
 Cw_trig trig 0 10f
 Cw_vb vb 0 6f

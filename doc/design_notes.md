@@ -252,3 +252,7 @@ The model then missed the macro by 6.5, 21.2 and 1.6 % with the collector node h
 ## Two planted faults' layout builds deleted each other's file
 
 A clean-clone CI run at c213edb failed in the faults check: the fault side_b_switch_half's build, `make layout`, stopped in the kit's PCell library with a missing /tmp/bondpad_code_pre.py. The library writes that file under a fixed name in the temporary folder and deletes it once loaded, and signoff builds the two layout faults side by side, so one run deleted the other's copy. The run before it had passed by timing alone. `make layout` now gives each run its own temporary folder.
+
+## The spike bench's operating point failed off the corners
+
+The model's supply and temperature sweeps stopped at tt with 1.3 V, 1.35 V and 50 C: the spike bench's operating point sent an npn13G2's self-heating temperature to NaN, and gmin and source stepping both failed, although the three sign-off corners converged. Node hints near the bias's levels on tap, vdrv and vref let source stepping finish, and the corners' spike figures came out unchanged to the last printed digit.
