@@ -46,8 +46,8 @@ Rload_b outb 0 50
 
 * The operating point's Newton steps can drive an npn13G2's self-heating to NaN
 * (tt at 1.3 V and at 50 C), and gmin and source stepping then fail. These
-* hints near the bias's own levels only start the solve.
-.nodeset v(tap)=0.8 v(vdrv)=1.0 v(vref)=1.0
+* hints near the bias's and the outputs' own levels only start the solve.
+.nodeset v(tap)=0.8 v(vdrv)=1.0 v(vref)=1.0 v(vb)=0 v(vbb)=0 v(lc)=0.8 v(lcb)=0.8 v(out)=0 v(outb)=0
 
 * estimated wire loads of the macro top
 Cw_trig trig 0 10f

@@ -255,4 +255,4 @@ A clean-clone CI run at c213edb failed in the faults check: the fault side_b_swi
 
 ## The spike bench's operating point failed off the corners
 
-The model's supply and temperature sweeps stopped at tt with 1.3 V, 1.35 V and 50 C: the spike bench's operating point sent an npn13G2's self-heating temperature to NaN, and gmin and source stepping both failed, although the three sign-off corners converged. Node hints near the bias's levels on tap, vdrv and vref let source stepping finish, and the corners' spike figures came out unchanged to the last printed digit.
+The model's supply and temperature sweeps stopped at tt with 1.3 V, 1.35 V and 50 C: the spike bench's operating point sent an npn13G2's self-heating temperature to NaN, and gmin and source stepping both failed, although the three sign-off corners converged. Node hints near the rest levels of tap, vdrv, vref, both spike nodes, both collectors and both outputs let source stepping finish (hints on the bias nodes alone were not enough at 50 C), and the corners' spike figures came out unchanged to the last printed digit.
