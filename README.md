@@ -7,11 +7,11 @@ pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for
   data ──NAND en──> │ arm_a, arm_b: clamps and kick windows          │
   trig ──C──> Schmitt trigger ──> CMOS copies ──> 0.8 ns window ──> Maa ──> vba ──> Q_out A ── lca ──┬── C_s 108 fF ── out  (50 ohm)
                  ^                                          └─────> Mab ──> vbb ──> Q_out B ── lcb ──┬── C_s 108 fF ── outb (50 ohm)
-                 │                              Ck 450 fF, charged to vdrv    spike diodes (R CBE)   two 4.9 nH coils to tap, outside
+                 │                              Ck 600 fF, charged to vdrv    spike diodes (R CBE)   two 4.9 nH coils to tap, outside
   iref ──> bias mirror (replica, drive rail at 1.4 VBE, tap feed 3.6 kohm, 4 pF and 0.1 mA bleed, power-down switches) <── en
 ```
 
-The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A quarter of each trigger edge reaches the pair's input base, the pair swings its collectors by 0.18 V, and cross-coupled resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. The spike is driven by charge. A kick capacitor Ck, charged to a drive rail at 1.4 VBE from the bias mirror, is dumped into the spike node vb through a switch that the trigger's CMOS copies open for about 0.8 ns at each rising edge, and only while the sequencer has armed the macro. vb is the collector of a diode-connected npn13G2 with a resistor in its base, so it overshoots until the diode's base catches up (the R times CBE time constant), and the output device Q_out, mirrored from that diode, conducts a current spike of about 84 ps at tt (extracted, sign-off run at c6b9a78). The spike rings the series RLC shaper (Q about 2.8 at 6.25 GHz) into the 50 ohm load. The spike's charge is Ck times the rail less vb's level, both set by a VBE, so the amplitude holds within a few percent over the supply, and the drive draws from vcc only the charge that it moves, for about 18 pJ a pulse at tt. The coil hangs from a tap about 0.43 V under vcc to keep the output device's VCE low. While trig is low, vb is held at 0 V, so every spike starts from the same state. After en the restoring stage is held in its low state until a kit flop clocked by the trigger lets it go at the first rising edge after a 13 ns RC hold, so the trigger's base networks settle before the sequencer sees an edge and its first clock high is a whole half period.
+The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A quarter of each trigger edge reaches the pair's input base, the pair swings its collectors by 0.18 V, and cross-coupled resistors from the collectors to the opposite bases give it about 60 mV of hysteresis. The spike is driven by charge. A kick capacitor Ck, charged to a drive rail at 1.4 VBE from the bias mirror, is dumped into the spike node vb through a switch that the trigger's CMOS copies open for about 0.8 ns at each rising edge, and only while the sequencer has armed the macro. vb is the collector of a diode-connected npn13G2 with a resistor in its base, so it overshoots until the diode's base catches up (the R times CBE time constant), and the output device Q_out, mirrored from that diode, conducts a current spike of about 96 ps at tt (extracted, spike bench of the clean-clone CI run at c213edb). The spike rings the series RLC shaper (Q about 4.3 at 6.05 GHz, output-stage bench of the same run) into the 50 ohm load. The spike's charge is Ck times the rail less vb's level, both set by a VBE, so the amplitude holds within a few percent over the supply, and the drive draws from vcc only the charge that it moves, for about 18 pJ a pulse at tt. Each coil hangs from a common tap about 0.48 V under vcc to keep the output device's VCE low. While trig is low, vb is held at 0 V, so every spike starts from the same state. After en the restoring stage is held in its low state until a kit flop clocked by the trigger lets it go at the first rising edge after a 13 ns RC hold, so the trigger's base networks settle before the sequencer sees an edge and its first clock high is a whole half period.
 
 ## Ports
 
@@ -30,41 +30,49 @@ The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A qu
 
 ## Results
 
-The table below still describes the single-ended macro before the balanced port: the balanced port's sign-off run at d17ec53 met every row but balance_spread (mean plus three sigma of the balance 17.0 % against 10 %, on the pending list), and its tables have not been regenerated yet. The figures below come from one run of `signoff run signoff/pomspike.toml -j 8` at commit c6b9a78 (started by `make datasheet-runs`, with only test and documentation files uncommitted), which ended SIGNOFF PASS, on the four drawn blocks extracted with their wiring capacitance. The interface cells and the logic are the kit's own SPICE netlists, so signoff labels the macro's rows "on the schematic" although the analog blocks in them are extracted. Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs passives) and fast_hot (ff, 1.35 V, 70 C, bcs passives). The [datasheet](doc/datasheet.md) has every row at each corner, schematic beside extracted, the power by block, the amplitude against supply, the model's fit, the mismatch statistics, the long records and the plots.
+The figures below come from the `signoff run signoff/pomspike.toml` of a clean-clone CI run at commit c213edb, on the four drawn blocks extracted with their wiring capacitance; its configuration ended SIGNOFF OPEN, with balance_spread as the one missed row, which is on the pending list. (That CI run itself failed afterwards in the faults check on a race between two layout builds, since fixed; see the design notes.) The interface cells and the logic are the kit's own SPICE netlists, so signoff labels the macro's rows "on the schematic" although the analog blocks in them are extracted. Corners: tt (1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs passives) and fast_hot (ff, 1.35 V, 70 C, bcs passives). The specification's rows are judged at out with data at 1 and outb terminated in 50 ohm. The [datasheet](doc/datasheet.md) has every row at each corner, schematic beside extracted, the power by block, the amplitude against supply, the model's fit, the mismatch statistics, the long records and the plots.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Pulse amplitude, peak to peak | at least 70 mV | 128.6 | 110.4 | 114.7 |
-| Lower and upper 10-dB edges | 3.1 to 10.6 GHz | 3.95, 8.40 | 3.50, 7.65 | 4.40, 9.20 |
-| Margin to -41.3 dBm/MHz, 3.1 to 10.6 GHz | at least 0 dB | 8.3 | 9.1 | 9.8 |
-| Margin to -75.3 dBm/MHz, 0.96 to 1.61 GHz (stretch) | at least 0 dB | 4.5 | 1.7 | 9.5 |
-| Peak VCE of any npn13G2 while pulsing (project row at 1.40 V) | at most 1.5 V | 1.15 | 1.16 | 1.18 |
-| Supply power at 50 MHz (project row at 1.0 mW) | at most 4 mW | 0.89 | - | - |
-| Energy a pulse | - | 17.8 pJ | 15.0 pJ | 21.3 pJ |
-| Amplitude at 1.2 and 1.35 V against 1.275 V (project row) | within 10 % | -3.5 %, +1.8 % | -6.4 %, +2.7 % | -2.0 %, +1.1 % |
-| Power-down current, trigger running (project row at 0.5 uA) | at most 2 uA | - | - | 0.45 |
-| Enable to first pulse | at most 100 ns | 72.9 | 93.0 | 72.9 |
-| Largest pulse error after enable | at most 10 % | 0.19 | 0.31 | 0.26 |
-| Amplitude, mean less three sigma of 40 mismatch samples | at least 70 mV | - | 83.5 | - |
-| Model amplitude against the macro's | at most 10 % | 6.6 | 2.9 | 2.6 |
+| Pulse amplitude at out, peak to peak | at least 70 mV | 141.3 | 126.4 | 123.4 |
+| Lower and upper 10-dB edges | 3.1 to 10.6 GHz | 4.15, 7.90 | 3.65, 7.25 | 4.55, 8.50 |
+| Margin to -41.3 dBm/MHz, 3.1 to 10.6 GHz | at least 0 dB | 6.6 | 7.2 | 8.3 |
+| Margin to -75.3 dBm/MHz, 0.96 to 1.61 GHz (stretch) | at least 0 dB | 3.2 | 0.3 | 8.0 |
+| Peak VCE of any npn13G2 while pulsing (project row at 1.40 V) | at most 1.5 V | 1.17 | 1.16 | 1.25 |
+| Supply power at 50 MHz, both sides drawn (project rows at 1.0 and 0.935 mW) | at most 4 mW | 0.905 | - | - |
+| Energy a pulse | - | 18.1 pJ | 15.3 pJ | 21.7 pJ |
+| Amplitude at 1.2 and 1.35 V against 1.275 V, largest shift (project row) | within 10 % | 3.8 % | 7.0 % | 1.8 % |
+| Power-down current, trigger and data toggling (project row at 0.5 uA) | at most 2 uA | - | - | 0.49 |
+| Enable to first pulse | at most 100 ns | 73.0 | 93.1 | 73.0 |
+| Largest pulse error after enable | at most 10 % | 0.09 | 0.15 | 0.20 |
+| Amplitude, mean less three sigma of 40 mismatch samples | at least 70 mV | - | 109.3 | - |
+| Model amplitude against the macro's | at most 10 % | 1.0 | 0.6 | 2.6 |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | - | - |
-| Sequencer flow: routing violations, setup and hold slack | 0, at least 0 ns | 0, 9.24 ns, 0.185 ns | - | - |
+| Sequencer flow: routing violations, setup and hold slack | 0, at least 0 ns | 0, 4.94 ns, 0.185 ns | - | - |
 | Amplitude with a -15 dBm sine trigger (stretch) | at least 70 mV | under 0.001 | under 0.001 | under 0.001 |
+| Balanced port: smaller peak-to-peak of out - outb over the two polarities (project row) | at least 70 mV | 149.1 | 135.3 | 128.7 |
+| Balance of the two polarities (project row) | at most 5 % | 0.20 | 0.11 | 0.44 |
+| Random-data spectrum's gain over the unmodulated train's margin (project row) | at least 12 dB | 15.3 | 15.2 | 15.3 |
+| Polarity errors over the pattern 1 1 0 0 1; stray pulses after en falls (project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Balance, mean plus three sigma of 40 mismatch samples (project row) | at most 10 % | - | 17.0 (missed) | - |
+| Random-data gain, mean less three sigma of 40 mismatch samples (project row) | at least 10 dB | - | 11.1 | - |
 
-Every row is met except the sine-trigger stretch row, which gates nothing. The spike is driven by a kick capacitor charged to a VBE-referenced rail, so the pulse costs about 18 pJ at tt (36 pJ before) and its amplitude moves by at most 6.4 % over the supply range at any corner (about 30 % before). Enable to the first pulse is about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes it; the latest first pulse, 80 ns plus the release time, misses the plan's 90 ns, which is on the pending list (table [Wake phases](doc/wake_phases.md)). Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS at the same commit. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches and the macro's pulse bench at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the bench steps and lengths against 2 ps runs in [doc/bench_steps.md](doc/bench_steps.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
+Every row of the specification is met at every corner except the sine-trigger stretch row, which gates nothing. Of the balanced port's project rows, only the balance over mismatch is missed: every npn13G2 instance draws its own area mismatch, and the spike diode's units set each side's spike, so the two sides differ by up to 17 % at three sigma although each corner's balance is under 0.5 %; the three attempts are in the design notes. The spike is driven by a kick capacitor charged to a VBE-referenced rail, so the pulse costs about 18 pJ at tt and its amplitude moves by at most 7.0 % over the supply range at any corner. Enable to the first pulse is about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes it; the latest first pulse misses the plan's 90 ns, which is on the pending list (table [Wake phases](doc/wake_phases.md)). Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS in the same CI run. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches and the macro's pulse bench at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md) (single-ended macro, not rerun since), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the bench steps and lengths against 2 ps runs in [doc/bench_steps.md](doc/bench_steps.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
 
 ![Pulse and line spectrum at the three corners, extracted](doc/pulse_extracted.png)
 
 ## Drawn core
 
-`make layout` draws the four leaf blocks with one KLayout script (layout/core.py) from the kit's PCells and writes build/layout/BLOCK.gds. Each block is its own cell with every port labelled on Metal3, and the wires are drawn block by block. The Schmitt pair, its loads, its base and feedback resistors and its base capacitors are mirrored about one axis, the bias mirror's PMOS units (replica, drive rail and its wake feed) are placed about a middle tie with dummies at the ends of each half, the drive rail's divider is drawn in matched pieces, and every mirror device, T3 and Q_out among them, is drawn in one orientation. The coil stays outside the core as its lumped model. `make layout-lvs` runs the kit's KLayout LVS deck on every block and fails on any mismatch, and `signoff` adds the kit's DRC, its own LVS and the extraction that every row above simulates.
+`make layout` draws the four leaf blocks with one KLayout script (layout/core.py) from the kit's PCells and writes build/layout/BLOCK.gds. Each block is its own cell with every port labelled on Metal3, and the wires are drawn block by block. The Schmitt pair, its loads, its base and feedback resistors and its base capacitors are mirrored about one axis, its two sides' window gates, arms and steering switches are drawn from the same devices in one orientation, the bias mirror's PMOS units (replica, drive rail and its wake feed) are placed about a middle tie with dummies at the ends of each half, the drive rail's divider is drawn in matched pieces, and every mirror device, T3 and Q_out among them, is drawn in one orientation. The spike diode and Q_out are four unit devices each, and both output halves are instances of the same two cells. The tap feed, its 4 pF and the bleed are drawn in the bias mirror. The coils stay outside the core as their lumped model. `make layout-lvs` runs the kit's KLayout LVS deck on every block and fails on any mismatch, and `signoff` adds the kit's DRC, its own LVS and the extraction that every row above simulates.
+
+Areas are signoff's figures in the clean-clone CI run at c213edb.
 
 | Block | Area | Picture |
 |---|---|---|
-| Schmitt trigger | 14302 um2 | ![Schmitt trigger](doc/layout_schmitt.png) |
-| spike mirror | 217 um2 | ![spike mirror](doc/layout_spike.png) |
-| output stage | 6871 um2 | ![output stage](doc/layout_shaper.png) |
-| bias mirror | 8195 um2 | ![bias mirror](doc/layout_bias.png) |
+| Schmitt trigger | 17171 um2 | ![Schmitt trigger](doc/layout_schmitt.png) |
+| spike mirror | 285 um2 | ![spike mirror](doc/layout_spike.png) |
+| output stage | 1200 um2 | ![output stage](doc/layout_shaper.png) |
+| bias mirror | 16006 um2 | ![bias mirror](doc/layout_bias.png) |
 
 The pictures are made by `make layout-png` (scripts/layout_png.py).
 
