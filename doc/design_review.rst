@@ -141,19 +141,19 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
      - A centre-tapped coupled coil (k 0.7) splits one side's drive between the differential and the common mode, which rings out of band: at slow_cold out falls from 101.7 to 58.7 mV, and no mismatch sample passes.
      - high
      - Two uncoupled coils of the specification's lumped model, lca to tap and lcb to tap, outside the macro. The specification's rows stay judged at out with data held at 1 and outb in 50 ohm.
-     - pulse bench, every specification row at out over the periods with data at 1, at every corner and over the 40 mismatch samples (rows amplitude to mismatch_yield, amplitude_spread and band_low_spread).
+     - pulse bench, every specification row at out over the periods with data at 1, at every corner and over the 40 mismatch samples (rows amplitude to mismatch_yield, amplitude_spread and band_low_spread; all met in the clean-clone CI run at c213edb, amplitude at out 141.3, 126.4 and 123.4 mV, mean less three sigma 109.3 mV).
    * - B2
      - With uncoupled coils the common mode (out + outb) / 2 is an unmodulated train of half the pulse, whose strongest line sits 6.6 dB under the unmodulated differential one, while the biphase continuous part sits 17 dB under.
      - medium
      - The balanced load must reject the common mode by at least 20 dB from 3.1 to 10.6 GHz (datasheet, Balanced port). The random-data margin adds the common-mode lines 20 dB down, with the differential into 100 ohm and the common mode into 25 ohm.
-     - pulse bench, project rows bpsk_gain at every corner and bpsk_gain_spread over the 40 samples at slow_cold; the figure cm_ratio_db at every corner; the model's long biphase record against the formula (make long-records).
+     - pulse bench, project rows bpsk_gain at every corner and bpsk_gain_spread over the 40 samples at slow_cold; the figure cm_ratio_db at every corner; the model's long biphase record against the formula (make long-records). In the clean-clone CI run at c213edb the gain was 15.3, 15.2 and 15.3 dB, 11.1 dB at mean less three sigma, cm_ratio_db -7.0, -7.2 and -6.8 dB; the record agreed with the formula within 0.06 dB at tt.
    * - B3
      - en falling in a high phase clears the polarity while current still flows into vb, so a part pulse of the wrong polarity can leave.
      - medium
      - One arm a side, arm_a = arm and pol and arm_b = arm and not pol, both cleared by en through arm; a side's kick switch opens only with h, its own arm and the window; a clamp a side. pol itself has no clear, so a clear can only switch a side off.
-     - wake bench, project row stray_pulses (en falls 1.1 and 8 ns after a pulse of each polarity); the sequencer's testbench with en falling at four points in the high phase after each side's pulse, row sequencer_bench; planted fault sequencer_polarity_on_rising_edge, caught by sequencer_bench.
+     - wake bench, project row stray_pulses (en falls 1.1 and 8 ns after a pulse of each polarity); the sequencer's testbench with en falling at four points in the high phase after each side's pulse, row sequencer_bench; planted fault sequencer_polarity_on_rising_edge, caught by sequencer_bench. stray_pulses was 0 at every corner in the clean-clone CI run at c213edb.
    * - B4
      - A data pin toggling once a period in power-down adds 0.45 to 0.9 uA through an input cell and its route at fast_hot.
      - medium
      - data enters through a kit NAND with en, so its output stays high in power-down whatever data does.
-     - sleep bench with trig and data toggling, rows sleep_current and sleep_budget at fast_hot; the power-down items of the power bench with data toggling.
+     - sleep bench with trig and data toggling, rows sleep_current and sleep_budget at fast_hot; the power-down items of the power bench with data toggling. Power-down current 0.49 uA at fast_hot in the clean-clone CI run at c213edb (project row at 0.5 uA).
