@@ -15,13 +15,23 @@ sim: all layout python-packages
 
 # one test file a worker, since a file's fixtures share its build
 TEST_JOBS ?= 8
-test: all python-packages
+test: all python-packages views-check
 	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
-# Every configuration in signoff/, as CI runs them
-signoff: all layout-lvs
-	@failed=""; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		signoff run $$config || failed="$$failed $$config"; \
+# Every configuration in signoff/, as CI runs them. They run side by side,
+# since each leaves cores idle in its serial parts, and print in turn.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all layout-lvs macro-lef
+	@rm -rf $(BUILD)/verdicts && mkdir -p $(BUILD)/verdicts
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		{ signoff run $$config > $(BUILD)/verdicts/$$name.log 2>&1; echo $$? > $(BUILD)/verdicts/$$name.code; } & \
+	done; wait
+	@failed=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat $(BUILD)/verdicts/$$name.log; \
+		test "$$(cat $(BUILD)/verdicts/$$name.code 2>/dev/null)" = 0 || failed="$$failed $$config"; \
 	done; \
 	test -z "$$failed" || { echo "sign-off failed:$$failed" >&2; exit 1; }
 
@@ -67,5 +77,7 @@ clean:
 	rm -rf $(BUILD)
 
 include mk/layout.mk
+include mk/macro.mk
 include mk/crossings.mk
 include mk/steps.mk
+include mk/views.mk

@@ -27,7 +27,7 @@ XCr vref 0 cap_cmim w=8u l=8u
 * 0 to vdd clock, 250 ps edges, 50 ohm source, rising at 2 ns + k 20 ns
 Vtrig trig_source 0 PULSE(0 {vdd} 2n 250p 250p 9.75n 20n)
 Rtrig trig_source trig 50
-Cw_trig trig 0 10f     $ the macro's wire load on trig
+Cw_trig trig 0 25.636f $ the macro's wire load on trig, from its extraction in circuits/pomspike.sp
 
 * spike node loaded by a diode, the logic input by an inverter's gate
 XQd vb vb 0 0 npn13G2 Nx=4

@@ -22,27 +22,34 @@ Xshaper_a vss vba lca out shaper
 Xspike_b vss vbb clamp_b reset spike
 Xshaper_b vss vbb lcb outb shaper
 Xseq vcc_sequencer vss en_i blank1 blank0 data_n sq_cmos clamp_a clamp_b sequencer
-Cw_trig trig vss 10f
-Cw_data data vss 10f
-Cw_vba vba vss 6f
-Cw_vbb vbb vss 6f
-Cw_lca lca vss 8f
-Cw_lcb lcb vss 8f
-Cw_out out vss 15f
-Cw_outb outb vss 15f
-Cw_tap tap vss 30f
-Cw_vref vref vss 10f
-Cw_vdrv vdrv vss 18f
-Cw_iref iref vss 27f
-Cw_en en_i vss 14f
-Cw_enb enb vss 12f
-Cw_sq sq_cmos vss 3f
-Cw_data_n data_n vss 3f
-Cw_clamp_a clamp_a vss 5f
-Cw_clamp_b clamp_b vss 5f
-Cw_reset reset vss 8f
-Cw_hold hold vss 3f
-Cw_rel rel vss 13f
+Cw_enb enb vss 27.559f
+Cw_en_buf en_buf vss 2.281f
+Cw_en en vss 25.170f
+Cw_en_i en_i vss 42.758f
+Cw_data_n data_n vss 20.291f
+Cw_data data vss 19.589f
+Cw_iref iref vss 8.468f
+Cw_rel rel vss 25.318f
+Cw_pbias pbias vss 0.615f
+Cw_vref vref vss 8.331f
+Cw_vdrv vdrv vss 9.045f
+Cw_tap tap vss 7.038f
+Cw_trig trig vss 25.636f
+Cw_vba vba vss 7.665f
+Cw_vbb vbb vss 7.638f
+Cw_sq_cmos sq_cmos vss 26.368f
+Cw_reset reset vss 10.178f
+Cw_hold hold vss 26.604f
+Cw_clamp_a clamp_a vss 32.303f
+Cw_clamp_b clamp_b vss 31.368f
+Cw_hold_d hold_d vss 3.177f
+Cw_rel_clk rel_clk vss 3.544f
+Cw_lca lca vss 2.137f
+Cw_out out vss 2.239f
+Cw_lcb lcb vss 2.297f
+Cw_outb outb vss 2.320f
+Cw_blank1 blank1 vss 3.746f
+Cw_blank0 blank0 vss 4.414f
 .ends pomspike_items
 
 .param enable=1

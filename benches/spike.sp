@@ -49,24 +49,27 @@ Rload_b outb 0 50
 * hints near the bias's and the outputs' own levels only start the solve.
 .nodeset v(tap)=0.8 v(vdrv)=1.0 v(vref)=1.0 v(vb)=0 v(vbb)=0 v(lc)=0.8 v(lcb)=0.8 v(out)=0 v(outb)=0
 
-* estimated wire loads of the macro top
-Cw_trig trig 0 10f
-Cw_vb vb 0 6f
-Cw_vbb vbb 0 6f
-Cw_lc lc 0 8f
-Cw_lcb lcb 0 8f
-Cw_out out 0 15f
-Cw_outb outb 0 15f
-Cw_tap tap 0 30f
-Cw_vref vref 0 10f
-Cw_vdrv vdrv 0 18f
-Cw_iref iref 0 27f
-Cw_en en 0 12f
-Cw_enb enb 0 12f
-Cw_sq sq_cmos 0 3f
-Cw_clamp clamp 0 5f
-Cw_clamp_b clamp_b 0 5f
-Cw_reset reset 0 8f
+* wire loads of the macro top, copied from the assembled macro's extraction
+* in circuits/pomspike.sp (scripts/top_loads.py); the bench's vb, lc and clamp
+* stand for side A's vba, lca and clamp_a, and en for en_i
+Cw_trig trig 0 25.636f
+Cw_vb vb 0 7.665f
+Cw_vbb vbb 0 7.638f
+Cw_lc lc 0 2.137f
+Cw_lcb lcb 0 2.297f
+Cw_out out 0 2.239f
+Cw_outb outb 0 2.320f
+Cw_tap tap 0 7.038f
+Cw_vref vref 0 8.331f
+Cw_vdrv vdrv 0 9.045f
+Cw_iref iref 0 8.468f
+Cw_en en 0 42.758f
+Cw_enb enb 0 27.559f
+Cw_sq sq_cmos 0 26.368f
+Cw_clamp clamp 0 32.303f
+Cw_clamp_b clamp_b 0 31.368f
+Cw_reset reset 0 10.178f
+Cw_hold hold 0 26.604f
 
 .control
 set wr_singlescale

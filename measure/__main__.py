@@ -5,8 +5,8 @@ import math
 import os
 import sys
 
-from .benches import (pulse_bench, sine_bench, sleep_bench, spike_bench, supply_bench, wake_bench,
-                      wake_phase_bench)
+from .benches import (pulse_bench, sine_bench, sleep_bench, spike_bench, supply_bench, train_bench,
+                      wake_bench, wake_phase_bench)
 from .spectrum import Shaper
 from .waves import WaveformError
 
@@ -19,6 +19,9 @@ def _parser():
     pulse = benches.add_parser("pulse")
     pulse.add_argument("--settled", type=int, default=4)
     pulse.add_argument("--amp-min-mv", type=float, default=70.0)
+
+    train = benches.add_parser("train")
+    train.add_argument("--settled", type=int, default=4)
 
     wake = benches.add_parser("wake")
     wake.add_argument("--split", type=float, required=True, metavar="NS")
@@ -43,7 +46,7 @@ def _parser():
     spike.add_argument("--r-out", type=float, default=Shaper.r_out)
 
     # --dir is accepted after the bench name too
-    for bench in (pulse, wake, wake_phase, sleep, supply, sine, spike):
+    for bench in (pulse, train, wake, wake_phase, sleep, supply, sine, spike):
         bench.add_argument("--dir", dest="bench_dir", help=argparse.SUPPRESS)
     return parser
 
@@ -51,6 +54,8 @@ def _parser():
 def _figures(args, folder):
     if args.bench == "pulse":
         return pulse_bench(folder, args.settled, args.amp_min_mv)
+    if args.bench == "train":
+        return train_bench(folder, args.settled)
     if args.bench == "wake":
         return wake_bench(folder, args.split, args.tail)
     if args.bench == "wake-phase":

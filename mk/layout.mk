@@ -12,10 +12,11 @@ PYTHON_EXE ?= python3
 layout:
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/core.py $(LAYOUT_BUILD); code=$$?; rm -rf $$tmp; exit $$code
 
-layout-lvs: layout
+layout-lvs: layout macro macro-netlist
 	@failed=""; for block in $(LAYOUT_BLOCKS); do \
 		PYTHON_EXE=$(PYTHON_EXE) sh scripts/layout_lvs.sh $$block $(LAYOUT_BUILD) || failed="$$failed $$block"; \
 	done; \
+	PYTHON_EXE=$(PYTHON_EXE) sh scripts/layout_lvs.sh pomspike $(LAYOUT_BUILD) $(MACRO_CDL) || failed="$$failed pomspike"; \
 	test -z "$$failed" || { echo "LVS failed:$$failed" >&2; exit 1; }
 
 layout-png: layout

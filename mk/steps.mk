@@ -15,3 +15,12 @@ step-check: sequencer
 		--bench pulse 2p/136n 3p/136n 4p/136n \
 		--bench wake 2p/600n 5p/600n 10p/600n \
 		--bench sine 2p/184n 2p/84n 5p/84n 10p/84n
+
+# The macro's own pulse bench, on the whole extracted macro of its own
+# configuration. It only runs the settled train, so its candidates stop
+# 0.37 ns after the rising edge that ends it.
+.PHONY: macro-step-check
+
+macro-step-check: macro macro-netlist
+	$(PYTHON) scripts/step_check.py --config signoff/macro.toml --build build/steps_macro -j $(STEP_CHECK_JOBS) \
+		-o doc/macro_bench_steps.md --bench macro_pulse 2p/84n 3p/82.5n 5p/82.5n 10p/82.5n

@@ -150,6 +150,57 @@ def test_train_stopped_before_a_zero_fails(pulse_run, tmp_path):
         train_bench(tmp_path, settled=4)
 
 
+TRAIN_FILES = ("out.txt", "trig.txt", "data.txt")
+TRAIN_STOP = 1e-9 + 6 * PERIOD + 2e-9
+
+
+def test_train_figures(run, pulse_run, tmp_path):
+    """A run stopped 2 ns after the first edge that expects polarity 0 gives the pulse
+    bench's own train figures."""
+    full = figures(run("pulse", pulse_run, "--settled", "2"))
+    stopped_copy(pulse_run, tmp_path, TRAIN_STOP)
+    found = figures(run("train", tmp_path, "--settled", "2"))
+    assert list(found) == ["amp_pp_mv", "bw10_ghz", "f10_low_ghz", "f10_high_ghz",
+                           "mask_margin_db", "gps_margin_db", "count_error"]
+    for name, value in found.items():
+        assert value == pytest.approx(full[name], rel=1e-5, abs=1e-9), name
+    assert found["amp_pp_mv"] == pytest.approx(dense_pp(0.05) * 1e3, rel=2e-3)
+    assert found["count_error"] == 0
+
+    # the default of four settled periods takes in the low pulse
+    found = figures(run("train", tmp_path, env_dir=True))
+    assert found["amp_pp_mv"] == pytest.approx(dense_pp(0.04) * 1e3, rel=2e-3)
+
+
+@pytest.mark.parametrize("missing", TRAIN_FILES)
+def test_train_missing_file_fails(run, pulse_run, tmp_path, missing):
+    stopped_copy(pulse_run, tmp_path, TRAIN_STOP)
+    (tmp_path / missing).unlink()
+    result = run("train", tmp_path, "--settled", "2")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"{missing}: file not found" in result.stderr
+
+
+@pytest.mark.parametrize("name", TRAIN_FILES)
+def test_train_truncated_file_fails(run, pulse_run, tmp_path, name):
+    stopped_copy(pulse_run, tmp_path, TRAIN_STOP)
+    text = (tmp_path / name).read_text()
+    (tmp_path / name).write_text(text[:len(text) // 2])
+    result = run("train", tmp_path, "--settled", "2")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert name in result.stderr and "truncated" in result.stderr
+
+
+def test_train_stopped_before_a_zero_fails(run, pulse_run, tmp_path):
+    stopped_copy(pulse_run, tmp_path, TRAIN_STOP - PERIOD)
+    result = run("train", tmp_path, "--settled", "2")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "data.txt" in result.stderr
+
+
 @pytest.mark.parametrize("column", [0, 2])
 def test_pulse_missing_pulse_and_vce_column(run, tmp_path, column):
     write_pulse_run(tmp_path, [0.05, 0.05, 0.05, 0.0, 0.05, 0.05], vce_peak_column=column)

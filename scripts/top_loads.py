@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""Capacitance of the macro's top-level wiring on each net between blocks, from the extractions."""
+
+import argparse
+import hashlib
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+class LoadError(Exception):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise LoadError(f"can't read the value {text!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def logical_lines(path):
+    joined = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise LoadError(f"{path}: continuation with nothing before it")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def read_subckt(path, name=None):
+    """Ports, element lines and capacitance on each net of one subcircuit.
+
+    Every capacitor counts in full on each of its two nets, so a coupling
+    capacitance loads both sides as if to vss.
+    """
+    found = None
+    ports, elements = [], []
+    for line in logical_lines(path):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if found is not None:
+                raise LoadError(f"{path}: nested .subckt {words[1]}")
+            if name is None or words[1] == name:
+                found = words[1]
+                ports = [word for word in words[2:] if "=" not in word]
+            else:
+                found = ""
+        elif keyword == ".ends":
+            if found:
+                break
+            found = None
+        elif found:
+            elements.append(words)
+        elif found is None and not keyword.startswith("."):
+            raise LoadError(f"{path}: element outside a subcircuit: {line}")
+    if not found:
+        raise LoadError(f"{path}: no .subckt {name or ''}".rstrip())
+    capacitance = defaultdict(float)
+    for words in elements:
+        if words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise LoadError(f"{path}: can't read {' '.join(words)}")
+        farads = value(words[3])
+        for net in words[1:3]:
+            capacitance[net.lower()] += farads
+    return found, ports, elements, capacitance
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+
+
+def loads(schematic, whole, blocks, supplies, top="pomspike"):
+    """Per net of the top: whole, block pins and top wiring, in farads."""
+    _, top_ports, instances, _ = read_subckt(schematic, top)
+    _, whole_ports, _, whole_c = read_subckt(whole, top)
+    if [port.lower() for port in whole_ports] != [port.lower() for port in top_ports]:
+        raise LoadError(f"{whole} has ports {whole_ports}, the schematic {top_ports}")
+
+    block_c = {}
+    block_ports = {}
+    for block, path in blocks.items():
+        _, ports, _, capacitance = read_subckt(path, block)
+        block_ports[block] = [port.lower() for port in ports]
+        block_c[block] = capacitance
+
+    nets = []
+    pins = defaultdict(list)
+    for words in instances:
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes.pop()
+        for position, net in enumerate(nodes):
+            net = net.lower()
+            if net not in nets:
+                nets.append(net)
+            if model in block_c:
+                if len(nodes) != len(block_ports[model]):
+                    raise LoadError(f"{words[0]} has {len(nodes)} nodes for {model}'s {len(block_ports[model])} ports")
+                pins[net].append((words[0], model, block_ports[model][position]))
+    missing = [block for block in blocks if not any(pin[1] == block for net in pins for pin in pins[net])]
+    if missing:
+        raise LoadError(f"blocks {', '.join(missing)} are not placed in {top}")
+
+    rows = []
+    for net in nets:
+        if net in supplies:
+            continue
+        if net not in whole_c:
+            raise LoadError(f"net {net} has no capacitance in {whole}")
+        in_blocks = sum(block_c[model].get(pin, 0.0) for _, model, pin in pins[net])
+        rows.append((net, whole_c[net], in_blocks, whole_c[net] - in_blocks, [name for name, _, _ in pins[net]]))
+    return rows
+
+
+def nets_of(path, top):
+    _, ports, instances, _ = read_subckt(path, top)
+    nets = {port.lower() for port in ports}
+    for words in instances:
+        nets.update(word.lower() for word in words[1:-1] if "=" not in word)
+    return nets
+
+
+BEGIN = "* generated by scripts/top_loads.py: wire loads"
+END = "* end of wire loads"
+
+
+def write_wires(path, rows, sources, into, placed):
+    lines = [
+        "* Top-level wire loads of the assembled macro, written by scripts/top_loads.py",
+        "* (make macro-wires), not by hand. It read:",
+        *(f"*   {source} (sha256 {digest(source)})" for source in sources),
+        "* Each load is the net's capacitance in the whole macro's extraction less what",
+        "* the blocks' own extractions give their pins on it. A coupling capacitance",
+        "* counts in full as to vss. A net whose blocks already hold more than the",
+        "* whole macro gives it gets no load here.",
+    ]
+    for net, whole, in_blocks, wiring, _ in rows:
+        if net not in placed:
+            lines.append(f"* {net}: {wiring * 1e15:.3f} fF, not a net of the top in {into}")
+        elif wiring > 0:
+            lines.append(f"Cw_{net} {net} vss {wiring * 1e15:.3f}f")
+        else:
+            lines.append(f"* {net}: {wiring * 1e15:.3f} fF, no load")
+    # Into a netlist that holds the markers, the loads replace what lies between them.
+    target = Path(path)
+    if target.is_file() and BEGIN in target.read_text():
+        text = target.read_text()
+        head, _, rest = text.partition(BEGIN)
+        _, found, tail = rest.partition(END)
+        if not found:
+            raise LoadError(f"{path}: {BEGIN!r} has no {END!r} after it")
+        target.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+        return
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic", default="build/macro/pomspike.sp", help="the macro's whole netlist")
+    parser.add_argument("--top", default="pomspike", help="the top subcircuit")
+    parser.add_argument("--whole", default="build/extracted/pomspike.spice", help="the whole macro's extraction")
+    parser.add_argument("--layout", default="build/layout/pomspike.gds", help="the layout extracted in --whole")
+    parser.add_argument("--blocks", nargs="+", default=["bias", "schmitt", "spike", "shaper"],
+                        help="blocks whose extraction is build/extracted/BLOCK.spice, or BLOCK=PATH")
+    parser.add_argument("--supplies", nargs="+", default=["vcc", "vss"], help="nets that get no load")
+    parser.add_argument("--into", default="circuits/pomspike.sp", help="the schematic whose top includes the loads")
+    parser.add_argument("-o", "--output", default="circuits/pomspike.sp",
+                        help="a netlist with the markers, whose loads are replaced, or a new file")
+    arguments = parser.parse_args()
+
+    blocks = {}
+    for item in arguments.blocks:
+        name, _, path = item.partition("=")
+        blocks[name] = path or f"build/extracted/{name}.spice"
+    try:
+        if Path(arguments.layout).stat().st_mtime > Path(arguments.whole).stat().st_mtime:
+            raise LoadError(f"{arguments.whole} is older than {arguments.layout}: extract the macro again")
+        rows = loads(arguments.schematic, arguments.whole, blocks,
+                     {net.lower() for net in arguments.supplies}, arguments.top)
+        placed = nets_of(arguments.into, arguments.top)
+    except (LoadError, OSError) as error:
+        sys.exit(f"top_loads: {error}")
+
+    try:
+        write_wires(arguments.output, rows, [arguments.layout, arguments.schematic, arguments.whole, *blocks.values()],
+                    arguments.into, placed)
+    except LoadError as error:
+        sys.exit(f"top_loads: {error}")
+    print(f"{'net':<12} {'whole fF':>9} {'blocks fF':>10} {'top fF':>8}  block pins")
+    for net, whole, in_blocks, wiring, names in rows:
+        note = "" if net in placed else f"  (not in {arguments.into})"
+        print(f"{net:<12} {whole * 1e15:9.3f} {in_blocks * 1e15:10.3f} {wiring * 1e15:8.3f}  "
+              f"{' '.join(names) or '-'}{note}")
+    print(f"wrote {arguments.output}")
+
+
+if __name__ == "__main__":
+    main()

@@ -76,6 +76,14 @@ Areas are signoff's figures in the clean-clone CI run at c213edb.
 
 The pictures are made by `make layout-png` (scripts/layout_png.py).
 
+## The macro drawn whole
+
+`make macro` assembles the whole macro as one placeable block (layout/macro.py, build/layout/pomspike.gds): the four drawn blocks, the kit's interface cells and the sequencer's routed block from the stock flow, wired on Metal4 and Metal5 with the supply on TopMetal2 straps and every port on the edge. Each spike mirror abuts its output stage with T3 beside Q_out in one orientation, and the two halves mirror each other about one axis. It is 270 um by 230 um (62,100 um2). `signoff run signoff/macro.toml` holds its DRC, its LVS against the macro's whole netlist (scripts/macro_netlist.py, the sequencer as the flow's routed kit cells), its LEF abstract (scripts/write_lef.py, build/lef/pomspike.lef) and one row, the pulse bench's amplitude at out on the whole extracted macro with its sequencer on transistors (benches/macro_pulse.sp), and `make layout-lvs` runs the kit's KLayout LVS of the whole macro as well. views/pomspike.v is its black box for a chip's netlist. The pins are listed in the datasheet (Layout, The macro drawn whole).
+
+The specification's rows in signoff/pomspike.toml are judged on the four extracted blocks with the loads between blocks written into circuits/pomspike.sp from the assembled macro's extraction by scripts/top_loads.py (`make macro-wires`), not with the sequencer on transistors, whose benches would not fit CI's time.
+
+![The assembled macro](doc/layout_macro.png)
+
 ## Set-up
 
 The project needs the machine's ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Yosys, OpenVAF, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout with its Python module in `$PYTHON_EXE`, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 or later, and `signoff`, the project's sign-off tool. The Python packages that the measurements, scripts and tests import (numpy, scipy, matplotlib, pytest and pytest-xdist, which runs the test files side by side) are declared in requirements.txt, and `make sim`, `make test` and CI install them from it. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, with every open item on the pending list.

@@ -314,6 +314,28 @@ The four leaf blocks are drawn by layout/core.py from the kit's PCells. The Schm
 
 The pictures are made by `make layout-png` (scripts/layout_png.py).
 
+### The macro drawn whole
+
+`make macro` assembles the top cell pomspike (layout/macro.py) from the four drawn blocks, the kit's interface cells and the sequencer's routed block from the stock flow, and writes build/layout/pomspike.gds. The Schmitt trigger sits at the bottom left with the bias mirror above it, and the interface cells sit in one row in the channel between them, beside the vcc rail and the logic nets' Metal5 tracks. The two output halves sit at the right, each spike mirror abutting its output stage with T3 beside Q_out in one orientation, and half B mirrors half A about the height of the Schmitt trigger's vba and vbb tracks, so vba and vbb are the same 74 um of the same metals. The sequencer sits above them. The blocks keep Metal1 to Metal3, and the wires between blocks run on Metal4 (vertical) and Metal5 (horizontal). vss runs on TopMetal2 round the bottom, left and top edges, vcc on a TopMetal2 rail across the channel, and each block is reached by fingers 4 to 15 um wide through stacks of 4 to 6 cuts a via level.
+
+The macro is 270 um by 230 um (62,100 um2). `signoff run signoff/macro.toml` holds its DRC, its own LVS against the whole netlist (build/macro/pomspike.sp from scripts/macro_netlist.py, the sequencer as the flow's routed kit cells), its extraction, its LEF and a planted layout fault, and `make layout-lvs` runs the kit's KLayout LVS of the whole macro. scripts/write_lef.py writes the LEF abstract build/lef/pomspike.lef (`make macro-lef`): the size, each pin on its own metal at the edge, and obstructions over the rest on Metal1 to TopMetal2. views/pomspike.v is the black box for a chip's netlist.
+
+| Pin | Metal | Edge, position (um) |
+|---|---|---|
+| vcc | TopMetal2 | right, y 115 to 121 |
+| vss | TopMetal2 | right, y 0 to 6 (the rail runs round the bottom, left and top edges) |
+| trig, en, data, iref | Metal5 | left, y 120.0, 120.8, 121.6, 127.2 |
+| tap | Metal3 | left, y 162.5 |
+| blank1, blank0 | Metal2 | top, x 216.52, 222.28 |
+| out, outb | Metal4 | right, y 63.41, 56.21 |
+| lca, lcb | Metal4 | right, y 72.81, 46.81 |
+
+The tap pin sits on the left edge, on the bias mirror's own tap track, about 270 um from lca and lcb, so the coils' common return reaches the 4 pF tap capacitor over the board and that track. The extraction holds capacitance only, so the track's resistance in the coils' return is not simulated; it is on the pending list.
+
+The loads between blocks in circuits/pomspike.sp are written from this layout's extraction by scripts/top_loads.py (`make macro-wires`): each net's capacitance in the whole macro's extraction less what the blocks' own extractions already give its pins, with coupling counted in full as to vss. The logic nets carry more than the estimates they replace (en_i 43 fF against 14, clamp_a and clamp_b 32 and 31 fF against 5, sq_cmos 26 fF against 3, hold 27 fF against 3), mostly coupling between neighbouring tracks, and the analog nets less (tap 7 fF against 30, iref 8.5 against 27, out and outb 2.2 against 15).
+
+![The assembled macro](layout_macro.png)
+
 ## How it was verified
 
 Every row above is judged by `signoff`, the project's sign-off tool, on the extracted core at the three corners, with a 40-sample fixed-seed mismatch run at slow_cold. The benches drive trig through 50 ohm with real edges, load out with 50 ohm, and run the sequencer's RTL in Icarus through ngspice's d_cosim with the kit's inverter on the clamp, so no ideal element sits between the blocks. The same benches were run on the schematic. Each drawn block has its own configuration and row, and the block benches and the macro's pulse bench were also run at seven crossings of the supply, temperature and process ranges (table [Benches at the crossings](crossings.md)). Single wakes at many enable phases, with the trigger running and stopped, are tabled in [Wake phases](wake_phases.md). Seven planted faults, each a patch applied to a copy of the project, must be caught: the bias mirror's power-down switches on the wrong polarity of en (row sleep_current), the drive rail's wake feed switched by enb so that it never turns off (row energy), a mirror unit strapped to the wrong net in the layout (LVS), the spike resistor drawn at a tenth of its length in the schematic and the layout alike, which shrinks the spike (row spike_peak), side B's kick switch drawn at half width in both (row balance), a blank count one edge too long and the polarity registered at the rising edge (row sequencer_bench). What is still open is on the project's pending list with its reason.

@@ -28,6 +28,7 @@ The reader rejects a missing or empty file, a header without rows, a row of the 
 | Bench | Files (columns after time) | Options | Figures |
 |---|---|---|---|
 | `pulse` | `out.txt` (v(out)), `outb.txt` (v(outb)), `trig.txt` (v(trig)), `data.txt` (v(data)), `supply.txt` (v(vcc), i(vcc source)), `vce.txt` (one VCE per npn13G2) | `--settled 4`, `--amp-min-mv 70` | `amp_pp_mv`, `amp_ok`, `bw10_ghz`, `f10_low_ghz`, `f10_high_ghz`, `mask_margin_db`, `gps_margin_db`, `vce_peak_v`, `count_error`, `power_mw`, `energy_pj`, then the balanced port's figures below |
+| `train` | `out.txt`, `trig.txt`, `data.txt` as for `pulse`, up to just past the first edge expecting polarity 0 | `--settled 4` | `amp_pp_mv`, `bw10_ghz`, `f10_low_ghz`, `f10_high_ghz`, `mask_margin_db`, `gps_margin_db`, `count_error`, over the same train as `pulse` |
 | `wake` | `wake.txt` (v(out), v(en), v(trig)), `outb.txt` (v(outb)), `vce.txt`, `sq.txt` (v(sq_cmos)) | `--split NS` (required), `--tail NS` | `wake_ns`, `pulse_error_pct`, `wake_c3_ns`, `wake_c1_ns`, `pulse_error_c3_pct`, `pulse_error_c1_pct`, `vce_peak_v`, `clock_min_ns`, `stray_pulses` |
 | `wake-phase` | `wake.txt` as for `wake`, `sq.txt` (v(sq_cmos)) | | `wake_ns`, `pulse_error_pct`, `first_edge`, `first_clock_edge`, `clock_min_ns` |
 | `sleep` | `sleep.txt` (i(macro vcc source), i(logic supply source)) | `--window 40` (ns) | `idd_ua`, `logic_leak_ua`, `macro_idd_ua` |
