@@ -19,14 +19,18 @@ test: all python-packages views-check
 	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
 # Every configuration in signoff/, as CI runs them. They run side by side,
-# since each leaves cores idle in its serial parts, and print in turn.
+# since each leaves cores idle in its serial parts, and print in turn. The
+# macro's own configuration is the longest after pomspike's, whose 43 pulse
+# runs set CI's time, so the others run at a lower priority and take the
+# cores that pomspike's faults leave idle.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all layout-lvs macro-lef
 	@rm -rf $(BUILD)/verdicts && mkdir -p $(BUILD)/verdicts
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		{ signoff run $$config > $(BUILD)/verdicts/$$name.log 2>&1; echo $$? > $(BUILD)/verdicts/$$name.code; } & \
+		priority=10; test "$$name" = pomspike && priority=0; \
+		{ nice -n $$priority signoff run $$config > $(BUILD)/verdicts/$$name.log 2>&1; echo $$? > $(BUILD)/verdicts/$$name.code; } & \
 	done; wait
 	@failed=""; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

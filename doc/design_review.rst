@@ -157,3 +157,8 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
      - medium
      - data enters through a kit NAND with en, so its output stays high in power-down whatever data does.
      - sleep bench with trig and data toggling, rows sleep_current and sleep_budget at fast_hot; the power-down items of the power bench with data toggling. Power-down current 0.49 uA at fast_hot in the clean-clone CI run at c213edb (project row at 0.5 uA).
+   * - G5
+     - The spike diode T3 and the output device Q_out, the mirror pair that sets the spike's current and, with two halves, the balance, sat in two cells about 55 um apart, with no shared orientation or surroundings and vb's wiring between them; the amplitude's sigma over the 40 samples at slow_cold was 5.5 %.
+     - medium
+     - In the assembled macro each spike mirror abuts its output stage, so T3 sits beside Q_out in one orientation, and the two halves mirror each other about one axis, with vba and vbb the same 74 um of the same metals (layout/macro.py).
+     - mismatch run of the pulse bench, 40 samples at slow_cold. Before the assembly (clean-clone CI run at c213edb, estimated loads between blocks): amplitude mean 127.2 mV, sigma 5.94 mV (4.7 %); balance mean 4.41 %, sigma 4.21 %. After it (clean-clone CI run at d79194a, loads between blocks from the assembled macro's extraction): amplitude mean 124.6 mV, sigma 6.11 mV (4.9 %); balance mean 4.67 %, sigma 4.46 %. The kit's mismatch model draws each device on its own and has no gradient or distance term, so placement can't move these sigmas in simulation; what moved them is the extracted wiring. The gain of the placement is against gradients across the die, which no bench here models.

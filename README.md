@@ -82,6 +82,24 @@ The pictures are made by `make layout-png` (scripts/layout_png.py).
 
 The specification's rows in signoff/pomspike.toml are judged on the four extracted blocks with the loads between blocks written into circuits/pomspike.sp from the assembled macro's extraction by scripts/top_loads.py (`make macro-wires`), not with the sequencer on transistors, whose benches would not fit CI's time.
 
+With the loads between blocks from the assembled macro's extraction, the clean-clone CI run at d79194a gave, beside the estimated loads of the run at c213edb above:
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Pulse amplitude at out (extracted top wiring) | at least 70 mV | 139.7 | 123.8 | 122.6 |
+| Pulse amplitude at out, whole extracted macro with its sequencer on transistors (signoff/macro.toml) | at least 70 mV | 134.3 | 118.4 | 118.1 |
+| Lower and upper 10-dB edges | 3.1 to 10.6 GHz | 4.15, 8.00 | 3.65, 7.35 | 4.55, 8.70 |
+| Margin to -41.3 dBm/MHz; to -75.3 dBm/MHz (stretch) | at least 0 dB | 7.0; 3.4 | 7.6; 0.5 | 8.6; 8.2 |
+| Peak VCE while pulsing; through sleep and wake | at most 1.5 V | 1.16; 1.28 | 1.16; 1.20 | 1.24; 1.35 |
+| Supply power at 50 MHz; power-down current | at most 4 mW; 2 uA | 0.909 mW | - | 0.49 uA |
+| Enable to first pulse; largest pulse error after enable | at most 100 ns; 10 % | 73.0; 0.17 | 93.1; 0.11 | 73.0; 0.12 |
+| Amplitude, mean less three sigma of 40 mismatch samples | at least 70 mV | - | 106.2 | - |
+| Model amplitude against the macro's | at most 10 % | 0.6 | 0.9 | 2.3 |
+| Balanced port: smaller amplitude; balance; random-data gain (project rows) | 70 mV; 5 %; 12 dB | 147.4; 0.24; 15.3 | 132.6; 0.08; 15.2 | 128.0; 0.32; 15.3 |
+| Balance, mean plus three sigma; gain, mean less three sigma (project rows) | 10 %; 10 dB | - | 18.0 (missed); 11.0 | - |
+
+Every other row held as well, and the configurations ended as before: pomspike SIGNOFF OPEN with balance_spread as its one missed row, each block and the macro's own configuration SIGNOFF PASS. That CI run took 1432 s, over the 20 minutes that CI must stay under; it is on the pending list.
+
 ![The assembled macro](doc/layout_macro.png)
 
 ## Set-up

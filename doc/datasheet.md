@@ -334,6 +334,8 @@ The tap pin sits on the left edge, on the bias mirror's own tap track, about 270
 
 The loads between blocks in circuits/pomspike.sp are written from this layout's extraction by scripts/top_loads.py (`make macro-wires`): each net's capacitance in the whole macro's extraction less what the blocks' own extractions already give its pins, with coupling counted in full as to vss. The logic nets carry more than the estimates they replace (en_i 43 fF against 14, clamp_a and clamp_b 32 and 31 fF against 5, sq_cmos 26 fF against 3, hold 27 fF against 3), mostly coupling between neighbouring tracks, and the analog nets less (tap 7 fF against 30, iref 8.5 against 27, out and outb 2.2 against 15).
 
+In the clean-clone CI run at d79194a, with these loads, the pulse bench's amplitude at out was 139.7, 123.8 and 122.6 mV at tt, slow_cold and fast_hot (141.3, 126.4 and 123.4 mV with the estimates, run at c213edb), and on the whole extracted macro with its sequencer on the routed kit cells (signoff/macro.toml, benches/macro_pulse.sp, 3 ps to 82.5 ns, table [Time steps of the macro's pulse bench](macro_bench_steps.md)) it was 134.3, 118.4 and 118.1 mV. Every row of the specification held in that run, and the balance over mismatch stayed the one missed project row (18.0 %). The tables above are from the run at c213edb.
+
 ![The assembled macro](layout_macro.png)
 
 ## How it was verified
