@@ -98,7 +98,7 @@ With the loads between blocks from the assembled macro's extraction, the clean-c
 | Balanced port: smaller amplitude; balance; random-data gain (project rows) | 70 mV; 5 %; 12 dB | 147.4; 0.24; 15.3 | 132.6; 0.08; 15.2 | 128.0; 0.32; 15.3 |
 | Balance, mean plus three sigma; gain, mean less three sigma (project rows) | 10 %; 10 dB | - | 18.0 (missed); 11.0 | - |
 
-Every other row held as well, and the configurations ended as before: pomspike SIGNOFF OPEN with balance_spread as its one missed row, each block and the macro's own configuration SIGNOFF PASS. That CI run took 1432 s, over the 20 minutes that CI must stay under; it is on the pending list.
+Every other row held as well, and the configurations ended as before: pomspike SIGNOFF OPEN with balance_spread as its one missed row, each block and the macro's own configuration SIGNOFF PASS. That CI run took 1432 s, and the one at b3b4b72, with the other configurations below pomspike's priority, 1335 s, both over the 20 minutes that CI must stay under; it is on the pending list.
 
 ![The assembled macro](doc/layout_macro.png)
 
