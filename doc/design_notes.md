@@ -256,3 +256,11 @@ A clean-clone CI run at c213edb failed in the faults check: the fault side_b_swi
 ## The spike bench's operating point failed off the corners
 
 The model's supply and temperature sweeps stopped at tt with 1.3 V, 1.35 V and 50 C: the spike bench's operating point sent an npn13G2's self-heating temperature to NaN, and gmin and source stepping both failed, although the three sign-off corners converged. Node hints near the rest levels of tap, vdrv, vref, both spike nodes, both collectors and both outputs let source stepping finish (hints on the bias nodes alone were not enough at 50 C), and the corners' spike figures came out unchanged to the last printed digit.
+
+## The whole macro's pulse bench crawled on floating fill poly
+
+The first runs of benches/macro_pulse.sp on the extracted macro had not finished 1 ns after several minutes. The extraction holds about 840 floating nets, nearly all of them the poly of the sequencer's fill cells, tied down only through 1e15 ohm, and ngspice's steps stalled on them. The deck sets rshunt=1e12, a 1 Tohm shunt from every node, which runs 1 ns in seconds; on a netlist without floating nets the amplitude at tt came out the same to the printed digit with and without it.
+
+## The kit's LVS of the whole macro failed on port names
+
+In its flat mode the kit's KLayout LVS merged the kit cells' and the blocks' pin labels into the top's port names (such as VDD,vcc) and its port check failed, although the netlists matched. scripts/layout_lvs.sh runs the macro in the deck's deep mode, where it passes, and the blocks as before.
