@@ -18,27 +18,6 @@ TEST_JOBS ?= 8
 test: all python-packages views-check
 	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
-# Every configuration in signoff/, as CI runs them. They run side by side,
-# since each leaves cores idle in its serial parts, and print in turn. The
-# macro's own configuration is the longest after pomspike's, whose 43 pulse
-# runs set CI's time, so the others run at a lower priority and take the
-# cores that pomspike's faults leave idle.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
-signoff: all layout-lvs macro-lef
-	@rm -rf $(BUILD)/verdicts && mkdir -p $(BUILD)/verdicts
-	@for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		priority=10; test "$$name" = pomspike && priority=0; \
-		{ nice -n $$priority signoff run $$config > $(BUILD)/verdicts/$$name.log 2>&1; echo $$? > $(BUILD)/verdicts/$$name.code; } & \
-	done; wait
-	@failed=""; for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		cat $(BUILD)/verdicts/$$name.log; \
-		test "$$(cat $(BUILD)/verdicts/$$name.code 2>/dev/null)" = 0 || failed="$$failed $$config"; \
-	done; \
-	test -z "$$failed" || { echo "sign-off failed:$$failed" >&2; exit 1; }
-
 $(BUILD):
 	mkdir -p $@
 
@@ -85,3 +64,10 @@ include mk/macro.mk
 include mk/crossings.mk
 include mk/steps.mk
 include mk/views.mk
+
+# Every configuration in signoff/, as CI runs them, side by side
+# (scripts/signoff_all.sh says in which order and at which priority). pomspike's
+# starts once the blocks are drawn, and the macro's once its layout, LVS and LEF
+# are built beside it.
+signoff: all $(LAYOUT_GDS) $(LAYOUT_BUILD)/sequencer_routed.gds macro-netlist
+	bash scripts/signoff_all.sh

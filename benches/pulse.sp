@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
 save v(out) v(outb) v(trig) v(data) v(vcc) i(Vcc) v(xdut.xschmitt.c1) v(xdut.xschmitt.sq) v(xdut.xschmitt.tail) v(xdut.xbias.rb) v(xdut.vba) v(xdut.vbb) v(lca) v(lcb) v(xdut.xshaper_a.eo) v(xdut.xshaper_b.eo) v(xdut.vdrv)
-* step and length from the pulse table of Time steps of the testbenches
+* step and length from the table pulse of Time steps of the pulse bench
 tran 1p 136n 0 3p
 wrdata out.txt v(out)
 wrdata outb.txt v(outb)

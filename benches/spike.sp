@@ -1,4 +1,4 @@
-* pomspike spike mirror bench: the Schmitt's kick into vb, spike through the output device
+* pomspike spike mirror bench: the Schmitt's kick into vb, spike through the output device, side A then side B
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/inductor.sp
 
@@ -8,17 +8,22 @@ Iref ref_supply iref 20u
 Ven en 0 {vdd}
 Venb enb 0 0
 
-* 50 MHz clock, 200 ps 10-90 % edges, 50 ohm source
-Vtrig trig_source 0 PULSE(0 {vdd} 1n 250p 250p 9.75n 20n)
+* 50 MHz clock, 200 ps 10-90 % edges, 50 ohm source, high at the start
+Vtrig trig_source 0 PULSE({vdd} 0 1n 250p 250p 9.75n 20n)
 Rtrig trig_source trig 50
 
-* The Schmitt trigger's state at the operating point is arbitrary, so the
-* spike is taken at the second edge (21.125 ns), which this marker flags.
-Vmark mark 0 PWL(0 0 21.1n 0 21.15n 1)
+* A rising edge from the operating point left the Schmitt trigger where it
+* was, with no spike, so the clock starts high and falls first. Side A's spike
+* is taken at the first rising edge (11.125 ns), which mark flags, and side
+* B's at the second (31.125 ns), which mark_b flags.
+Vmark mark 0 PWL(0 0 11.1n 0 11.15n 1)
+Vmark_b mark_b 0 PWL(0 0 31.1n 0 31.15n 1)
 
-* side A's clamp open, as after wake with data at 1; side B blanked
-Vclamp clamp 0 0
-Vclamp_b clamp_b 0 {vdd}
+* side A's clamp open and side B's blanked, as after wake with data at 1, then
+* the other way round in the low phase after the first rising edge, as the
+* sequencer steers the edge after a falling data bit
+Vclamp clamp 0 PWL(0 0 25n 0 25.2n {vdd})
+Vclamp_b clamp_b 0 PWL(0 {vdd} 25n {vdd} 25.2n 0)
 
 Xbias vcc 0 iref en enb en pbias vref vdrv tap bias
 * enabled from the start, with the hold's pull-up off as after the macro's wake release
@@ -37,8 +42,16 @@ XCs lc out cap_cmim w=8.4u l=8.4u
 
 Vq lc lc_q 0
 Cw_stage vb 0 3f      $ the drawn output stage's own wiring on vb, from its extraction
+* side B's the same
 Xspike_b 0 vbb clamp_b reset spike
-Xshaper_b 0 vbb lcb outb shaper
+XQob1 lcb_q vbb eob 0 npn13G2 Nx=1
+XQob2 lcb_q vbb eob 0 npn13G2 Nx=1
+XQob3 lcb_q vbb eob 0 npn13G2 Nx=1
+XQob4 lcb_q vbb eob 0 npn13G2 Nx=1
+XReb eob 0 0 rsil w=0.5u l=1.43u
+XCsb lcb outb cap_cmim w=8.4u l=8.4u
+Vqb lcb lcb_q 0
+Cw_stage_b vbb 0 3f
 Xcoil lc tap inductor
 Xcoil_b lcb tap inductor
 Rload out 0 50
@@ -75,9 +88,10 @@ Cw_hold hold 0 26.604f
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 method=gear
-save i(Vq) v(mark) v(out)
-tran 0.5p 25n 0 1p
+save i(Vq) v(mark) v(out) i(Vqb) v(mark_b)
+tran 0.5p 35n 0 1p
 wrdata spike.txt i(Vq) v(mark)
 wrdata out.txt v(out)
+wrdata spike_b.txt i(Vqb) v(mark_b)
 .endc
 .end

@@ -346,21 +346,36 @@ def sine_bench(folder, settled=4):
     }
 
 
-def spike_bench(folder, window_ns=3.0, shaper=None):
-    wave = read_wrdata(Path(folder) / "spike.txt", 2)
+def _side_spike(path, window_ns):
+    """The spike of one side's output device from its current and its marker."""
+    wave = read_wrdata(path, 2)
     with _about(wave.path):
         steps = rising_edges(wave.time, wave.column(1))
         if len(steps) == 0:
-            raise WaveformError("drive never rises through its midpoint")
+            raise WaveformError("marker never rises through its midpoint")
         start = steps[0] - 0.2e-9
         stop = start + window_ns * 1e-9
-        spike = spike_figures(wave.time, wave.column(0), start, stop)
+        return wave, start, stop, spike_figures(wave.time, wave.column(0), start, stop)
+
+
+def spike_bench(folder, window_ns=3.0, shaper=None):
+    """Side A's spike and its band through the shaper, and side B's peak against it.
+
+    spike.txt holds side A's collector current and the marker of its edge,
+    spike_b.txt the same for side B at a later edge.
+    """
+    folder = Path(folder)
+    wave, start, stop, spike = _side_spike(folder / "spike.txt", window_ns)
+    with _about(wave.path):
         grid, out = shaped_pulse(wave.time, wave.column(0), start, stop, shaper or Shaper())
         low, high = pulse_edges(grid, out)
+    side_b = _side_spike(folder / "spike_b.txt", window_ns)[3]
     return {
         "spike_fwhm_ps": spike.fwhm * 1e12,
         "spike_peak_ma": spike.peak * 1e3,
         "spike_hold_ma": spike.hold * 1e3,
         "f10_low_ghz": low / 1e9,
         "f10_high_ghz": high / 1e9,
+        "spike_peak_b_ma": side_b.peak * 1e3,
+        "spike_balance_pct": abs(spike.peak - side_b.peak) / (0.5 * (spike.peak + side_b.peak)) * 100,
     }

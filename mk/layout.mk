@@ -12,6 +12,12 @@ PYTHON_EXE ?= python3
 layout:
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/core.py $(LAYOUT_BUILD); code=$$?; rm -rf $$tmp; exit $$code
 
+# the same drawing, only when the script or a schematic has changed since
+LAYOUT_GDS := $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
+
+$(LAYOUT_GDS) &: layout/core.py $(wildcard circuits/*.sp)
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/core.py $(LAYOUT_BUILD); code=$$?; rm -rf $$tmp; exit $$code
+
 layout-lvs: layout macro macro-netlist
 	@failed=""; for block in $(LAYOUT_BLOCKS); do \
 		PYTHON_EXE=$(PYTHON_EXE) sh scripts/layout_lvs.sh $$block $(LAYOUT_BUILD) || failed="$$failed $$block"; \

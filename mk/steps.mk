@@ -12,9 +12,16 @@ STEP_CHECK_NETLIST ?= --schematic
 
 step-check: sequencer
 	$(PYTHON) scripts/step_check.py $(STEP_CHECK_NETLIST) -j $(STEP_CHECK_JOBS) -o doc/bench_steps.md \
-		--bench pulse 2p/136n 3p/136n 4p/136n \
 		--bench wake 2p/600n 5p/600n 10p/600n \
 		--bench sine 2p/184n 2p/84n 5p/84n 10p/84n
+
+# The pulse bench on the extracted blocks, whose 43 runs set the sign-off's time
+.PHONY: pulse-step-check
+
+pulse-step-check: sequencer
+	$(PYTHON) scripts/step_check.py -j $(STEP_CHECK_JOBS) --build build/steps_pulse -o doc/pulse_bench_steps.md \
+		--title "Time steps of the pulse bench" \
+		--bench pulse 2p/136n 3p/136n 4p/136n
 
 # The macro's own pulse bench, on the whole extracted macro of its own
 # configuration. It only runs the settled train, so its candidates stop
@@ -23,4 +30,5 @@ step-check: sequencer
 
 macro-step-check: macro macro-netlist
 	$(PYTHON) scripts/step_check.py --config signoff/macro.toml --build build/steps_macro -j $(STEP_CHECK_JOBS) \
-		-o doc/macro_bench_steps.md --bench macro_pulse 2p/84n 3p/82.5n 5p/82.5n 10p/82.5n
+		-o doc/macro_bench_steps.md \
+		--title "Time steps of the macro's pulse bench" --bench macro_pulse 2p/84n 3p/82.5n

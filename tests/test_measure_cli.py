@@ -341,17 +341,32 @@ def test_spike_figures(run, tmp_path):
     current = 0.2e-3 + gaussian_spike(time, 1.3e-9, 8e-3, 40e-12)
     current += 1.8e-3 / (1 + np.exp(-(time - 1.6e-9) / 30e-12))
     write_wrdata(tmp_path / "spike.txt", time, current, drive)
+    # side B's spike 20 ns later and 10 % lower above the same baseline
+    write_wrdata(tmp_path / "spike_b.txt", time + 20e-9,
+                 0.2e-3 + gaussian_spike(time, 1.3e-9, 7.2e-3, 40e-12), drive)
     found = figures(run("spike", tmp_path))
     assert list(found) == ["spike_fwhm_ps", "spike_peak_ma", "spike_hold_ma", "f10_low_ghz",
-                           "f10_high_ghz"]
+                           "f10_high_ghz", "spike_peak_b_ma", "spike_balance_pct"]
     assert found["spike_fwhm_ps"] == pytest.approx(40, abs=0.5)
     assert found["spike_peak_ma"] == pytest.approx(8.2, rel=1e-3)
     assert found["spike_hold_ma"] == pytest.approx(2.0, rel=1e-4)
     assert 2 < found["f10_low_ghz"] < found["f10_high_ghz"] < 20
+    assert found["spike_peak_b_ma"] == pytest.approx(7.4, rel=1e-3)
+    assert found["spike_balance_pct"] == pytest.approx(0.8 / 7.8 * 100, rel=2e-3)
 
     # A window ending before the held current has settled reads lower
     short = figures(run("spike", tmp_path, "--window-ns", "0.7"))
     assert short["spike_hold_ma"] == pytest.approx(0.2 + 1.8 / (1 + np.exp(2.5)), rel=1e-3)
+
+
+def test_spike_without_side_b_fails(run, tmp_path):
+    time = time_grid(6e-9, 0.5e-12)
+    drive = np.clip((time - 1e-9) / 50e-12, 0, 1) * 1.2
+    write_wrdata(tmp_path / "spike.txt", time, 0.2e-3 + gaussian_spike(time, 1.3e-9, 8e-3, 40e-12), drive)
+    result = run("spike", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "spike_b.txt: file not found" in result.stderr
 
 
 PULSE_FILES = ("out.txt", "outb.txt", "trig.txt", "data.txt", "supply.txt", "vce.txt")

@@ -264,3 +264,7 @@ The first runs of benches/macro_pulse.sp on the extracted macro had not finished
 ## The kit's LVS of the whole macro failed on port names
 
 In its flat mode the kit's KLayout LVS merged the kit cells' and the blocks' pin labels into the top's port names (such as VDD,vcc) and its port check failed, although the netlists matched. scripts/layout_lvs.sh runs the macro in the deck's deep mode, where it passes, and the blocks as before.
+
+## Side B's planted fault ran three pulse runs at the end of the sign-off
+
+The planted fault side_b_switch_half was caught by the pulse bench's balance row, so signoff ran three pulse runs for it after every other check of the pomspike configuration, and with the layout build before them these set the end of CI (366 s of faults at b3b4b72). The spike bench now fires side B as well and prints the two sides' peak Q_out currents, and a row spike_balance holds their difference to the balance row's 5 %. Side B at the spike bench's third edge would have made the bench 45 ns long, since the first rising edge from the operating point left the Schmitt trigger where it was and gave no spike (2.3 nA of Q_out current at slow_cold, against 2.71 mA at the second edge). The trigger now starts high and falls first, so its first rising edge, 11 ns in, fires side A and the second fires side B, and the bench runs 35 ns. Side A's figures at that first edge differ little from those at the old second edge (tt: peak 2.4796 against 2.4822 mA, width 94.72 against 94.76 ps), and the two sides differ by 0.17, 0.15 and 0.12 % at tt, slow_cold and fast_hot, while the fault reads 19.7 % at tt (signoff sim of the spike bench on the extracted blocks, before the commit that added the row).
