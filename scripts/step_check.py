@@ -451,7 +451,7 @@ def cell(comparison):
     return text if comparison.inside else f"**{text} out**"
 
 
-def bench_section(result):
+def bench_section(result, jobs=3):
     reference = result.reference
     passing = [candidate for candidate in result.candidates if result.passes(candidate)]
     lines = [f"## {result.name}", ""]
@@ -482,7 +482,7 @@ def bench_section(result):
     digests = ", ".join(f"{result.digests[corner]} at {corner}" for corner in CORNERS)
     lines += ["", "Every run of a corner simulated the same cells and deck apart from the tran line "
               f"(SHA-256 starting {digests}).", ""]
-    lines += ["Wall seconds of ngspice for each run, with three runs at a time on a shared machine:", ""]
+    lines += [f"Wall seconds of ngspice for each run, with up to {jobs} runs at a time on a shared machine:", ""]
     lines += ["| Run | " + " | ".join(CORNERS) + " | Inside |", "|---|" + "---|" * (len(CORNERS) + 1)]
     for setting in [reference, *result.candidates]:
         times = [f"{result.seconds[setting, corner]:.0f}" for corner in CORNERS]
@@ -500,7 +500,7 @@ def commit():
     return head + (" with uncommitted changes to circuits, benches or measure" if status.strip() else "")
 
 
-def render(results, failures, schematic, revision, command, title="Time steps of the testbenches"):
+def render(results, failures, schematic, revision, command, title="Time steps of the testbenches", jobs=3):
     netlist = "schematics of the drawn blocks" if schematic else "extracted drawn blocks"
     tolerances = {}
     for tolerance in CLASSES.values():
@@ -539,7 +539,7 @@ def render(results, failures, schematic, revision, command, title="Time steps of
         "",
     ]
     for result in results:
-        lines += bench_section(result)
+        lines += bench_section(result, jobs)
     for name, error in failures.items():
         lines += [f"## {name}", "", "No comparison could be made:", "",
                   *(f"    {line}" for line in str(error).replace(f"{ROOT}/", "").splitlines()), ""]
@@ -604,7 +604,7 @@ def main(argv=None):
 
     output = ROOT / args.output
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(render(results, failures, args.schematic, revision, command, args.title))
+    output.write_text(render(results, failures, args.schematic, revision, command, args.title, args.jobs))
 
     # The testbench's own tran line must be one of the runs, and inside.
     problems = [f"{name}: {error}" for name, error in failures.items()]

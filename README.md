@@ -114,9 +114,9 @@ Run the tests (the measurement package, the model and its fit, the sequencer's t
 
     make test
 
-`make all` builds the sequencer for d_cosim, its netlist on the kit's cells and the model (`make model`, build/model/pomspike.osdi). `make signoff` draws the blocks, runs the kit's KLayout LVS and then every configuration in signoff/, as CI does in `.ci/run`. `make sequencer-flow` runs the sequencer through the stock OpenROAD flow alone.
+`make all` builds the sequencer for d_cosim, its netlist on the kit's cells and the model (`make model`, build/model/pomspike.osdi). `make signoff` draws the blocks, routes the sequencer through the flow, writes the whole netlist and then runs every configuration in signoff/ side by side (scripts/signoff_all.sh): pomspike's at once, the macro's as soon as the kit's KLayout LVS of the blocks and of the whole macro and the macro's LEF are built beside it, and the blocks' at a lower priority. CI (`.ci/run`) runs it beside `make test`. `make sequencer-flow` runs the sequencer through the stock OpenROAD flow alone.
 
-Outside CI, `make crossings` runs the block benches and the macro's pulse bench at the crossings of the supply, temperature and process ranges and writes [doc/crossings.md](doc/crossings.md), `make wake-phases` runs single wakes at many enable phases and writes [doc/wake_phases.md](doc/wake_phases.md), `make long-records` runs the model's on-off train and its supply and temperature sweeps, `make power-items` the supply current by block, `make step-check` the comparison of the benches' steps and lengths with 2 ps runs ([doc/bench_steps.md](doc/bench_steps.md)), and `make datasheet` remakes every run, table and plot of the datasheet.
+Outside CI, `make crossings` runs the block benches and the macro's pulse bench at the crossings of the supply, temperature and process ranges and writes [doc/crossings.md](doc/crossings.md), `make wake-phases` runs single wakes at many enable phases and writes [doc/wake_phases.md](doc/wake_phases.md), `make long-records` runs the model's on-off train and its supply and temperature sweeps, `make power-items` the supply current by block, `make step-check` the comparison of the wake and sine benches' steps and lengths with 2 ps runs ([doc/bench_steps.md](doc/bench_steps.md), whose pulse section is the earlier one on the schematics), `make pulse-step-check` the same for the pulse bench on the extracted blocks ([doc/pulse_bench_steps.md](doc/pulse_bench_steps.md)), `make macro-step-check` for the whole macro's pulse bench ([doc/macro_bench_steps.md](doc/macro_bench_steps.md)), and `make datasheet` remakes every run, table and plot of the datasheet.
 
 ## Layout of the repository
 

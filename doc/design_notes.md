@@ -268,3 +268,7 @@ In its flat mode the kit's KLayout LVS merged the kit cells' and the blocks' pin
 ## Side B's planted fault ran three pulse runs at the end of the sign-off
 
 The planted fault side_b_switch_half was caught by the pulse bench's balance row, so signoff ran three pulse runs for it after every other check of the pomspike configuration, and with the layout build before them these set the end of CI (366 s of faults at b3b4b72). The spike bench now fires side B as well and prints the two sides' peak Q_out currents, and a row spike_balance holds their difference to the balance row's 5 %. Side B at the spike bench's third edge would have made the bench 45 ns long, since the first rising edge from the operating point left the Schmitt trigger where it was and gave no spike (2.3 nA of Q_out current at slow_cold, against 2.71 mA at the second edge). The trigger now starts high and falls first, so its first rising edge, 11 ns in, fires side A and the second fires side B, and the bench runs 35 ns. Side A's figures at that first edge differ little from those at the old second edge (tt: peak 2.4796 against 2.4822 mA, width 94.72 against 94.76 ps), and the two sides differ by 0.17, 0.15 and 0.12 % at tt, slow_cold and fast_hot, while the fault reads 19.7 % at tt (signoff sim of the spike bench on the extracted blocks, before the commit that added the row).
+
+## A larger step for the two pulse benches
+
+To cut CI's time, both pulse benches were compared once more with 2 ps runs, now on the extracted blocks and the loads from the assembled macro. The pulse bench at 3 ps stays inside every tolerance at every corner, including the GPS-band margin that was 0.26 dB off at fast_hot on the schematics; at 4 ps the GPS-band margin moves by 0.27 dB at tt and 0.44 dB at fast_hot and the balance by 0.12 points at fast_hot, and a 4 ps run took 0.67 to 0.92 times as long as a 3 ps one over two comparisons on a shared machine, not 0.75, since ngspice needs more iterations for each larger step (table Time steps of the pulse bench, runs at 9a8a63d). The whole macro's pulse bench at 4 ps stopped with 'Timestep too small' at the first pulse, 42 ns in, at tt and slow_cold (step_check.py at commit 361f3dc with the spike bench's change uncommitted), and its comparison at 3 ps, rerun through make macro-step-check on the configuration itself at 9a8a63d, stays inside every tolerance at every corner (table Time steps of the macro's pulse bench; its runs went six at a time, not three as that table's heading says, which step_check.py now takes from its job count). Both benches stay at 3 ps.
