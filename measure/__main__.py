@@ -44,6 +44,8 @@ def _parser():
     spike.add_argument("--capacitance", type=float, default=Shaper.capacitance)
     spike.add_argument("--r-load", type=float, default=Shaper.r_load)
     spike.add_argument("--r-out", type=float, default=Shaper.r_out)
+    spike.add_argument("--side-b", action="store_true",
+                       help="also read side B's spike from spike_b.txt and print the two sides' balance")
 
     # --dir is accepted after the bench name too
     for bench in (pulse, train, wake, wake_phase, sleep, supply, sine, spike):
@@ -67,7 +69,7 @@ def _figures(args, folder):
     if args.bench == "sine":
         return sine_bench(folder, args.settled)
     shaper = Shaper(args.inductance, args.capacitance, args.r_load, args.r_out)
-    return spike_bench(folder, args.window_ns, shaper)
+    return spike_bench(folder, args.window_ns, shaper, args.side_b)
 
 
 def main(argv=None):

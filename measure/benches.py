@@ -358,24 +358,26 @@ def _side_spike(path, window_ns):
         return wave, start, stop, spike_figures(wave.time, wave.column(0), start, stop)
 
 
-def spike_bench(folder, window_ns=3.0, shaper=None):
-    """Side A's spike and its band through the shaper, and side B's peak against it.
+def spike_bench(folder, window_ns=3.0, shaper=None, side_b=False):
+    """A side's spike and its band through the shaper, and with side_b side B's peak against it.
 
     spike.txt holds side A's collector current and the marker of its edge,
-    spike_b.txt the same for side B at a later edge.
+    spike_b.txt, which side_b requires, the same for side B at a later edge.
     """
     folder = Path(folder)
     wave, start, stop, spike = _side_spike(folder / "spike.txt", window_ns)
     with _about(wave.path):
         grid, out = shaped_pulse(wave.time, wave.column(0), start, stop, shaper or Shaper())
         low, high = pulse_edges(grid, out)
-    side_b = _side_spike(folder / "spike_b.txt", window_ns)[3]
-    return {
+    figures = {
         "spike_fwhm_ps": spike.fwhm * 1e12,
         "spike_peak_ma": spike.peak * 1e3,
         "spike_hold_ma": spike.hold * 1e3,
         "f10_low_ghz": low / 1e9,
         "f10_high_ghz": high / 1e9,
-        "spike_peak_b_ma": side_b.peak * 1e3,
-        "spike_balance_pct": abs(spike.peak - side_b.peak) / (0.5 * (spike.peak + side_b.peak)) * 100,
     }
+    if side_b:
+        other = _side_spike(folder / "spike_b.txt", window_ns)[3]
+        figures["spike_peak_b_ma"] = other.peak * 1e3
+        figures["spike_balance_pct"] = abs(spike.peak - other.peak) / (0.5 * (spike.peak + other.peak)) * 100
+    return figures

@@ -344,7 +344,7 @@ def test_spike_figures(run, tmp_path):
     # side B's spike 20 ns later and 10 % lower above the same baseline
     write_wrdata(tmp_path / "spike_b.txt", time + 20e-9,
                  0.2e-3 + gaussian_spike(time, 1.3e-9, 7.2e-3, 40e-12), drive)
-    found = figures(run("spike", tmp_path))
+    found = figures(run("spike", tmp_path, "--side-b"))
     assert list(found) == ["spike_fwhm_ps", "spike_peak_ma", "spike_hold_ma", "f10_low_ghz",
                            "f10_high_ghz", "spike_peak_b_ma", "spike_balance_pct"]
     assert found["spike_fwhm_ps"] == pytest.approx(40, abs=0.5)
@@ -353,6 +353,11 @@ def test_spike_figures(run, tmp_path):
     assert 2 < found["f10_low_ghz"] < found["f10_high_ghz"] < 20
     assert found["spike_peak_b_ma"] == pytest.approx(7.4, rel=1e-3)
     assert found["spike_balance_pct"] == pytest.approx(0.8 / 7.8 * 100, rel=2e-3)
+
+    # one side alone, as the spike mirror's own bench gives it
+    one = figures(run("spike", tmp_path))
+    assert list(one) == ["spike_fwhm_ps", "spike_peak_ma", "spike_hold_ma", "f10_low_ghz", "f10_high_ghz"]
+    assert one["spike_peak_ma"] == found["spike_peak_ma"]
 
     # A window ending before the held current has settled reads lower
     short = figures(run("spike", tmp_path, "--window-ns", "0.7"))
@@ -363,7 +368,7 @@ def test_spike_without_side_b_fails(run, tmp_path):
     time = time_grid(6e-9, 0.5e-12)
     drive = np.clip((time - 1e-9) / 50e-12, 0, 1) * 1.2
     write_wrdata(tmp_path / "spike.txt", time, 0.2e-3 + gaussian_spike(time, 1.3e-9, 8e-3, 40e-12), drive)
-    result = run("spike", tmp_path)
+    result = run("spike", tmp_path, "--side-b")
     assert result.returncode != 0
     assert result.stdout == ""
     assert "spike_b.txt: file not found" in result.stderr

@@ -340,6 +340,6 @@ In the clean-clone CI run at d79194a, with these loads, the pulse bench's amplit
 
 ## How it was verified
 
-Every row above is judged by `signoff`, the project's sign-off tool, on the extracted core at the three corners, with a 40-sample fixed-seed mismatch run at slow_cold. The benches drive trig through 50 ohm with real edges, load out with 50 ohm, and run the sequencer's RTL in Icarus through ngspice's d_cosim with the kit's inverter on the clamp, so no ideal element sits between the blocks. The same benches were run on the schematic. Each drawn block has its own configuration and row, and the block benches and the macro's pulse bench were also run at seven crossings of the supply, temperature and process ranges (table [Benches at the crossings](crossings.md)). Single wakes at many enable phases, with the trigger running and stopped, are tabled in [Wake phases](wake_phases.md). Seven planted faults, each a patch applied to a copy of the project, must be caught: the bias mirror's power-down switches on the wrong polarity of en (row sleep_current), the drive rail's wake feed switched by enb so that it never turns off (row energy), a mirror unit strapped to the wrong net in the layout (LVS), the spike resistor drawn at a tenth of its length in the schematic and the layout alike, which shrinks the spike (row spike_peak), side B's kick switch drawn at half width in both (row balance), a blank count one edge too long and the polarity registered at the rising edge (row sequencer_bench). What is still open is on the project's pending list with its reason.
+Every row above is judged by `signoff`, the project's sign-off tool, on the extracted core at the three corners, with a 40-sample fixed-seed mismatch run at slow_cold. The benches drive trig through 50 ohm with real edges, load out with 50 ohm, and run the sequencer's RTL in Icarus through ngspice's d_cosim with the kit's inverter on the clamp, so no ideal element sits between the blocks. The same benches were run on the schematic. Each drawn block has its own configuration and row, and the block benches and the macro's pulse bench were also run at seven crossings of the supply, temperature and process ranges (table [Benches at the crossings](crossings.md)). Single wakes at many enable phases, with the trigger running and stopped, are tabled in [Wake phases](wake_phases.md). Seven planted faults, each a patch applied to a copy of the project, must be caught: the bias mirror's power-down switches on the wrong polarity of en (row sleep_current), the drive rail's wake feed switched by enb so that it never turns off (row energy), a mirror unit strapped to the wrong net in the layout (LVS), the spike resistor drawn at a tenth of its length in the schematic and the layout alike, which shrinks the spike (row spike_peak), side B's kick switch drawn at half width in both, which the spike bench catches as the two sides' peak currents differ (row spike_balance, at most 5 %), a blank count one edge too long and the polarity registered at the rising edge (row sequencer_bench). What is still open is on the project's pending list with its reason.
 
 `make datasheet` remakes every run, table and plot here on a fresh machine: `make datasheet-runs`, then `make layout-png` and `make datasheet-doc`. The tables between the generated markers are written by scripts/datasheet.py and should not be edited by hand.
