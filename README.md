@@ -82,7 +82,7 @@ The pictures are made by `make layout-png` (scripts/layout_png.py).
 
 The specification's rows in signoff/pomspike.toml are judged on the four extracted blocks with the loads between blocks written into circuits/pomspike.sp from the assembled macro's extraction by scripts/top_loads.py (`make macro-wires`), not with the sequencer on transistors, whose benches would not fit CI's time.
 
-With the loads between blocks from the assembled macro's extraction, the clean-clone CI run at d79194a gave, beside the estimated loads of the run at c213edb above:
+With the loads between blocks from the assembled macro's extraction, the clean-clone CI run at d79194a gave, beside the estimated loads of the run at c213edb above. In every row the four analog blocks are extracted (devices and wiring capacitance); the kit's interface cells run from their SPICE netlists and the sequencer in d_cosim, which is why signoff labels these rows 'on the schematic', except in the second row, where the whole macro is extracted and the sequencer runs as its routed kit cells:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -98,7 +98,7 @@ With the loads between blocks from the assembled macro's extraction, the clean-c
 | Balanced port: smaller amplitude; balance; random-data gain (project rows) | 70 mV; 5 %; 12 dB | 147.4; 0.24; 15.3 | 132.6; 0.08; 15.2 | 128.0; 0.32; 15.3 |
 | Balance, mean plus three sigma; gain, mean less three sigma (project rows) | 10 %; 10 dB | - | 18.0 (missed); 11.0 | - |
 
-Every other row held as well, and the configurations ended as before: pomspike SIGNOFF OPEN with balance_spread as its one missed row, each block and the macro's own configuration SIGNOFF PASS. That CI run took 1432 s, and the one at b3b4b72, with the other configurations below pomspike's priority, 1335 s, both over the 20 minutes that CI must stay under; it is on the pending list.
+Every other row held as well, and the configurations ended as before: pomspike SIGNOFF OPEN with balance_spread as its one missed row, each block and the macro's own configuration SIGNOFF PASS. That CI run took 1432 s, and the one at b3b4b72, with the other configurations below pomspike's priority, 1335 s, both over the 20 minutes that CI must stay under. The clean-clone CI run at 07e2b13 gave the same figures for the rows of this table, but for the model's agreement, 0.58, 0.88 and 2.12 % at tt, slow_cold and fast_hot, since the spike bench that the model is fitted from now takes its spike at the first rising edge of a trigger that starts high; its configurations ended the same way, with side B's planted fault now caught by the spike bench's spike_balance row (0.17, 0.15 and 0.12 % at tt, slow_cold and fast_hot; 18.7 to 21.3 % with the fault), and took 2930 s on a machine that runs a pulse bench more than twice as slowly; CI's time is on the pending list.
 
 ![The assembled macro](doc/layout_macro.png)
 

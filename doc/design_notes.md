@@ -272,3 +272,7 @@ The planted fault side_b_switch_half was caught by the pulse bench's balance row
 ## A larger step for the two pulse benches
 
 To cut CI's time, both pulse benches were compared once more with 2 ps runs, now on the extracted blocks and the loads from the assembled macro. The pulse bench at 3 ps stays inside every tolerance at every corner, including the GPS-band margin that was 0.26 dB off at fast_hot on the schematics; at 4 ps the GPS-band margin moves by 0.27 dB at tt and 0.44 dB at fast_hot and the balance by 0.12 points at fast_hot, and a 4 ps run took 0.67 to 0.92 times as long as a 3 ps one over two comparisons on a shared machine, not 0.75, since ngspice needs more iterations for each larger step (table Time steps of the pulse bench, runs at 9a8a63d). The whole macro's pulse bench at 4 ps stopped with 'Timestep too small' at the first pulse, 42 ns in, at tt and slow_cold (step_check.py at commit 361f3dc with the spike bench's change uncommitted), and its comparison at 3 ps, rerun through make macro-step-check on the configuration itself at 9a8a63d, stays inside every tolerance at every corner (table Time steps of the macro's pulse bench; its runs went six at a time, not three as that table's heading says, which step_check.py now takes from its job count). Both benches stay at 3 ps.
+
+## CI's time
+
+CI must stay under 20 minutes on 8 cores, and the landing of the whole-macro step at 361f3dc took 1595 s on CI's own machine. Three attempts have been made. The first (b3b4b72) put the configurations other than pomspike at a lower priority, 1432 to 1335 s on the machine of the earlier local runs. The second and third are in 07e2b13: side B's planted fault caught by the spike bench's new spike_balance row instead of three pulse runs (note above), `make signoff` starting pomspike's configuration as soon as its blocks are drawn, beside the tests, the macro's LVS and its LEF (scripts/signoff_all.sh), and the macro's configuration, whose three runs are the longest single runs, at pomspike's priority rather than starting last. This session's machine runs a pulse bench in 223 s alone against about 95 s on the earlier one, so its times are not comparable with CI's: there the sign-off started 74 s into CI against 181 s for 361f3dc, the faults check took 348 s (366 s at b3b4b72 on the faster machine), and the whole clean-clone run at 07e2b13 took 2930 s, with pomspike's spec check 2513 s of it. A larger step for the pulse benches did not hold their tolerances (note above). What is left: pomspike's 43 pulse runs are over half of the machine's work; signoff starts the supply bench, whose three runs take about 310 s, only after the 40 mismatch samples, so the spec check ends some 300 s after them; and the planted faults drive_boost_on_enb and bias_enable_swapped each rerun a bench of about 270 s (a pulse run at tt, the sleep bench at fast_hot). A short bench of the enabled macro between pulses, whose supply current and drive rail would catch both faults, and a supply bench with shorter plateaus are the next steps. CI's time stays on the pending list.
