@@ -276,3 +276,7 @@ To cut CI's time, both pulse benches were compared once more with 2 ps runs, now
 ## CI's time
 
 CI must stay under 20 minutes on 8 cores, and the landing of the whole-macro step at 361f3dc took 1595 s on CI's own machine. Three attempts have been made. The first (b3b4b72) put the configurations other than pomspike at a lower priority, 1432 to 1335 s on the machine of the earlier local runs. The second and third are in 07e2b13: side B's planted fault caught by the spike bench's new spike_balance row instead of three pulse runs (note above), `make signoff` starting pomspike's configuration as soon as its blocks are drawn, beside the tests, the macro's LVS and its LEF (scripts/signoff_all.sh), and the macro's configuration, whose three runs are the longest single runs, at pomspike's priority rather than starting last. This session's machine runs a pulse bench in 223 s alone against about 95 s on the earlier one, so its times are not comparable with CI's: there the sign-off started 74 s into CI against 181 s for 361f3dc, the faults check took 348 s (366 s at b3b4b72 on the faster machine), and the whole clean-clone run at 07e2b13 took 2930 s, with pomspike's spec check 2513 s of it. A larger step for the pulse benches did not hold their tolerances (note above). What is left: pomspike's 43 pulse runs are over half of the machine's work; signoff starts the supply bench, whose three runs take about 310 s, only after the 40 mismatch samples, so the spec check ends some 300 s after them; and the planted faults drive_boost_on_enb and bias_enable_swapped each rerun a bench of about 270 s (a pulse run at tt, the sleep bench at fast_hot). A short bench of the enabled macro between pulses, whose supply current and drive rail would catch both faults, and a supply bench with shorter plateaus are the next steps. CI's time stays on the pending list.
+
+## The spike mirror's own bench lost its post
+
+The clean-clone CI run at b384931 failed in the spike mirror's configuration: its bench shares the post `measure spike` with the macro's spike bench, which had been made to require side B's file, spike_b.txt, and the spike mirror's bench has only one side. Side B is now read only with `--side-b`, which the macro's spike bench passes, and a missing spike_b.txt under that flag still fails the post (tests/test_measure_cli.py); the run at 07e2b13 passed.
