@@ -162,3 +162,8 @@ The plan was reviewed before any design work, by reviewers who saw only the spec
      - medium
      - In the assembled macro each spike mirror abuts its output stage, so T3 sits beside Q_out in one orientation, and the two halves mirror each other about one axis, with vba and vbb the same 74 um of the same metals (layout/macro.py).
      - mismatch run of the pulse bench, 40 samples at slow_cold. Before the assembly (clean-clone CI run at c213edb, estimated loads between blocks): amplitude mean 127.2 mV, sigma 5.94 mV (4.7 %); balance mean 4.41 %, sigma 4.21 %. After it (clean-clone CI run at d79194a, loads between blocks from the assembled macro's extraction): amplitude mean 124.6 mV, sigma 6.11 mV (4.9 %); balance mean 4.67 %, sigma 4.46 %. The kit's mismatch model draws each device on its own and has no gradient or distance term, so placement can't move these sigmas in simulation; what moved them is the extracted wiring. The gain of the placement is against gradients across the die, which no bench here models.
+   * - G6
+     - The tap path, thin Metal2 and Metal3 in the shaper's loop, fails the amplitude at ss, 1.2 V, 70 C and the lower edge at slow_cold.
+     - high
+     - Open: tap on TopMetal1 beside lca and lcb.
+     - pending list, tap_return_path.

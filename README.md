@@ -22,11 +22,11 @@ The bipolar Schmitt trigger turns the AC-coupled trigger into a clean edge. A qu
 | trig | input | 0 to vcc, 50 MHz | AC coupled into the Schmitt trigger through 66 fF, and the clock of the wake release's kit flop; about 50 fF at the pin |
 | en | input | CMOS | low is power-down; asynchronous to trig |
 | blank[1:0] | input | CMOS, static | code c: the first pulse leaves on trigger edge max(c, 1) + 1, counted from the edge where the wake release lets go |
-| iref | input | 20 uA into the pin | from the system's own reference supply |
+| iref | input | 20 uA into the pin while en is high | from the system's own reference supply; switch it off while en is low, since the pin sinks it to vss in power-down |
 | data | input | CMOS | polarity of the next pulse, 1 fires side A (out); registered at the falling trigger edge before the pulse; may toggle in power-down |
 | out | output | AC coupled | side A, into an external 50 ohm load to vss |
 | outb | output | AC coupled | side B, as out |
-| lca, lcb, tap | coils | - | the two 4.9 nH coils (Q 10) from lca and lcb to the common tap, outside the macro |
+| lca, lcb, tap | coils | - | the two 4.9 nH coils (Q 10) from lca and lcb to the common tap, outside the macro; the connection from the coils' common node to the tap pin is in series with the shaper's loop, and every figure here assumes that it adds no resistance |
 
 ## Results
 
@@ -42,7 +42,7 @@ The figures below come from the `signoff run signoff/pomspike.toml` of a clean-c
 | Supply power at 50 MHz, both sides drawn (project rows at 1.0 and 0.935 mW) | at most 4 mW | 0.905 | - | - |
 | Energy a pulse | - | 18.1 pJ | 15.3 pJ | 21.7 pJ |
 | Amplitude at 1.2 and 1.35 V against 1.275 V, largest shift (project row) | within 10 % | 3.8 % | 7.0 % | 1.8 % |
-| Power-down current, trigger and data toggling (project row at 0.5 uA) | at most 2 uA | - | - | 0.49 |
+| Power-down current from vcc, trigger and data toggling, not counting the reference, which is to be switched off in power-down (project row at 0.5 uA) | at most 2 uA | - | - | 0.49 |
 | Enable to first pulse | at most 100 ns | 73.0 | 93.1 | 73.0 |
 | Largest pulse error after enable | at most 10 % | 0.09 | 0.15 | 0.20 |
 | Amplitude, mean less three sigma of 40 mismatch samples | at least 70 mV | - | 109.3 | - |
@@ -57,7 +57,7 @@ The figures below come from the `signoff run signoff/pomspike.toml` of a clean-c
 | Balance, mean plus three sigma of 40 mismatch samples (project row) | at most 10 % | - | 17.0 (missed) | - |
 | Random-data gain, mean less three sigma of 40 mismatch samples (project row) | at least 10 dB | - | 11.1 | - |
 
-Every row of the specification is met at every corner except the sine-trigger stretch row, which gates nothing. Of the balanced port's project rows, only the balance over mismatch is missed: every npn13G2 instance draws its own area mismatch, and the spike diode's units set each side's spike, so the two sides differ by up to 17 % at three sigma although each corner's balance is under 0.5 %; the three attempts are in the design notes. The spike is driven by a kick capacitor charged to a VBE-referenced rail, so the pulse costs about 18 pJ at tt and its amplitude moves by at most 7.0 % over the supply range at any corner. Enable to the first pulse is about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes it; the latest first pulse misses the plan's 90 ns, which is on the pending list (table [Wake phases](doc/wake_phases.md)). Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS in the same CI run. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches and the macro's pulse bench at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md) (single-ended macro, not rerun since), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the bench steps and lengths against 2 ps runs in [doc/bench_steps.md](doc/bench_steps.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
+Every row of the specification is met at every corner except the sine-trigger stretch row, which gates nothing. Two rows fail once the resistance of the tap return path, which the extraction leaves out, is added: the amplitude at ss, 1.2 V, 70 C and the lower 10-dB edge at slow_cold (tap_return_path on the pending list). Of the balanced port's project rows, only the balance over mismatch is missed: every npn13G2 instance draws its own area mismatch, and the spike diode's units set each side's spike, so the two sides differ by up to 17 % at three sigma although each corner's balance is under 0.5 %; the three attempts are in the design notes. The spike is driven by a kick capacitor charged to a VBE-referenced rail, so the pulse costs about 18 pJ at tt and its amplitude moves by at most 7.0 % over the supply range at any corner. Enable to the first pulse is about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes it; the latest first pulse misses the plan's 90 ns, which is on the pending list (table [Wake phases](doc/wake_phases.md)). Each drawn block also has its own configuration with one row on that block alone (`signoff run signoff/BLOCK.toml`), and each of the four ended SIGNOFF PASS in the same CI run. What is still open is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The block benches and the macro's pulse bench at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md) (single-ended macro, not rerun since), the wakes at many enable phases in [doc/wake_phases.md](doc/wake_phases.md), the bench steps and lengths against 2 ps runs in [doc/bench_steps.md](doc/bench_steps.md), the design failures met on the way in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them in [doc/design_review.rst](doc/design_review.rst).
 
 ![Pulse and line spectrum at the three corners, extracted](doc/pulse_extracted.png)
 
@@ -91,7 +91,7 @@ With the loads between blocks from the assembled macro's extraction, the clean-c
 | Lower and upper 10-dB edges | 3.1 to 10.6 GHz | 4.15, 8.00 | 3.65, 7.35 | 4.55, 8.70 |
 | Margin to -41.3 dBm/MHz; to -75.3 dBm/MHz (stretch) | at least 0 dB | 7.0; 3.4 | 7.6; 0.5 | 8.6; 8.2 |
 | Peak VCE while pulsing; through sleep and wake | at most 1.5 V | 1.16; 1.28 | 1.16; 1.20 | 1.24; 1.35 |
-| Supply power at 50 MHz; power-down current | at most 4 mW; 2 uA | 0.909 mW | - | 0.49 uA |
+| Supply power at 50 MHz; power-down current from vcc, reference not counted | at most 4 mW; 2 uA | 0.909 mW | - | 0.49 uA |
 | Enable to first pulse; largest pulse error after enable | at most 100 ns; 10 % | 73.0; 0.17 | 93.1; 0.11 | 73.0; 0.12 |
 | Amplitude, mean less three sigma of 40 mismatch samples | at least 70 mV | - | 106.2 | - |
 | Model amplitude against the macro's | at most 10 % | 0.6 | 0.9 | 2.3 |

@@ -1,6 +1,6 @@
 # pomspike datasheet
 
-pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for the transmitter of a duty-cycled medical implant. Each rising edge of a 50 MHz trigger clock gives one burst of a few cycles near 6 GHz into a balanced port of two 50 ohm loads, out and outb, with its polarity set by the data pin, about 110 mV peak to peak at typical conditions, with its 10-dB band between about 4 and 8.4 GHz, for about 18 pJ a pulse. The macro sleeps at under half a microampere, and after enable it blanks a pin-set number of trigger edges so that no pulse leaves before its bias has settled.
+pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for the transmitter of a duty-cycled medical implant. Each rising edge of a 50 MHz trigger clock gives one burst of a few cycles near 6 GHz into a balanced port of two 50 ohm loads, out and outb, with its polarity set by the data pin, about 110 mV peak to peak at typical conditions, with its 10-dB band between about 4 and 8.4 GHz, for about 18 pJ a pulse. The macro draws under half a microampere from vcc in sleep, where its reference is to be switched off, and after enable it blanks a pin-set number of trigger edges so that no pulse leaves before its bias has settled.
 
 ## How it works
 
@@ -10,7 +10,7 @@ The spike is driven by charge, not by a standing current. A 450 fF kick capacito
 
 The drive rail is a VBE multiplier at 1.4 VBE, about 1.09 V at tt, fed by three units of the bias mirror. The spike's charge is Ck times the rail less vb's level, and both follow a VBE, so the amplitude follows the bipolars rather than the supply: it moves by a few percent from 1.2 to 1.35 V. The spike rings a series RLC shaper: a 4.9 nH coil from Q_out's collector (lca or lcb) to a tap about 0.48 V under vcc, and a 108 fF capacitor into that side's 50 ohm load, which together ring near 6 GHz with a Q near 4. The two coils are outside the macro, uncoupled, and share the tap, whose feed, 4 pF decoupling and bleed sit in the bias mirror.
 
-A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the drive rail, the tap's 0.1 mA bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current off when en is low. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, holds arm low, which keeps Ma shut and a clamp on vb closed, for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. At each falling trigger edge the sequencer also registers the polarity pol from data, which enters through a kit NAND with en, and gives arm_a = arm and pol and arm_b = arm and not pol, so the next rising edge fires side A for data at 1 and side B for data at 0. A low en clears both arms, so a clear can only switch a side off. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V (extracted core, wake phase sweep at commit b3a276d). Ten more mirror units feed the drive rail until that release, so that Ck is charged within the bias settling budget, and add nothing afterwards. A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
+A bias mirror from the 20 uA reference at iref feeds the Schmitt tail, the drive rail, the tap's 0.1 mA bleed and a replica that holds the Schmitt pair's bases 0.27 V over a VBE. Power-down switches in the mirror turn every current but the reference off when en is low, and the reference is sunk to vss. The sequencer, a small SystemVerilog block clocked by the Schmitt trigger's CMOS output, holds arm low, which keeps Ma shut and a clamp on vb closed, for the first max(c, 1) rising trigger edges after en, where c is the code on blank[1:0]; the edge after them fires. At each falling trigger edge the sequencer also registers the polarity pol from data, which enters through a kit NAND with en, and gives arm_a = arm and pol and arm_b = arm and not pol, so the next rising edge fires side A for data at 1 and side B for data at 0. A low en clears both arms, so a clear can only switch a side off. After en the restoring stage is held low until the wake release lets it go: a kit flop, clocked by the trigger through a gate that en opens and cleared by en, reads a 13 ns RC hold through a kit buffer and lets go at the first rising trigger edge after the hold has passed the buffer's threshold, which is an edge 10.4 to 10.9 ns or more after en at tt and 13.4 ns at ss, 70 C, 1.2 V (extracted core, wake phase sweep at commit b3a276d). Ten more mirror units feed the drive rail until that release, so that Ck is charged within the bias settling budget, and add nothing afterwards. A state that the Schmitt pair shows before its base networks settle never reaches the sequencer, and the first high it sees is a whole half period.
 
 For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trigger edge, the next edge, 13.4 ns after en, is the release's; the sequencer counts it as its first, the edges 20, 40 and 60 ns after it fire none, and the first pulse leaves about 73.9 ns after en. With en raised 7 ns after an edge, the release passes over the next edge and takes the one after, and the first pulse leaves 93.4 ns after en. The latest first pulse is thus 80 ns plus the release time, 94.0 ns at ss, 70 C, 1.2 V and 90.9 ns at tt (table [Wake phases](wake_phases.md), runs at ed4fe9c). A stopped trigger adds its wait: held high until 30 ns after en, its first rising edge comes 40 ns after en, and code 3 fires 100.4 ns after en.
 
@@ -23,11 +23,11 @@ For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trig
 | trig | input | 0 to vcc square, 50 MHz | from a 50 ohm source with 200 ps edges; AC coupled into the Schmitt trigger, and also clocks the wake release's kit gate and flop, so it must reach CMOS levels; about 50 fF at the pin |
 | en | input | CMOS | low is power-down; asynchronous to trig |
 | blank[1:0] | input | CMOS, static | code c: the first pulse leaves on trigger edge max(c, 1) + 1, counted from the edge where the wake release lets go; hold it while en is high, since the sequencer reads it on every falling edge of its clock |
-| iref | input | 20 uA into the pin | from the system's own reference supply |
+| iref | input | 20 uA into the pin while en is high | from the system's own reference supply; switch it off while en is low, since the pin sinks it to vss in power-down |
 | data | input | CMOS | polarity of the next pulse: 1 fires side A (out), 0 side B (outb); set up before the falling trigger edge ahead of the pulse (Sequencer, below); may toggle in power-down |
 | out | output | AC coupled | side A, into an external 50 ohm load to vss, DC level 0 V |
 | outb | output | AC coupled | side B, as out |
-| lca, lcb, tap | coils | - | the two coils from lca and lcb to the common tap, outside the macro |
+| lca, lcb, tap | coils | - | the two coils from lca and lcb to the common tap, outside the macro; the connection from the coils' common node to the tap pin is in series with the shaper's loop, and every figure here assumes that it adds no resistance |
 
 ## Operating conditions
 
@@ -36,9 +36,9 @@ For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trig
 | Supply vcc | 1.2 to 1.35 V |
 | Temperature | 0 to 70 C |
 | Trigger | 50 MHz, 0 to vcc, 200 ps edges (10 to 90 %) from 50 ohm |
-| Reference | 20 uA into iref |
+| Reference | 20 uA into iref while en is high, switched off while en is low, since iref sinks it to vss in power-down |
 | Load | 50 ohm from out and from outb to vss (100 ohm across), rejecting the common mode by at least 20 dB from 3.1 to 10.6 GHz |
-| Coils | two uncoupled coils of 4.9 nH with Q 10 at 6 GHz, lca and lcb to tap, outside the macro |
+| Coils | two uncoupled coils of 4.9 nH with Q 10 at 6 GHz, lca and lcb to tap, outside the macro; the connection from their common node to the tap pin is in series with the shaper's loop, and every figure here assumes that it adds no resistance |
 
 The sign-off corners are tt (tt process, 1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 1.35 V, 70 C, bcs passives).
 
@@ -102,7 +102,7 @@ The tables below were written by scripts/datasheet.py from runs at commit c213ed
 | Sequencer supply power at 50 MHz on the kit's transistor-level cells, the plan's 0.05 mA share | at most 0.064 mW | 0.013 | 0.011 | 0.015 | 0.013 | 0.011 | 0.015 | met |
 <!-- end of results -->
 
-Units are those of the limit column. Enable to the first pulse reads about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes that edge; the latest phase at tt gives 90.9 ns (table [Wake phases](wake_phases.md)). The plan's 90 ns for the latest first pulse at code 3 is on the pending list. A sampled row shows its judged value, the mean less (or plus) three sigma, or the yield. A row marked pending is on the project's pending list with its reason. The stretch rows gate nothing: the GPS-band margin is met, and a -15 dBm sine does not fire the trigger, because it leaves about 25 mV at the input base where the trigger needs about 70 mV.
+Units are those of the limit column. The status met of the amplitude and lower 10-dB edge rows leaves out the resistance of the tap return path, which the extraction does not hold and with which both rows fail (Layout, The macro drawn whole). The power-down rows count the current from vcc alone: the sleep bench keeps the 20 uA reference running from a supply of its own, which iref sinks to vss, and does not count it, since in use the reference is switched off in power-down. Enable to the first pulse reads about 93 ns at slow_cold, where the wake bench raises en so that the wake release passes over the next trigger edge, and about 73 ns at tt and fast_hot, where the release takes that edge; the latest phase at tt gives 90.9 ns (table [Wake phases](wake_phases.md)). The plan's 90 ns for the latest first pulse at code 3 is on the pending list. A sampled row shows its judged value, the mean less (or plus) three sigma, or the yield. A row marked pending is on the project's pending list with its reason. The stretch rows gate nothing: the GPS-band margin is met, and a -15 dBm sine does not fire the trigger, because it leaves about 25 mV at the input base where the trigger needs about 70 mV.
 
 Each drawn block also has its own row, simulated on the extracted block alone (`signoff run signoff/BLOCK.toml`):
 
@@ -330,11 +330,11 @@ The macro is 270 um by 230 um (62,100 um2). `signoff run signoff/macro.toml` hol
 | out, outb | Metal4 | right, y 63.41, 56.21 |
 | lca, lcb | Metal4 | right, y 72.81, 46.81 |
 
-The tap pin sits on the left edge, on the bias mirror's own tap track, about 270 um from lca and lcb, so the coils' common return reaches the 4 pF tap capacitor over the board and that track. The extraction holds capacitance only, so the track's resistance in the coils' return is not simulated; it is on the pending list.
+The tap pin sits on the left edge, on the bias mirror's own tap track, about 270 um from lca and lcb, so the coils' common return reaches the 4 pF tap capacitor over the board and that track. The track is in series with the shaper's loop, since the coils' ring current crosses it at every spike, and the extraction holds capacitance only, so no bench of the sign-off adds its resistance. With the drawn path's resistance between the coils' common node and the tap pin in the pulse bench on the extracted blocks, the amplitude row fails at ss, 1.2 V, 70 C and the lower 10-dB edge row at slow_cold: two binding rows of the specification are not met by the macro as drawn. Both are on the pending list (tap_return_path), with the fix in view, the tap brought out on TopMetal1 from the capacitor's top plate to a pin beside lca and lcb.
 
 The loads between blocks in circuits/pomspike.sp are written from this layout's extraction by scripts/top_loads.py (`make macro-wires`): each net's capacitance in the whole macro's extraction less what the blocks' own extractions already give its pins, with coupling counted in full as to vss. The logic nets carry more than the estimates they replace (en_i 43 fF against 14, clamp_a and clamp_b 32 and 31 fF against 5, sq_cmos 26 fF against 3, hold 27 fF against 3), mostly coupling between neighbouring tracks, and the analog nets less (tap 7 fF against 30, iref 8.5 against 27, out and outb 2.2 against 15).
 
-In the clean-clone CI run at d79194a, with these loads, the pulse bench's amplitude at out was 139.7, 123.8 and 122.6 mV at tt, slow_cold and fast_hot (141.3, 126.4 and 123.4 mV with the estimates, run at c213edb), and on the whole extracted macro with its sequencer on the routed kit cells (signoff/macro.toml, benches/macro_pulse.sp, 3 ps to 82.5 ns, table [Time steps of the macro's pulse bench](macro_bench_steps.md)) it was 134.3, 118.4 and 118.1 mV. Every row of the specification held in that run, and the balance over mismatch stayed the one missed project row (18.0 %). The tables above are from the run at c213edb.
+In the clean-clone CI run at d79194a, with these loads, the pulse bench's amplitude at out was 139.7, 123.8 and 122.6 mV at tt, slow_cold and fast_hot (141.3, 126.4 and 123.4 mV with the estimates, run at c213edb), and on the whole extracted macro with its sequencer on the routed kit cells (signoff/macro.toml, benches/macro_pulse.sp, 3 ps to 82.5 ns, table [Time steps of the macro's pulse bench](macro_bench_steps.md)) it was 134.3, 118.4 and 118.1 mV. Every row of the specification held in that run, which left out the tap path's resistance, and the balance over mismatch stayed the one missed project row (18.0 %). The tables above are from the run at c213edb.
 
 ![The assembled macro](layout_macro.png)
 
