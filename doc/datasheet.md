@@ -1,6 +1,6 @@
 # pomspike datasheet
 
-pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for the transmitter of a duty-cycled medical implant. Each rising edge of a 50 MHz trigger clock gives one burst of a few cycles near 6 GHz into a balanced port of two 50 ohm loads, out and outb, with its polarity set by the data pin, about 110 mV peak to peak at typical conditions, with its 10-dB band between about 4 and 8.4 GHz, for about 18 pJ a pulse. The macro draws under half a microampere from vcc in sleep, where its reference is to be switched off, and after enable it blanks a pin-set number of trigger edges so that no pulse leaves before its bias has settled.
+pomspike is an impulse-radio UWB pulse generator, a hard macro in IHP SG13G2 for the transmitter of a duty-cycled medical implant. Each rising edge of a 50 MHz trigger clock gives one burst of a few cycles near 6 GHz into a balanced port of two 50 ohm loads, out and outb, with its polarity set by the data pin, about 110 mV peak to peak at typical conditions, with its 10-dB band between about 4 and 8.4 GHz, for about 18 pJ a pulse. The macro draws under half a microampere from vcc in sleep, and after enable it blanks a pin-set number of trigger edges so that no pulse leaves before its bias has settled.
 
 ## How it works
 
@@ -40,7 +40,7 @@ For example, with blank = 3 at ss, 70 C, 1.2 V and en raised 6.6 ns after a trig
 | Load | 50 ohm from out and from outb to vss (100 ohm across), rejecting the common mode by at least 20 dB from 3.1 to 10.6 GHz |
 | Coils | two uncoupled coils of 4.9 nH with Q 10 at 6 GHz, lca and lcb to tap, outside the macro; the connection from their common node to the tap pin is in series with the shaper's loop, and every figure here assumes that it adds no resistance |
 
-The sign-off corners are tt (tt process, 1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 1.35 V, 70 C, bcs passives).
+Every bench keeps the reference running through power-down from a supply of its own, so the wake rows are judged with a reference already settled at en; a reference switched on with en is not yet run, which is on the pending list. The sign-off corners are tt (tt process, 1.275 V, 27 C), slow_cold (ss, 1.2 V, 0 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 1.35 V, 70 C, bcs passives).
 
 ## Results
 
@@ -330,7 +330,7 @@ The macro is 270 um by 230 um (62,100 um2). `signoff run signoff/macro.toml` hol
 | out, outb | Metal4 | right, y 63.41, 56.21 |
 | lca, lcb | Metal4 | right, y 72.81, 46.81 |
 
-The tap pin sits on the left edge, on the bias mirror's own tap track, about 270 um from lca and lcb, so the coils' common return reaches the 4 pF tap capacitor over the board and that track. The track is in series with the shaper's loop, since the coils' ring current crosses it at every spike, and the extraction holds capacitance only, so no bench of the sign-off adds its resistance. With the drawn path's resistance between the coils' common node and the tap pin in the pulse bench on the extracted blocks, the amplitude row fails at ss, 1.2 V, 70 C and the lower 10-dB edge row at slow_cold: two binding rows of the specification are not met by the macro as drawn. Both are on the pending list (tap_return_path), with the fix in view, the tap brought out on TopMetal1 from the capacitor's top plate to a pin beside lca and lcb.
+The tap pin sits on the left edge, on the bias mirror's own tap track, about 270 um from lca and lcb, so the coils' common return reaches the 4 pF tap capacitor over the board and that track. The track is in series with the shaper's loop, since the coils' ring current crosses it at every spike, and the extraction holds capacitance only, so no bench of the sign-off adds its resistance. In runs of the pulse bench on the extracted blocks with the drawn path's resistance, computed by hand, as a resistor between the coils' common node and the tap pin (outside the sign-off, with no deck in the project yet), the amplitude row fails at ss, 1.2 V, 70 C and the lower 10-dB edge row at slow_cold: two binding rows of the specification are not met by the macro as drawn. Both are on the pending list (tap_return_path), with the fix in view, the tap brought out on TopMetal1 from the capacitor's top plate to a pin beside lca and lcb.
 
 The loads between blocks in circuits/pomspike.sp are written from this layout's extraction by scripts/top_loads.py (`make macro-wires`): each net's capacitance in the whole macro's extraction less what the blocks' own extractions already give its pins, with coupling counted in full as to vss. The logic nets carry more than the estimates they replace (en_i 43 fF against 14, clamp_a and clamp_b 32 and 31 fF against 5, sq_cmos 26 fF against 3, hold 27 fF against 3), mostly coupling between neighbouring tracks, and the analog nets less (tap 7 fF against 30, iref 8.5 against 27, out and outb 2.2 against 15).
 
